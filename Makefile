@@ -1,0 +1,40 @@
+# algid-ctia: simulation and checks.
+#   make sim    every bench at the typical corner, with its wall time (DR12), through `signoff sim`
+#   make test   what CI runs: pytest, then `signoff run` on each configuration in signoff/, then the
+#               pending list
+# signoff is a required tool of this project: only a run whose last line reads SIGNOFF PASS is signed off.
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := func ac noise power startup stab_dm stab_cmfb trim tempco ota pr sink trim_ron large
+
+.PHONY: sim test pytest signoff pending netlists
+
+netlists:
+	$(PYTHON) ip/gen_cfb.py > ip/ctia_cfb.sp
+	$(PYTHON) ip/gen_trim.py > ip/ctia_trim.sp
+	$(PYTHON) ip/gen_pseudores.py > ip/ctia_pseudores.sp
+
+sim:
+	@mkdir -p build/sim
+	@printf '%-10s %8s  %s\n' bench ms 'figures at tt (schematic)'
+	@for b in $(BENCHES); do \
+	  t0=$$(date +%s%N); \
+	  line=$$($(SIGNOFF) sim signoff/ctia.toml $$b --corner tt --samples 0 --out build/sim/$$b 2>&1 | head -n 1); \
+	  t1=$$(date +%s%N); \
+	  printf '%-10s %8d  %s\n' $$b $$(( (t1 - t0) / 1000000 )) "$$line"; \
+	done
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+
+pending:
+	@echo "== signoff/pending: open items (printed, not skipped)"
+	@cat signoff/pending

@@ -1,0 +1,68 @@
+algid-ctia large: the largest input, i_d = 10 nA peak at 100 kHz, against 1 nA (linearity at S)
+* S swings i/(2 pi f C2), about 106 mV a side here; the sink must keep its output resistance and the
+* pseudo-resistor its linearity over that swing (DR8; review cases on the pseudo-resistor and the DC
+* window). Two transients of the whole macro, mid code, the tone ramped in over 2 cycles; lock-in over
+* cycles 5 to 8 (plots: tran1 and tran3 are the transients, tran2 and tran4 their uniform copies). Prints:
+*   compress_pct  |Zt(10 nA)/Zt(1 nA) - 1| x 100, the fundamental
+*   hd_pct        sqrt(H2^2 + H3^2)/H1 x 100 of v_od at 10 nA
+*   s_min_mv      lowest voltage at S (either side) at 10 nA
+.include ip/ctia.sp
+.param iamp=10n ftest=100e3 tramp=20u
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Rref vdd iref 10meg
+Vb4 tb4 0 {vdd}
+Rb4 tb4 trim4 1k
+Rb3 0 trim3 1k
+Rb2 0 trim2 1k
+Rb1 0 trim1 1k
+Rb0 0 trim0 1k
+Bsp 0 sp i = {iamp/2} * min(time/tramp, 1) * sin(2*3.141592653589793*ftest*time)
+Csp sp 0 0.5p
+Rsp sp vcm 10meg
+Vmp sp inp 0
+Bsn 0 sn i = {-iamp/2} * min(time/tramp, 1) * sin(2*3.141592653589793*ftest*time)
+Csn sn 0 0.5p
+Rsn sn vcm 10meg
+Vmn sn inn 0
+Cop outp 0 200f
+Con outn 0 200f
+XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
+.save v(outp) v(outn) i(vmp) i(vmn) v(xdut.sp) v(xdut.sn)
+.control
+set num_threads=1
+let w = 2*3.141592653589793*100e3
+* ---- 10 nA ----
+tran 20n 80u 40u 20n
+let smin = vecmin(v(xdut.sp))
+if vecmin(v(xdut.sn)) < smin
+  let smin = vecmin(v(xdut.sn))
+end
+linearize v(outp) v(outn) i(vmp) i(vmn)
+let vod = v(outp) - v(outn)
+let idd = i(vmp) - i(vmn)
+let z10 = mag((2*mean(vod*cos(w*time)) - j(2*mean(vod*sin(w*time))))/(2*mean(idd*cos(w*time)) - j(2*mean(idd*sin(w*time)))))
+let h1 = mag(mean(vod*cos(w*time)) - j(mean(vod*sin(w*time))))
+let h2 = mag(mean(vod*cos(2*w*time)) - j(mean(vod*sin(2*w*time))))
+let h3 = mag(mean(vod*cos(3*w*time)) - j(mean(vod*sin(3*w*time))))
+let hd_pct = sqrt(h2*h2 + h3*h3)/h1*100
+let s_min_mv = tran1.smin*1000
+* ---- 1 nA ----
+alterparam iamp=1n
+reset
+tran 20n 80u 40u 20n
+linearize v(outp) v(outn) i(vmp) i(vmn)
+let vod1 = v(outp) - v(outn)
+let idd1 = i(vmp) - i(vmn)
+let z1 = mag((2*mean(vod1*cos(w*time)) - j(2*mean(vod1*sin(w*time))))/(2*mean(idd1*cos(w*time)) - j(2*mean(idd1*sin(w*time)))))
+let zlarge = tran2.z10
+let compress_pct = abs(zlarge/z1 - 1)*100
+let z100k_kohm = zlarge/1e3
+let hd = tran2.hd_pct
+let smv = tran2.s_min_mv
+echo "zt_100k_kohm = $&z100k_kohm"
+echo "compress_pct = $&compress_pct"
+echo "hd_pct = $&hd"
+echo "s_min_mv = $&smv"
+.endc
+.end

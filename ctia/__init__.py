@@ -1,0 +1,1 @@
+"""algid-ctia: the tester's trim procedure, its lock-in and the ngspice-backed tester."""

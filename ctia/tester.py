@@ -1,0 +1,251 @@
+"""The ngspice-backed tester: the production trim of ctia/trim.py run on the transistor netlist.
+
+One ngspice session a part (so that a mismatch draw holds across codes: the codes are set with
+alterparam and reset), driven through a pipe. Each measurement:
+  - sets the trim pins (driven from VDD or VSS through 1 kOhm) with alterparam, then reset;
+  - runs a transient with the sensor model on each input (current source, 0.5 pF to VSS, 10 MOhm to
+    VCM) carrying a 1 MHz differential test tone of 10 nA peak (i_d), ramped in over 3 us, and 200 fF on
+    each output;
+  - writes a fresh record (file named by the request number, removed before the run) holding v_od,
+    i_d = i(INP) - i(INN) and the trim pins;
+  - takes |Zt| = |v_od| / |i_d| from the lock-in over the last 10 cycles, and reads the code back from
+    the pins.
+ngspice's devices are silent in transient, so its readings are marked noiseless (ctia/trim.py allows the
+10-cycle reading for such a source only).
+
+Command benches (signoff): run from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR set:
+    python3 -m ctia.tester trim     prints zt_pre_kohm, code, zt_kohm
+    python3 -m ctia.tester tempco   trims at 27 C, then prints dev_pct over -20, 27 and 85 C
+The exit status is non-zero when a simulation fails or a record can't be read.
+"""
+
+import math
+import os
+import queue
+import subprocess
+import sys
+import threading
+
+import numpy as np
+
+from . import lockin, trim
+
+F_TEST = 1e6            # Hz, mid-band
+I_TEST = 10e-9          # A, peak of i_d: the largest input at which S stays in its linear range
+T_RAMP = 3e-6           # s, the tone's ramp-in
+T_SETTLE = 2e-6         # s, after the ramp
+CYCLES = 10             # lock-in cycles
+T_STEP_MAX = 5e-9       # s, 200 points a cycle
+PHASE_LIMIT_DEG = 60.0  # Zt is real and positive at 1 MHz; a phase beyond this is a slip or a sign
+HANG_GUARD_S = 1800     # a stuck ngspice is killed; the run's own limit is ngspice's step count
+
+DECK = """* algid-ctia tester deck: whole macro, sensor model, 1 MHz test tone (written by ctia/tester.py)
+.include {header}
+.include {netlist}
+.include {top}
+.param b4={b4} b3={b3} b2={b2} b1={b1} b0={b0}
+.param iamp={iamp} ftest={ftest} tramp={tramp}
+Vdd vdd 0 {{vdd}}
+* bench reference: 10 uA into IREF from a current source with 10 MOhm across it
+Iref vdd iref 10u
+Rref vdd iref 10meg
+* trim pins driven from VDD or VSS through 1 kOhm
+Vb4 tb4 0 {{b4*vdd}}
+Rb4 tb4 trim4 1k
+Vb3 tb3 0 {{b3*vdd}}
+Rb3 tb3 trim3 1k
+Vb2 tb2 0 {{b2*vdd}}
+Rb2 tb2 trim2 1k
+Vb1 tb1 0 {{b1*vdd}}
+Rb1 tb1 trim1 1k
+Vb0 tb0 0 {{b0*vdd}}
+Rb0 tb0 trim0 1k
+* sensor model a side: +-i_d/2, 0.5 pF to VSS, 10 MOhm to VCM; ammeters into the pins
+Bsp 0 sp i = {{iamp/2}} * min(time/tramp, 1) * sin(2*3.141592653589793*ftest*time)
+Csp sp 0 0.5p
+Rsp sp vcm 10meg
+Vmp sp inp 0
+Bsn 0 sn i = {{-iamp/2}} * min(time/tramp, 1) * sin(2*3.141592653589793*ftest*time)
+Csn sn 0 0.5p
+Rsn sn vcm 10meg
+Vmn sn inn 0
+* outputs: 200 fF each
+Cop outp 0 200f
+Con outn 0 200f
+XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
+.save v(outp) v(outn) i(vmp) i(vmn) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.end
+"""
+
+
+class TesterError(RuntimeError):
+    """A simulation failed or its record can't be read."""
+
+
+def bits(code):
+    return [(code >> k) & 1 for k in (4, 3, 2, 1, 0)]
+
+
+class Session:
+    """One ngspice process in pipe mode; commands go in, the output is read up to a marker."""
+
+    def __init__(self, deck_path, workdir):
+        self.workdir = workdir
+        self.proc = subprocess.Popen(["ngspice", "-p", deck_path], cwd=workdir, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                     bufsize=1)
+        self.lines = queue.Queue()
+        self.log = open(os.path.join(workdir, "tester.log"), "w")
+        threading.Thread(target=self._pump, daemon=True).start()
+        self.command(["set num_threads=1"], "start")
+
+    def _pump(self):
+        for line in self.proc.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, cmds, tag):
+        marker = f"TESTER_DONE_{tag}"
+        for c in cmds + [f"echo {marker}"]:
+            self.proc.stdin.write(c + "\n")
+        self.proc.stdin.flush()
+        out = []
+        while True:
+            try:
+                line = self.lines.get(timeout=HANG_GUARD_S)
+            except queue.Empty:
+                self.proc.kill()
+                raise TesterError(f"ngspice gave no answer to '{tag}'")
+            if line is None:
+                raise TesterError(f"ngspice ended during '{tag}' (status {self.proc.wait()})")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            out.append(line)
+        text = "".join(out)
+        for line in out:
+            low = line.lower()
+            if "error" in low or "failed" in low or "singular matrix" in low or "timestep too small" in low:
+                raise TesterError(f"ngspice reported during '{tag}': {line.strip()}")
+        return text
+
+    def close(self):
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            pass
+        status = self.proc.wait()
+        self.log.close()
+        if status != 0:
+            raise TesterError(f"ngspice exited with status {status}")
+
+
+class NgspiceTester:
+    """Instrument for ctia.trim: measure(code, seq) -> trim.Reading, on one part (one session)."""
+
+    def __init__(self, workdir, header, netlist, top, vdd):
+        self.workdir = workdir
+        self.vdd = vdd
+        deck = os.path.join(workdir, "tester.sp")
+        b = bits(trim.CODE_NOMINAL)
+        with open(deck, "w") as f:
+            f.write(DECK.format(header=header, netlist=netlist, top=top, iamp=I_TEST, ftest=F_TEST,
+                                tramp=T_RAMP, b4=b[0], b3=b[1], b2=b[2], b1=b[3], b0=b[4]))
+        self.session = Session(deck, workdir)
+        self.temp = None
+
+    def set_temp(self, temp):
+        self.temp = temp
+
+    def measure(self, code, seq):
+        record = os.path.join(self.workdir, f"record_{seq:03d}.txt")
+        if os.path.exists(record):
+            os.remove(record)
+        b = bits(code)
+        t_stop = T_RAMP + T_SETTLE + CYCLES / F_TEST
+        # alterparam takes one parameter a command
+        cmds = [f"alterparam b{k}={v}" for k, v in zip((4, 3, 2, 1, 0), b)] + ["reset"]
+        if self.temp is not None:
+            cmds.append(f"option temp={self.temp}")
+        cmds += [f"tran {T_STEP_MAX:g} {t_stop:g} 0 {T_STEP_MAX:g}",
+                 f"wrdata {os.path.basename(record)} v(outp)-v(outn) i(vmp)-i(vmn) "
+                 "v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)"]
+        self.session.command(cmds, f"seq{seq}")
+        if not os.path.exists(record):
+            raise TesterError(f"record {record} was not written")
+        data = np.loadtxt(record)
+        if data.ndim != 2 or data.shape[1] != 14:
+            raise TesterError(f"record {record} has shape {data.shape}, 14 columns expected")
+        t, vod, i_d = data[:, 0], data[:, 1], data[:, 3]
+        z = lockin.ratio(t, vod, i_d, F_TEST, CYCLES)
+        phase = math.degrees(math.atan2(z.imag, z.real))
+        if abs(phase) > PHASE_LIMIT_DEG:
+            raise TesterError(f"Zt phase {phase:.1f} deg at code {code}: sign or phase slip")
+        pins = data[-1, 5::2]
+        echo = int("".join("1" if v > self.vdd / 2 else "0" for v in pins), 2)
+        return trim.Reading(seq=seq, code=echo, zt_ohm=abs(z), integration_s=CYCLES / F_TEST,
+                            noiseless=True)
+
+    def close(self):
+        self.session.close()
+
+
+def signoff_tester():
+    env = os.environ
+    try:
+        header, netlist, workdir = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
+        vdd = float(env["SIGNOFF_VDD"])
+    except KeyError as exc:
+        raise TesterError(f"{exc.args[0]} is not set: run this through signoff") from exc
+    top = os.path.abspath(os.path.join("ip", "ctia.sp"))
+    if not os.path.exists(top):
+        raise TesterError(f"{top} not found: run from the project's root")
+    return NgspiceTester(workdir, header, netlist, top, vdd)
+
+
+def run_trim(tester):
+    result = trim.Procedure(tester).run()
+    if result.zt_pre_ohm is not None:
+        print(f"zt_pre_kohm = {result.zt_pre_ohm / 1e3:.3f}")
+    if not result.passed:
+        print(f"trim_note = part failed: {result.reason}", file=sys.stderr)
+        last = result.readings[-1] if result.readings else None
+        if last is not None and last.zt_ohm is not None and math.isfinite(last.zt_ohm):
+            print(f"code = {last.code}")
+            print(f"zt_kohm = {last.zt_ohm / 1e3:.3f}")
+        return result
+    print(f"code = {result.code}")
+    print(f"zt_kohm = {result.zt_ohm / 1e3:.3f}")
+    return result
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("trim", "tempco"):
+        print("usage: python3 -m ctia.tester trim|tempco", file=sys.stderr)
+        return 2
+    try:
+        tester = signoff_tester()
+        result = run_trim(tester)
+        if argv[1] == "tempco":
+            if not result.passed:
+                raise TesterError("the part failed its trim at 27 C; no tempco")
+            worst = abs(result.zt_ohm / trim.ZT_TARGET_OHM - 1.0)
+            for temp in (-20, 85):
+                tester.set_temp(temp)
+                reading = tester.measure(result.code, 100 + temp)
+                trim.check_reading(reading, 100 + temp, result.code)
+                dev = abs(reading.zt_ohm / trim.ZT_TARGET_OHM - 1.0)
+                print(f"zt_{'m' if temp < 0 else ''}{abs(temp)}c_kohm = {reading.zt_ohm / 1e3:.3f}")
+                worst = max(worst, dev)
+            print(f"dev_pct = {100 * worst:.3f}")
+        tester.close()
+    except (TesterError, lockin.LockinError, trim.PartFailed, OSError, ValueError) as exc:
+        print(f"tester: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

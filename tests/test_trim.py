@@ -1,0 +1,191 @@
+"""Short tests of the tester's trim procedure (ctia/trim.py) against simulated parts."""
+
+import math
+import random
+
+import pytest
+
+from ctia import trim
+from ctia.trim import Reading
+
+
+class Part:
+    """A part whose Zt follows 1/G(code) from its untrimmed Zt at code 16.
+
+    swap:   the trim bits reach the array in reversed order (a swapped bus).
+    stale:  from the given request on, the instrument repeats the previous reading.
+    garble: the reading at this request is not a number.
+    noise:  relative rms error of each reading (tester noise), drawn from `rng`.
+    """
+
+    def __init__(self, zt16, swap=False, stale=None, garble=None, noise=0.0, rng=None,
+                 integration_s=2e-3, noiseless=False, missing=None):
+        self.zt16 = zt16
+        self.swap = swap
+        self.stale = stale
+        self.garble = garble
+        self.noise = noise
+        self.rng = rng or random.Random(1)
+        self.integration_s = integration_s
+        self.noiseless = noiseless
+        self.missing = missing
+        self.last = None
+        self.codes = []
+
+    def zt(self, code):
+        applied = int(f"{code:05b}"[::-1], 2) if self.swap else code
+        return self.zt16 * trim.conductance(16) / trim.conductance(applied)
+
+    def measure(self, code, seq):
+        self.codes.append(code)
+        if self.missing is not None and seq >= self.missing:
+            return None
+        if self.stale is not None and seq >= self.stale and self.last is not None:
+            return self.last
+        zt = self.zt(code) * (1.0 + self.rng.gauss(0.0, self.noise))
+        if self.garble == seq:
+            zt = float("nan")
+        self.last = Reading(seq, code, zt, self.integration_s, self.noiseless)
+        return self.last
+
+
+def test_gain_3pct_high_selects_lower_code():
+    result = trim.trim(Part(309e3))
+    assert result.passed, result.reason
+    assert result.code < 16
+    assert result.code == 14            # 80 (1.2 - 1.03) = 13.6
+    assert abs(result.zt_ohm / 300e3 - 1) < 0.01
+
+
+def test_gain_3pct_low_selects_higher_code():
+    result = trim.trim(Part(291e3))
+    assert result.passed, result.reason
+    assert result.code > 16
+    assert result.code == 18            # 80 (1.2 - 0.97) = 18.4
+    assert abs(result.zt_ohm / 300e3 - 1) < 0.01
+
+
+def test_usual_part_takes_two_measurements():
+    part = Part(303e3)                  # 80 (1.2 - 1.01) = 15.2, far from a half step
+    trim.trim(part)
+    assert part.codes == [16, 15]
+
+
+def test_near_half_step_measures_the_neighbour():
+    part = Part(309e3)                  # 13.6: 13 and 14 are both measured, the closer kept
+    result = trim.trim(part)
+    assert part.codes == [16, 14, 13]
+    assert result.code == 14
+
+
+def test_garbled_reading_fails_the_part():
+    result = trim.trim(Part(309e3, garble=2))
+    assert not result.passed
+    assert "garbled" in result.reason
+
+
+def test_garbled_first_reading_fails_the_part():
+    result = trim.trim(Part(300e3, garble=1))
+    assert not result.passed and "garbled" in result.reason
+
+
+def test_missing_reading_fails_the_part():
+    result = trim.trim(Part(309e3, missing=2))
+    assert not result.passed and "missing" in result.reason
+
+
+def test_instrument_error_fails_the_part():
+    class Broken:
+        def measure(self, code, seq):
+            raise RuntimeError("ngspice exited with status 1")
+    result = trim.trim(Broken())
+    assert not result.passed and "no reading" in result.reason
+
+
+def test_prediction_beyond_31_is_clamped_and_judged_by_measurement():
+    # Zt16 = 240 kOhm predicts 80 (1.2 - 0.8) = 32: clamped to 31, where Zt = 240/0.8125 = 295.4 kOhm.
+    part = Part(240e3)
+    result = trim.trim(part)
+    assert result.predicted > 31
+    assert result.passed, result.reason
+    assert result.code == 31
+    assert part.codes[-1] == 31
+
+
+def test_clamped_part_out_of_reach_fails_on_its_measurement():
+    # Zt16 = 225 kOhm: code 31 gives 276.9 kOhm, outside the guard band.
+    result = trim.trim(Part(225e3))
+    assert not result.passed and "verification" in result.reason
+
+
+def test_stale_reading_fails_the_part():
+    result = trim.trim(Part(309e3, stale=2))
+    assert not result.passed and "stale" in result.reason
+
+
+def test_swapped_trim_bit_order_fails_the_part():
+    # The tester sets 16 (10000) but the array sees 1 (00001), so the first reading is Zt(1); the
+    # predicted code then reaches the array reversed too, and only the ratio check can see it.
+    part = Part(291e3, swap=True)
+    result = trim.trim(part)
+    assert not result.passed
+    assert "ratio" in result.reason
+
+
+def test_pin_readback_mismatch_fails_the_part():
+    class WrongPins(Part):
+        def measure(self, code, seq):
+            r = super().measure(code, seq)
+            return Reading(r.seq, code ^ 1, r.zt_ohm, r.integration_s)
+    result = trim.trim(WrongPins(300e3))
+    assert not result.passed and "read back" in result.reason
+
+
+def test_implausible_reading_fails_the_part():
+    result = trim.trim(Part(30e3))
+    assert not result.passed and "implausible" in result.reason
+
+
+def test_short_production_reading_fails_the_part():
+    result = trim.trim(Part(309e3, integration_s=10e-6))
+    assert not result.passed and "integrated" in result.reason
+
+
+def test_short_reading_allowed_only_when_noiseless():
+    result = trim.trim(Part(309e3, integration_s=10e-6, noiseless=True))
+    assert result.passed, result.reason
+
+
+def reading_noise(integration_s, density=0.2e-12, tone=10e-9):
+    """Relative rms amplitude error of a lock-in reading: density / sqrt(T) / tone."""
+    return density / math.sqrt(integration_s) / tone
+
+
+def test_noise_at_1ms_keeps_good_parts():
+    # Parts spread over the trim's reach; 1 ms readings (0.063% rms) must not reject good parts.
+    rng = random.Random(7)
+    sigma = reading_noise(1e-3)
+    assert sigma == pytest.approx(6.3e-4, rel=0.02)
+    rejected = 0
+    for _ in range(400):
+        zt16 = rng.uniform(255e3, 355e3)
+        if trim.trim(Part(zt16, noise=sigma, rng=rng, integration_s=1e-3)).passed is False:
+            rejected += 1
+    assert rejected <= 4               # at most 1% of good parts
+
+
+def test_noise_at_10us_would_reject_good_parts():
+    # The same parts read over 10 cycles on silicon (0.63% rms): the procedure refuses the reading,
+    # and the arithmetic shows why: the ratio check alone would reject many good parts.
+    rng = random.Random(11)
+    sigma = reading_noise(10e-6)
+    assert sigma == pytest.approx(6.3e-3, rel=0.02)
+    rejected = 0
+    n = 400
+    for _ in range(n):
+        zt16 = rng.uniform(255e3, 355e3)
+        part = Part(zt16, noise=sigma, rng=rng, integration_s=10e-6, noiseless=True)
+        if not trim.trim(part).passed:
+            rejected += 1
+    assert rejected > n // 10
+    assert not trim.trim(Part(309e3, integration_s=10e-6)).passed

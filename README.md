@@ -1,0 +1,85 @@
+# algid-ctia
+
+A hard macro on SKY130: a fully differential capacitive-feedback transimpedance amplifier (C-TIA)
+that reads out nanomechanical resonators, 300 kOhm from 100 kHz to 10 MHz, from 1.62 to 1.98 V and
+-20 to 85 C, with a 5-bit production gain trim and the tester procedure that sets it. Each side's
+input current flows through a small capacitor C2; a follower M1 then carries that current times
+(C1 + C2)/C2 = 20 into a trimmed drain resistor Rd, so Zt = 20 Rd with no large feedback resistor
+setting gain or noise. A stacked MOS pseudo-resistor across C2 holds the DC level.
+
+The circuit is SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only; no layout
+is drawn yet, so every figure below is from the schematic (with junction areas and estimated wire
+loads).
+
+## Block diagram (per side; the N side mirrors it)
+
+```
+ sensor: +i_d/2, 0.5 pF, 10 MOhm to VCM                          VDD
+      |                                            TRIM4..0 -> ctia_trim: Rd(code), 5-bit parallel
+      |           ctia_ota                                         |        res_high_po array
+ INP = X_p --+--> folded cascode --- G_p --------> M1p (ctia_outpair, body at S) ---> OUTP (200 fF)
+             |    (CMC <- ctia_cmfb: divider on G_p, G_n vs VREF)  |
+             |                                                     S_p --+-- C1 = 57 units -- VSS
+             |                                                     |     +-- regulated-cascode sink
+             +<---------- C2 = 3 units (ctia_cfb) || Rp (ctia_pseudores, 8 NMOS, a gate driver a pair)
+ ctia_bias: IREF -> VBN VBP VBPC VBNC VBN1 VBN1C VPR;  VDD -> VCM = 2/9 VDD;  VREF = VCM + V_GS(M1 replica)
+```
+
+Files: ip/ (one block a file; ip/ctia.sp is the top), benches/ (plain ngspice decks), ctia/ (the
+tester's trim procedure, its lock-in and the ngspice-backed tester), tests/ (pytest), signoff/ (the
+sign-off configuration, the project's copy of the locked limits, the pending list), docs/
+(failures.md, review.md, bench-times.md). ip/ctia_cfb.sp, ip/ctia_trim.sp and ip/ctia_pseudores.sp are
+typed out by the scripts beside them (ip/gen_*.py) and say so; the other block files are written as
+SPICE directly.
+
+## Results
+
+From `signoff run signoff/ctia.toml` on 2026-12-24 (the run's spec table is
+build/signoff/ctia/spec/table.md); all schematic, at the limits file's corners: tt (1.8 V, 27 C),
+slow (ss, 1.62 V, -20 C, res and cap high), fast (ff, 1.98 V, 85 C, res and cap low).
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| Zt at 1 MHz after trim, 27 C (kOhm; code) | 291 to 309 | 298.8 (16) | 301.0 (9) | 301.0 (25) | met |
+| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | | | 298.1 to 301.5 over all 24 | met |
+| Zt untrimmed, mid code, transient (kOhm) | 285 to 315 (tt); 244 to 360 | 298.8 | 320.2 | 278.6 | met |
+| band flatness 100 kHz to 10 MHz, codes 0/16/31 (dB) | <= 3 | 0.40 | 0.55 | 0.25 | met |
+| peaking (dB) | <= 1 | 0.48 | 0.43 | 0.53 | met |
+| f_low (kHz) | <= 30 at fast | 15.9 | 15.5 | 16.7 | met |
+| input noise at 10 MHz (pA/rtHz) | <= 1.5 (stretch 1.0) | 0.60 | 0.56 | 0.67 | met, stretch met |
+| power (mW) | <= 1.0 at tt | 0.445 | | | met |
+| CMFB loop phase margin (deg) | >= 55 | 76.3 | 80.9 | 75.9 | met |
+| differential loop phase margin (deg) | >= 45 | 68.7 | 65.6 | 71.2 | met |
+| start-up (us) | <= 200 | 39.8 | 46.8 | 33.0 | met |
+| trimmed Zt over -20 to 85 C with the 27 C code (%) | <= 5 (stretch) | 3.41 | 3.98 | 4.53 | met |
+| model against transistors (%) | <= 2 | | | | the model is not built yet |
+
+The project's own rows (docs/review.md says which finding each answers):
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| Zt untrimmed under mismatch, 8 samples a corner (kOhm) | 244 to 360 | 298.4 to 300.5 | 320.0 to 321.1 | 276.8 to 281.8 | met |
+| start-up under mismatch, 4 samples (us) | <= 200 | | 52.0 to 54.4 | | met |
+| S's common mode against VCM (mV) | -20 to 20 | 5.5 | -13.9 | 22.4 | missed at fast, pending |
+| G's spare headroom (mV) | >= 150 | 438 | 264 | 622 | met |
+| OTA gain with its real load (dB) | >= 60 | 63.0 | 64.0 | 61.3 | met |
+| pseudo-resistor Rp (MOhm) | 100 to 250 | 131.6 | 121.9 | 144.3 | met |
+| pseudo-resistor current at +-290 mV (nA) | >= 1 | 1.33 | 1.25 | 1.37 | met |
+| largest trim switch (Ohm) | <= 700 | 419 | 531 | 366 | met |
+| sinks' least output resistance over S's swing (MOhm) | >= 32 | 62.6 | 42.8 | 40.0 | met |
+| harmonics at i_d = 10 nA, 100 kHz (%) | <= 1 | 0.09 | 0.33 | 0.27 | met |
+| Zt change 10 nA against 1 nA at 100 kHz (%) | <= 1 | 0.74 | 1.11 | 1.75 | missed at slow and fast, pending |
+
+Open items, each with its figure and reason, are in signoff/pending; CI prints that list.
+
+## Commands
+
+    make sim     every bench at the typical corner, with its time (signoff sim)
+    make test    what CI runs: pytest, then signoff run on each configuration in signoff/, then the
+                 pending list
+
+`signoff` is a tool this project needs (installed at /opt/signoff on the build machines; `signoff help`).
+Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN: what
+fails is on the pending list (the model, two of the project's own rows), and the layouts, planted
+faults and datasheet are not built yet. CI is `.ci/run`, which installs what it uses and calls
+`make test`.

@@ -1,0 +1,108 @@
+# Design failures
+
+Each entry: what was seen (bench, corner, figure), the cause, the fix, and the run that showed the fix.
+All figures are from the schematic (no layout is drawn yet). "Block bench" means a deck run by hand on
+one block outside CI; every other run named here is `signoff sim signoff/ctia.toml BENCH --corner C`
+on the project as it stood then, or `signoff run signoff/ctia.toml`.
+
+## F1. The OTA's DC gain fell under 60 dB at the fast corner with a 2 MOhm CMFB divider
+- Seen: OTA block bench at ff, 1.98 V, 85 C: 58.9 dB with the plan's load (budget >= 60 dB, DR6).
+- Cause: gm_in falls to 0.55 mS hot and the divider to 1.9 MOhm at res low; gm_in x R_div caps the
+  gain at 60.4 dB whatever the OTA's own output resistance.
+- Fix: the divider in ctia_cmfb is 3 MOhm a side (6 x 500 kOhm).
+- Shown by: `ota` at tt, slow, fast: 63.0, 64.0, 61.3 dB.
+
+## F2. The bias bank's VBN port floated
+- Seen: `func` at tt: the operating point failed (singular matrix at xdut.vbn) and the supply drew 9 uA.
+- Cause: the IREF diode's gate was the IREF node, and the VBN port, a separate node of the subcircuit,
+  had nothing on it.
+- Fix: VBN is the IREF diode's voltage through a 500 kOhm / 0.5 pF low-pass inside ctia_bias (no DC
+  current in it; it also keeps pickup on the IREF pin off the OTA's sinks).
+- Shown by: `func` at tt: operating point found, VBN = 0.971 V.
+
+## F3. The untrimmed Zt came out 6% high with R0 = 15 kOhm
+- Seen: `func` at tt: 318.5 kOhm at code 16 (function_typical allows 285 to 315).
+- Cause: the capacitance at S (M1, the sinks, wiring) adds to C1 and raises the current gain over
+  (C1 + C2)/C2 = 20, as DR7 foresaw.
+- Fix: R0 centred on the simulated Zt: R0 = 15 k x 300/318.46 = 14.13 kOhm (ip/gen_trim.py).
+- Shown by: `func` at tt: 299.98 kOhm; now 298.8 kOhm after F6 and F7.
+
+## F4. The common-mode loop's phase margin was 54.7 deg
+- Seen: `stab_cmfb` at tt: 54.7 deg at 17.8 MHz (row cmfb_pm: 55).
+- Cause: the pole at CMC (the 5 uA diode's 1/gm against the OTA's steered sources' gates, about 1 pF)
+  sat near the crossover.
+- Fix: loads at 10 uA (twice the gm), briefly an 8 kOhm degeneration (93 deg); the OTA's compensation of
+  F6 then lowered the crossover, and the degeneration was taken out again for F5.
+- Shown by: `stab_cmfb` at tt, slow, fast: 76.3, 80.9, 75.9 deg (crossover 10 to 11 MHz).
+
+## F5. S's common mode sits off VCM (DR5); still open at the fast corner
+- Seen: `func`/`ac` at tt: delta = -54 mV with simple diode loads, then -41, -17, and over corners
+  -38 / +4.5 / +34 mV (slow / tt / fast), against the plan's +-20 mV.
+- Causes, in turn: (1) the CMFB's diode loads ran at V_SD = 1.07 V against 0.19 V at the OTA's steered
+  sources, so the 1:1 mirror was 2.7 uA off; (2) the CMFB tail, an OTA folding-sink unit with
+  V_dsat = 0.36 V, sat in triode at 0.27 V; (3) the current the CMFB must steer changes with the
+  corner (10.2 uA at ff to 12.8 uA at ss: the OTA's tail loses saturation margin at ss), and the
+  degenerated pair (about 50 uS) turned that into 40 mV; (4) the VREF replica runs at V_DS = V_GS
+  while M1 sees 0.97 V (DIBL), and at 2.59 uA against M1's 2.36 uA a finger.
+- Fixes, as three recorded attempts: (a) cascoded loads gated by VBPC (a port added to ctia_cmfb);
+  (b) tails from VBN1 (near weak inversion) and centred at 11 uA a side, degeneration removed, pair
+  W = 20 um; (c) the replica fed 2.35 uA. Trying M1 and its replica at L = 0.5 um gained 2 mV and raised
+  the peaking to 0.7 dB, so it was undone.
+- Now: `ac`: +5.5 (tt), -13.9 (slow), +22.4 mV (fast). The row cm_offset is pending; what is left is
+  about 11 mV of CMFB error and 10 mV of replica DIBL at ff.
+
+## F6. The main loop had 54 deg and Zt peaked 1.9 dB at code 0
+- Seen: `stab_dm` at tt: 53.9 deg at 24 MHz; `ac` at tt: peaking 1.94 dB at code 0, 1.01 dB at code 16.
+- Cause: the OTA's 175 fF compensation was sized for GBW 255 MHz into the plan's load; in the closed
+  loop the crossover sat at 24 MHz against M1's source pole, and the peaking shows most at code 0,
+  where the output pole is highest and hides least of it.
+- Fix: 430 fF a side (w = l = 14.5 um).
+- Shown by: `stab_dm` 68.7 / 65.6 / 71.2 deg (tt / slow / fast), crossover 13 to 17 MHz; `ac` peaking
+  0.48 / 0.43 / 0.53 dB and band flatness 0.40 / 0.55 / 0.25 dB.
+
+## F7. A plain cascode sink had 2 to 6 MOhm over S's swing
+- Seen: sink block bench (outside CI), tt and ss: 5.9 MOhm at S = 0.4 V, 0.3 MOhm at 0.22 V, with
+  the bottom device held at 0.17 V; longer and wider devices gave at most 14 MOhm.
+- Cause: with the bottom device at 0.1 to 0.17 V, the cascode gets 0.2 V or less and its r_o stays low
+  in this kit; the plan's 32 MOhm (bias zero) and the largest input's swing (S down to 0.22 V at ss)
+  both need more.
+- Fix: a regulated cascode: a PMOS-input boost amplifier (2 uA a side) holds the bottom drain at
+  VBN1C = 0.13 V.
+- Shown by: `sink`: the least output resistance over VCM +- 140 mV is 62.6 / 42.8 / 40.0 MOhm
+  (tt / slow / fast).
+
+## F8. Binary-scaled trim switches exceeded 1% of the smallest segment
+- Seen: trim block bench at ss: bits 3 to 0 at 889 Ohm to 8.3 kOhm (the limit: 1% of the 75 kOhm bit-4
+  branch, about 750 Ohm).
+- Cause: the switch widths halved with the bit weight (R_on/R equal in every bit).
+- Fix: every switch W >= 8 um (bit 4: 10 um), about 7 fF more at the output at code 31.
+- Shown by: `trim_ron`: the largest switch 419 / 531 / 366 Ohm (tt / slow / fast), under 700 Ohm.
+
+## F9. Zt at 100 kHz moves with the input level through the pseudo-resistor; open
+- Seen: pseudo-resistor block bench, 106 mV peak at 100 kHz across the stack: 11% second harmonic in
+  the stack's current (tt), against 56% for a shared gate line. `large`: Zt at 100 kHz at i_d = 10 nA
+  peak is 1.75% under its 1 nA value at fast, 1.11% at slow, 0.74% at tt (row: 1%); the harmonics of
+  v_od stay under 0.5% (the even ones cancel between the sides).
+- Analysed: with the stack replaced by a linear 144 MOhm resistor (an experiment outside the project)
+  the change is 0.08%, so the stack causes it; yet the stack's own conductance at 100 kHz falls by only
+  3 to 5% from 10 to 106 mV, worth about 0.1% of Zt. What moves is the small-signal Zt: with the stack,
+  `ac` at fast gives 280.0 kOhm at 100 kHz against 278.6 at 1 MHz (272.3 with the linear resistor), a
+  2.8% bump from the gate drivers, whose G nodes (replica diode at 6.25 nA against the stack's and the
+  replica's gates) have their pole near 300 kHz; at 10 nA the bump flattens.
+- Attempt 1: the level shifter at 4 I0 (the replica left at I0): 1.92% at fast, worse, undone.
+- Next: give the G node its bandwidth without moving I_F (a smaller stack device, or a driver whose
+  output is not the replica diode itself), then cascode the B sinks. The row
+  largest_input_compression is pending.
+
+## F10. The pseudo-resistor's first bias started in 56 us
+- Seen: pseudo-resistor block bench: VPR settled in 56 us, the gate drivers in 84 us (DR9 asks 50 us).
+- Cause: one 6.25 nA branch charged the shared NB gate line of 16 sinks.
+- Fix: the NB diode is 8 units fed with 8 I0.
+- Shown by: `startup` at tt / slow / fast: 39.8 / 46.8 / 33.0 us for the whole macro.
+
+## F11. Two bench faults found while building the benches
+- `ac` at tt gave the same Zt at codes 16 and 31: `alterparam b4=1 b3=1 ...` sets only the first
+  parameter of the line. Every bench and ctia/tester.py now sets one parameter a command; the tester
+  reads the code back from the pins, so a wrong code can't pass unseen.
+- `stab_dm` printed a loop gain of -53 dB: the AC magnitudes of the injection sources were parameters,
+  and alterparam with reset did not change them. The benches now switch the injection with `alter`.
