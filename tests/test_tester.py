@@ -1,0 +1,97 @@
+"""The ngspice-backed tester's reading of its records (ctia/tester.py), with a stand-in for ngspice.
+
+The stand-in session writes the record that ngspice's wrdata would write (time and value pairs for
+v_od, i_d and the five trim pins), so these tests need no simulator.
+"""
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from ctia import tester, trim
+
+VDD = 1.8
+
+
+class FakeSession:
+    def __init__(self, workdir, zt=300e3, phase=0.05, pins=None, write=True, columns=14):
+        self.workdir, self.zt, self.phase = workdir, zt, phase
+        self.pins, self.write, self.columns = pins, write, columns
+        self.commands = []
+
+    def command(self, cmds, tag):
+        self.commands.extend(cmds)
+        if not self.write:
+            return ""
+        name = [c for c in cmds if c.startswith("wrdata")][0].split()[1]
+        t = np.linspace(0.0, tester.T_RAMP + tester.T_SETTLE + tester.CYCLES / tester.F_TEST, 3001)
+        w = 2 * math.pi * tester.F_TEST
+        i_d = tester.I_TEST * np.sin(w * t)
+        v = self.zt * tester.I_TEST * np.sin(w * t + self.phase)
+        pins = self.pins if self.pins is not None else [1, 0, 0, 0, 0]
+        cols = [t, v, t, i_d] + sum(([t, np.full_like(t, p * VDD)] for p in pins), [])
+        data = np.column_stack(cols[: self.columns])
+        np.savetxt(os.path.join(self.workdir, name), data)
+        return ""
+
+
+def make_tester(tmp_path, **kw):
+    tst = object.__new__(tester.NgspiceTester)
+    tst.workdir, tst.vdd, tst.temp = str(tmp_path), VDD, None
+    tst.session = FakeSession(str(tmp_path), **kw)
+    return tst
+
+
+def test_known_record_gives_zt_and_code(tmp_path):
+    tst = make_tester(tmp_path, zt=287.5e3)
+    reading = tst.measure(16, 1)
+    assert reading.zt_ohm == pytest.approx(287.5e3, rel=2e-3)     # a factor of 2 is far outside
+    assert reading.code == 16
+    assert reading.noiseless and reading.seq == 1
+
+
+def test_code_is_set_one_parameter_a_command(tmp_path):
+    tst = make_tester(tmp_path, pins=[1, 0, 0, 1, 1])
+    tst.measure(19, 1)
+    sets = [c for c in tst.session.commands if c.startswith("alterparam")]
+    assert sets == ["alterparam b4=1", "alterparam b3=0", "alterparam b2=0", "alterparam b1=1",
+                    "alterparam b0=1"]
+
+
+def test_pins_are_read_back(tmp_path):
+    # the pins say 8 (01000) while 16 was asked: the reading carries 8 and the procedure refuses it
+    tst = make_tester(tmp_path, pins=[0, 1, 0, 0, 0])
+    reading = tst.measure(16, 1)
+    assert reading.code == 8
+    with pytest.raises(trim.PartFailed):
+        trim.check_reading(reading, 1, 16)
+
+
+def test_missing_record_fails(tmp_path):
+    tst = make_tester(tmp_path, write=False)
+    with pytest.raises(tester.TesterError):
+        tst.measure(16, 1)
+
+
+def test_stale_record_is_removed_before_the_run(tmp_path):
+    # a record left from an earlier run with the same name must not be read again
+    stale = tmp_path / "record_001.txt"
+    stale.write_text("0 1\n")
+    tst = make_tester(tmp_path, write=False)
+    with pytest.raises(tester.TesterError):
+        tst.measure(16, 1)
+    assert not stale.exists()
+
+
+def test_garbled_record_fails(tmp_path):
+    tst = make_tester(tmp_path, columns=6)
+    with pytest.raises(tester.TesterError):
+        tst.measure(16, 1)
+
+
+def test_sign_slip_fails(tmp_path):
+    tst = make_tester(tmp_path, phase=math.pi)
+    with pytest.raises(tester.TesterError):
+        tst.measure(16, 1)
