@@ -13,7 +13,8 @@
 * rises, the steered sources give less current, and G's common mode falls. One high-impedance node
 * (the OTA outputs) in the loop, so the loop needs no compensation of its own.
 *
-* Operating point (tt, 1.8 V, 27 C): 10 uA a side, 20 uA in all; M = VREF; CMC = VDD - V_SG(10 uA).
+* Operating point (tt, 1.8 V, 27 C): about 10.5 uA a side, 21 uA in all; M = VREF within 1 mV;
+* CMC = VDD - V_SG(10.5 uA).
 *
 * Sense (DR6, DR11): a direct divider of 3 MOhm a side keeps the OTA's DC gain >= 60 dB at every
 * corner: with 2 MOhm the OTA's block bench gave 58.9 dB at ff, 85 C (gm_in 0.55 mS x 1.9 MOhm at res
@@ -41,18 +42,20 @@ XCP GP M sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 XCN GN M sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 * ---- comparison pair: NMOS, inputs near 1.0 V leave the tail about 0.3 V ----
 * W = 20 um, L = 1 um (one 20 um finger; fingers under 7 um disagree with the kit's bins): near weak
-* inversion at 11 uA a side, gm about 0.25 mS, so that the current the CMFB must steer (the OTA's top
+* inversion at 10.5 uA a side, gm about 0.25 mS, so that the current the CMFB must steer (the OTA's top
 * current less its fixed half, 10.2 to 12.8 uA from ff to ss) moves M by only a few mV; 20 um2 a
 * device for a CMFB offset of about 1 mV (it moves S_cm, DR5). No degeneration: with the loads below
 * and the OTA's 430 fF, the loop crosses near 10 MHz with 80 deg or more (benches/stab_cmfb.sp).
 XMA DA M TL VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMB CMC VREF TL VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* tail: 22 uA from VB = VBN1 (the output sinks' bias, 3.75 uA per 7.5 um / 2 um, near weak inversion):
-* two W = 22 um, L = 2 um devices, V_dsat about 0.1 V. The pair's sources sit only about 0.3 V up;
+* tail: 21 uA from VB = VBN1 (the output sinks' bias, 3.75 uA per 7.5 um / 2 um, near weak inversion):
+* two W = 21 um, L = 2 um devices, V_dsat about 0.1 V. The pair's sources sit only about 0.3 V up;
 * an OTA folding-sink unit (L = 4, W = 2, V_dsat 0.36 V) there fell into triode and short of its
-* current. 11 uA a side is the centre of what the OTA's steered half needs over the corners.
-XMTA TL VB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMTB TL VB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
+* current. 10.5 uA a side: the OTA's steered half needs 12.8 uA at ss and 10.2 uA at ff, and the VREF
+* replica's DIBL adds about +10 mV at ff, so this centre splits S's offset from VCM evenly between the
+* corners (-19.2 / +0.7 / +17.4 mV at slow / tt / fast, benches/ac.sp; 11 uA gave -13.9 / +5.5 / +22.4).
+XMTA TL VB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=21 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58
+XMTB TL VB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=21 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58
 * ---- loads: PMOS L = 1 um, W = 40 um (two 20 um fingers), the OTA's steered sources (W = 40, L = 1
 * at 10 uA a side) at the same density, each under a PMOS cascode (L = 0.5, W = 15: the OTA's W = 30
 * cascode at half its 20 uA) gated by VBPC: the load's drain then sits where the steered source's drain sits (about 0.19 V

@@ -9,6 +9,7 @@ changing a number here.
 
 N_PAIRS = 4        # N = 8 devices a side: linear range +-N U_T = +-207 mV at 27 C, above the 106 mV swing
 K_REP = 4          # replica diode = 4 stack units: I_F = I0/4 per stack device
+CTG_W = 6.5        # um: MIM from each pair's gate G to its tap T, about 20 fF
 N_NB = 8           # NB diode = 8 sink units fed with 8 I0: charges the 16 sink gates within 25 us of power-up
 
 # (W, L) in um; every ratio below is a count of identical instances (nf = 1), never nf or m.
@@ -59,6 +60,8 @@ HEAD = f"""* ctia_pseudores: stacked MOS pseudo-resistor Rp across each C2 (X to
 * one-sided saturation of a shared gate line. Small-signal Rp = N U_T / I_F: 132 MOhm at 27 C,
 * 112 MOhm at -20 C, 158 MOhm at 85 C for a constant I0 (set by IREF through the bank).
 * MF and MP2 sit in an n-well tied to A (body at source, follower gain about 1); MD in a p-well tied to B.
+* The driver's G node has its pole near 300 kHz (MD's 0.18 uS against the gates on G), so a MIM of
+* about 88 fF from G to T makes G follow T at the signal's frequencies; the driver sets V_GS at DC.
 *
 * Currents: per pair driver 3 I0 (2 I0 into A, I0 into G); one shared NB branch {N_NB} I0. Whole block:
 * (2 x {N_PAIRS} x 3 + {N_NB}) I0 = {(2 * N_PAIRS * 3 + N_NB) * 6.25:.0f} nA nominal from VDD. No DC current into X or S
@@ -67,9 +70,10 @@ HEAD = f"""* ctia_pseudores: stacked MOS pseudo-resistor Rp across each C2 (X to
 * Operating point (tt, 1.8 V, X = S = 0.396 V): T = 0.396 V, A = 1.21 V, B = 0.396 V, G = 0.827 V
 * (V_GS of the stack 0.431 V), VPR = 0.870 V, NB = 0.491 V; 206 nA from VDD.
 * Rp small-signal a side: 136 MOhm at tt, 122 MOhm at ss -20 C, 154 MOhm at ff 85 C.
-* Known first-cut limits: the B sinks' output conductance (1 %/100 mV) unbalances MF/MP2, so G - T
-* drifts -26 mV/V with the tap; with the shifter's lag at 100 kHz the stack current has 11 % second
-* harmonic at 106 mV peak (2.4 % at 10 kHz). A cascode on the B sinks is the next step.
+* Known first-cut limit: the B sinks' output conductance (1 %/100 mV) unbalances MF/MP2, so G - T
+* drifts -26 mV/V with the tap at DC. Without the G-T MIM, the shifter's lag at 100 kHz gave the stack
+* current 11 % second harmonic at 106 mV peak (block bench); with it, the whole macro's Zt at 100 kHz
+* moves under 0.5 % between 1 and 10 nA (benches/large.sp). A cascode on the B sinks is still open.
 *
 * Assumes: X held at VCM by the OTA, S driven by the follower M1 (low impedance); VPR from a PMOS
 * diode in the bias bank that tracks VDD; deep n-well of the stack at VDD (layout).
@@ -96,6 +100,9 @@ def main():
                             "stack device; body at its source tap (isolated p-well), gate follows the tap"))
             out.append(nfet(f"MB{side}{j}", right, g, t, t, STACK,
                             "its back-to-back twin; same source, body and gate"))
+            out.append(f"XCTG{side}{j} {g} {t} sky130_fd_pr__cap_mim_m3_1 w={CTG_W} l={CTG_W}")
+            out.append("* G follows T through this MIM (top plate at G) above the driver's pole; the driver"
+                       " sets V_GS at DC")
             out.append(pfet(f"MF{side}{j}", "VSS", t, a, a, SHIFT,
                             "follower: the tap sees a gate only (no DC current); body at A for gain 1"))
             out.append(pfet(f"MP2{side}{j}", b, b, a, a, SHIFT,

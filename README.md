@@ -40,35 +40,35 @@ slow (ss, 1.62 V, -20 C, res and cap high), fast (ff, 1.98 V, 85 C, res and cap 
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| Zt at 1 MHz after trim, 27 C (kOhm; code) | 291 to 309 | 298.8 (16) | 301.0 (9) | 301.0 (25) | met |
-| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | | | 298.1 to 301.5 over all 24 | met |
-| Zt untrimmed, mid code, transient (kOhm) | 285 to 315 (tt); 244 to 360 | 298.8 | 320.2 | 278.6 | met |
-| band flatness 100 kHz to 10 MHz, codes 0/16/31 (dB) | <= 3 | 0.40 | 0.55 | 0.25 | met |
-| peaking (dB) | <= 1 | 0.48 | 0.43 | 0.53 | met |
-| f_low (kHz) | <= 30 at fast | 15.9 | 15.5 | 16.7 | met |
+| Zt at 1 MHz after trim, 27 C (kOhm; code) | 291 to 309 | 298.8 (16) | 300.6 (9) | 301.0 (25) | met |
+| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | 299.0 to 301.8 | 298.5 to 301.2 | 298.8 to 302.0 | met |
+| Zt untrimmed, mid code, transient (kOhm) | 285 to 315 (tt); 244 to 360 | 298.8 | 319.6 | 278.8 | met |
+| band flatness 100 kHz to 10 MHz, codes 0/16/31 (dB) | <= 3 | 0.41 | 0.53 | 0.25 | met |
+| peaking (dB) | <= 1 | 0.48 | 0.45 | 0.52 | met |
+| f_low (kHz) | <= 30 at fast | 16.2 | 14.9 | 16.4 | met |
 | input noise at 10 MHz (pA/rtHz) | <= 1.5 (stretch 1.0) | 0.60 | 0.56 | 0.67 | met, stretch met |
-| power (mW) | <= 1.0 at tt | 0.445 | | | met |
-| CMFB loop phase margin (deg) | >= 55 | 76.3 | 80.9 | 75.9 | met |
+| power (mW) | <= 1.0 at tt | 0.443 | | | met |
+| CMFB loop phase margin (deg) | >= 55 | 77.8 | 82.8 | 76.9 | met |
 | differential loop phase margin (deg) | >= 45 | 68.7 | 65.6 | 71.2 | met |
-| start-up (us) | <= 200 | 39.8 | 46.8 | 33.0 | met |
-| trimmed Zt over -20 to 85 C with the 27 C code (%) | <= 5 (stretch) | 3.41 | 3.98 | 4.53 | met |
+| start-up (us) | <= 200 | 69.2 | 91.6 | 46.2 | met |
+| trimmed Zt over -20 to 85 C with the 27 C code (%) | <= 5 (stretch) | 3.47 | 3.94 | 4.61 | met |
 | model against transistors (%) | <= 2 | | | | the model is not built yet |
 
 The project's own rows (docs/review.md says which finding each answers):
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| Zt untrimmed under mismatch, 8 samples a corner (kOhm) | 244 to 360 | 298.4 to 300.5 | 320.0 to 321.1 | 276.8 to 281.8 | met |
-| start-up under mismatch, 4 samples (us) | <= 200 | | 52.0 to 54.4 | | met |
-| S's common mode against VCM (mV) | -20 to 20 | 5.5 | -13.9 | 22.4 | missed at fast, pending |
-| G's spare headroom (mV) | >= 150 | 438 | 264 | 622 | met |
+| Zt untrimmed under mismatch, 8 samples a corner (kOhm) | 244 to 360 | 298.1 to 301.0 | 319.2 to 321.0 | 277.2 to 282.8 | met |
+| start-up under mismatch, 4 samples (us) | <= 200 | | 96.0 to 134.4 | | met |
+| S's common mode against VCM (mV) | -20 to 20 | 0.7 | -19.2 | 17.4 | met, under 1 mV to spare at slow |
+| G's spare headroom (mV) | >= 150 | 443 | 269 | 627 | met |
 | OTA gain with its real load (dB) | >= 60 | 63.0 | 64.0 | 61.3 | met |
 | pseudo-resistor Rp (MOhm) | 100 to 250 | 131.6 | 121.9 | 144.3 | met |
 | pseudo-resistor current at +-290 mV (nA) | >= 1 | 1.33 | 1.25 | 1.37 | met |
 | largest trim switch (Ohm) | <= 700 | 419 | 531 | 366 | met |
 | sinks' least output resistance over S's swing (MOhm) | >= 32 | 62.6 | 42.8 | 40.0 | met |
-| harmonics at i_d = 10 nA, 100 kHz (%) | <= 1 | 0.09 | 0.33 | 0.27 | met |
-| Zt change 10 nA against 1 nA at 100 kHz (%) | <= 1 | 0.74 | 1.11 | 1.75 | missed at slow and fast, pending |
+| harmonics at i_d = 10 nA, 100 kHz (%) | <= 1 | 0.20 | 0.31 | 0.14 | met |
+| Zt change 10 nA against 1 nA at 100 kHz (%) | <= 1 | 0.10 | 0.47 | 0.52 | met |
 
 Open items, each with its figure and reason, are in signoff/pending; CI prints that list.
 
@@ -80,6 +80,6 @@ Open items, each with its figure and reason, are in signoff/pending; CI prints t
 
 `signoff` is a tool this project needs (installed at /opt/signoff on the build machines; `signoff help`).
 Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN: what
-fails is on the pending list (the model, two of the project's own rows), and the layouts, planted
+fails is on the pending list (the model row, whose model is not built), and the layouts, planted
 faults and datasheet are not built yet. CI is `.ci/run`, which installs what it uses and calls
 `make test`.

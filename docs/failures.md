@@ -44,12 +44,15 @@ on the project as it stood then, or `signoff run signoff/ctia.toml`.
   corner (10.2 uA at ff to 12.8 uA at ss: the OTA's tail loses saturation margin at ss), and the
   degenerated pair (about 50 uS) turned that into 40 mV; (4) the VREF replica runs at V_DS = V_GS
   while M1 sees 0.97 V (DIBL), and at 2.59 uA against M1's 2.36 uA a finger.
-- Fixes, as three recorded attempts: (a) cascoded loads gated by VBPC (a port added to ctia_cmfb);
-  (b) tails from VBN1 (near weak inversion) and centred at 11 uA a side, degeneration removed, pair
-  W = 20 um; (c) the replica fed 2.35 uA. Trying M1 and its replica at L = 0.5 um gained 2 mV and raised
-  the peaking to 0.7 dB, so it was undone.
-- Now: `ac`: +5.5 (tt), -13.9 (slow), +22.4 mV (fast). The row cm_offset is pending; what is left is
-  about 11 mV of CMFB error and 10 mV of replica DIBL at ff.
+- Fixes, as recorded attempts: (a) cascoded loads gated by VBPC (a port added to ctia_cmfb);
+  (b) tails from VBN1 (near weak inversion) at 11 uA a side, degeneration removed, pair W = 20 um;
+  (c) the replica fed 2.35 uA; these left +5.5 / -13.9 / +22.4 mV (tt / slow / fast). Trying M1 and its
+  replica at L = 0.5 um gained 2 mV and raised the peaking to 0.7 dB, so it was undone. (d) The CMFB's
+  side current centred at 10.5 uA, so that its error (the OTA needs 12.8 uA steered at ss, 10.2 uA at
+  ff) and the replica's DIBL (about +10 mV at ff) split the corners evenly.
+- Now: `ac`: +0.7 (tt), -19.2 (slow), +17.4 mV (fast); the row cm_offset is met, with under 1 mV to
+  spare at slow, on the nominal corners only (no mismatch run of this row). What is left to take out
+  is the DIBL of the replica (M1 at V_DS 0.97 V, the replica at its V_GS) and the CMFB's finite gm.
 
 ## F6. The main loop had 54 deg and Zt peaked 1.9 dB at code 0
 - Seen: `stab_dm` at tt: 53.9 deg at 24 MHz; `ac` at tt: peaking 1.94 dB at code 0, 1.01 dB at code 16.
@@ -78,27 +81,31 @@ on the project as it stood then, or `signoff run signoff/ctia.toml`.
 - Fix: every switch W >= 8 um (bit 4: 10 um), about 7 fF more at the output at code 31.
 - Shown by: `trim_ron`: the largest switch 419 / 531 / 366 Ohm (tt / slow / fast), under 700 Ohm.
 
-## F9. Zt at 100 kHz moves with the input level through the pseudo-resistor; open
+## F9. Zt at 100 kHz moved with the input level through the pseudo-resistor
 - Seen: pseudo-resistor block bench, 106 mV peak at 100 kHz across the stack: 11% second harmonic in
   the stack's current (tt), against 56% for a shared gate line. `large`: Zt at 100 kHz at i_d = 10 nA
-  peak is 1.75% under its 1 nA value at fast, 1.11% at slow, 0.74% at tt (row: 1%); the harmonics of
-  v_od stay under 0.5% (the even ones cancel between the sides).
+  peak 1.75% under its 1 nA value at fast, 1.11% at slow, 0.74% at tt (row: 1%); the harmonics of v_od
+  stayed under 0.5% (the even ones cancel between the sides).
 - Analysed: with the stack replaced by a linear 144 MOhm resistor (an experiment outside the project)
-  the change is 0.08%, so the stack causes it; yet the stack's own conductance at 100 kHz falls by only
-  3 to 5% from 10 to 106 mV, worth about 0.1% of Zt. What moves is the small-signal Zt: with the stack,
-  `ac` at fast gives 280.0 kOhm at 100 kHz against 278.6 at 1 MHz (272.3 with the linear resistor), a
-  2.8% bump from the gate drivers, whose G nodes (replica diode at 6.25 nA against the stack's and the
-  replica's gates) have their pole near 300 kHz; at 10 nA the bump flattens.
-- Attempt 1: the level shifter at 4 I0 (the replica left at I0): 1.92% at fast, worse, undone.
-- Next: give the G node its bandwidth without moving I_F (a smaller stack device, or a driver whose
-  output is not the replica diode itself), then cascode the B sinks. The row
-  largest_input_compression is pending.
+  the change was 0.08%, so the stack caused it; yet the stack's own conductance at 100 kHz falls by
+  only 3 to 5% from 10 to 106 mV, worth about 0.1% of Zt. What moved was the small-signal Zt: `ac` at
+  fast gave 280.0 kOhm at 100 kHz against 278.6 at 1 MHz (272.3 with the linear resistor), a bump from
+  the gate drivers, whose G nodes (the replica diode at 6.25 nA against the gates on G) have their pole
+  near 300 kHz, so G lagged T and V_GS moved with the signal through the stack's small capacitances.
+- Attempt 1: the level shifter at 4 I0 (the replica left at I0): 1.92% at fast, worse, undone (G's pole
+  is set by the replica diode, not by the shifter).
+- Attempt 2, the fix: a MIM from each pair's G to its T (88 fF; 20 fF gave 1.41%, 136 fF 0.24% at
+  fast), so that G follows T capacitively above the driver's pole while the driver sets V_GS at DC.
+- Shown by: `large`: 0.10 / 0.47 / 0.52% (tt / slow / fast), harmonics 0.20 / 0.31 / 0.14%.
+- Cost: start-up is slower, 69 / 92 / 46 us (tt / slow / fast; X is the last node to settle), and
+  96 to 134 us under mismatch at slow, against 200 us; 16 MIMs of 66 um2.
 
 ## F10. The pseudo-resistor's first bias started in 56 us
 - Seen: pseudo-resistor block bench: VPR settled in 56 us, the gate drivers in 84 us (DR9 asks 50 us).
 - Cause: one 6.25 nA branch charged the shared NB gate line of 16 sinks.
 - Fix: the NB diode is 8 units fed with 8 I0.
-- Shown by: `startup` at tt / slow / fast: 39.8 / 46.8 / 33.0 us for the whole macro.
+- Shown by: `startup` at tt / slow / fast: 39.8 / 46.8 / 33.0 us for the whole macro (before the G-T
+  MIMs of F9, which made it 69 / 92 / 46 us).
 
 ## F11. Two bench faults found while building the benches
 - `ac` at tt gave the same Zt at codes 16 and 31: `alterparam b4=1 b3=1 ...` sets only the first
