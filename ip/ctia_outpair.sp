@@ -8,9 +8,11 @@
 *   VBN1C     reference for the sinks' bottom drains, about 0.13 V (bias bank: 2.5 uA into 48 kOhm)
 *   VBP       gate bias of the boost amplifiers' PMOS tails (bias bank's PMOS reference)
 *   VDD       supply of the boost amplifiers only (M1's drain current comes through the trim array)
+*   (VDD and VBP are ports the plan did not list: the regulated sinks need them.)
 *
-* Operating point (tt, 1.8 V, 27 C, from benches/func.sp): I(M1) = 30 uA a side; S = VCM = 0.40 V;
-* G = S + V_GS1 = 1.02 V; bottom drain 0.13 V; cascode gate 0.77 V; boost amplifiers 2 uA a side.
+* Operating point (tt, 1.8 V, 27 C; benches/func.sp and benches/sink.sp): I(M1) = 28.4 uA a side
+* (the sinks' bottoms at 0.13 V give a little less than 8 x the 3.75 uA reference); S = 0.40 V, within
+* 1 mV of VCM; G = S + V_GS1 = 1.01 V; bottom drains 0.13 V; boost amplifiers 2 uA a side.
 *
 * Why a regulated cascode: S swings i/(2 pi f C2) = 106 mV a side at the largest input (10 nA peak
 * at 100 kHz) and sits at 0.36 V at the slow corner, so S reaches 0.25 V and lower with offset. A plain

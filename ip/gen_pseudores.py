@@ -9,7 +9,12 @@ changing a number here.
 
 N_PAIRS = 4        # N = 8 devices a side: linear range +-N U_T = +-207 mV at 27 C, above the 106 mV swing
 K_REP = 4          # replica diode = 4 stack units: I_F = I0/4 per stack device
-CTG_W = 6.5        # um: MIM from each pair's gate G to its tap T, about 20 fF
+CTG_W = 6.5        # um: MIM from each pair's gate G to its tap T, (6.5 + 0.15)^2 x 2 fF = 88 fF. The
+                   # driver's G node (the replica diode at 6.25 nA, 0.18 uS, against the gates on G) has
+                   # its pole near 300 kHz, so at 100 kHz G lagged T and V_GS moved with the signal:
+                   # Zt at 100 kHz changed 1.75 % between 1 and 10 nA at ff (benches/large.sp). With the
+                   # MIM, G follows T capacitively above the pole: 0.10 / 0.47 / 0.52 % (tt / ss / ff);
+                   # 20 fF gave 1.41 % at ff, 136 fF 0.24 %
 N_NB = 8           # NB diode = 8 sink units fed with 8 I0: charges the 16 sink gates within 25 us of power-up
 
 # (W, L) in um; every ratio below is a count of identical instances (nf = 1), never nf or m.
@@ -73,7 +78,7 @@ HEAD = f"""* ctia_pseudores: stacked MOS pseudo-resistor Rp across each C2 (X to
 * Known first-cut limit: the B sinks' output conductance (1 %/100 mV) unbalances MF/MP2, so G - T
 * drifts -26 mV/V with the tap at DC. Without the G-T MIM, the shifter's lag at 100 kHz gave the stack
 * current 11 % second harmonic at 106 mV peak (block bench); with it, the whole macro's Zt at 100 kHz
-* moves under 0.5 % between 1 and 10 nA (benches/large.sp). A cascode on the B sinks is still open.
+* moves under 0.6 % between 1 and 10 nA (benches/large.sp). A cascode on the B sinks is still open.
 *
 * Assumes: X held at VCM by the OTA, S driven by the follower M1 (low impedance); VPR from a PMOS
 * diode in the bias bank that tracks VDD; deep n-well of the stack at VDD (layout).

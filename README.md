@@ -29,8 +29,8 @@ Files: ip/ (one block a file; ip/ctia.sp is the top), benches/ (plain ngspice de
 tester's trim procedure, its lock-in and the ngspice-backed tester), tests/ (pytest), signoff/ (the
 sign-off configuration, the project's copy of the locked limits, the pending list), docs/
 (failures.md, review.md, bench-times.md). ip/ctia_cfb.sp, ip/ctia_trim.sp and ip/ctia_pseudores.sp are
-typed out by the scripts beside them (ip/gen_*.py) and say so; the other block files are written as
-SPICE directly.
+typed out by the scripts beside them (ip/gen_*.py) and say so; `make netlists` types them out again,
+and a pytest case checks that the committed files are what the scripts write.
 
 ## Results
 

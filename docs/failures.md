@@ -2,8 +2,9 @@
 
 Each entry: what was seen (bench, corner, figure), the cause, the fix, and the run that showed the fix.
 All figures are from the schematic (no layout is drawn yet). "Block bench" means a deck run by hand on
-one block outside CI; every other run named here is `signoff sim signoff/ctia.toml BENCH --corner C`
-on the project as it stood then, or `signoff run signoff/ctia.toml`.
+one block outside CI, whose deck is not in the repository; every other run named here is
+`signoff sim signoff/ctia.toml BENCH --corner C` on the project as it stood then, or
+`signoff run signoff/ctia.toml`.
 
 ## F1. The OTA's DC gain fell under 60 dB at the fast corner with a 2 MOhm CMFB divider
 - Seen: OTA block bench at ff, 1.98 V, 85 C: 58.9 dB with the plan's load (budget >= 60 dB, DR6).
