@@ -1,21 +1,16 @@
-# algid-ctia: simulation and checks.
-#   make sim    every bench at the typical corner, with its wall time (DR12), through `signoff sim`
-#   make test   what CI runs: pytest, then `signoff run` on each configuration in signoff/, then the
-#               pending list
-# signoff is a required tool of this project: only a run whose last line reads SIGNOFF PASS is signed off.
-
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := func ac noise power startup stab_dm stab_cmfb trim tempco ota pr sink trim_ron large
+BENCHES := func ac noise power startup stab_dm stab_cmfb stab_servo trim tempco ota pr sink trim_ron large
 
-.PHONY: sim test pytest signoff pending netlists
+.PHONY: sim test pytest signoff pending netlists crossings
 
 netlists:
 	$(PYTHON) ip/gen_cfb.py > ip/ctia_cfb.sp
 	$(PYTHON) ip/gen_trim.py > ip/ctia_trim.sp
 	$(PYTHON) ip/gen_pseudores.py > ip/ctia_pseudores.sp
 
+# every bench once at tt, with its wall time
 sim:
 	@mkdir -p build/sim
 	@printf '%-10s %8s  %s\n' bench ms 'figures at tt (schematic)'
@@ -25,6 +20,10 @@ sim:
 	  t1=$$(date +%s%N); \
 	  printf '%-10s %8d  %s\n' $$b $$(( (t1 - t0) / 1000000 )) "$$line"; \
 	done
+
+# outside CI: each block's shortest bench at the crossings, into doc/crossings.md
+crossings:
+	$(PYTHON) benches/crossings.py -j 6
 
 test: pytest signoff pending
 

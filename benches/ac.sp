@@ -7,8 +7,9 @@ algid-ctia ac: |Zt(f)| at trim codes 0, 16 and 31; band flatness, peaking, f_low
 * delta_mv:    DC offset of S's common mode from VCM, (v(SP) + v(SN))/2 - v(VCM) (DR5).
 .include ip/ctia.sp
 .param b4=0 b3=0 b2=0 b1=0 b0=0
+.param iref=10u
 Vdd vdd 0 {vdd}
-Iref vdd iref 10u
+Iref vdd iref {iref}
 Rref vdd iref 10meg
 Vb4 tb4 0 {b4*vdd}
 Rb4 tb4 trim4 1k

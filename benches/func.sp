@@ -5,9 +5,10 @@ algid-ctia func: Zt at 1 MHz from a transient of the whole macro, sensor model, 
 .include ip/ctia.sp
 .param iamp=10n ftest=1e6 tramp=3u
 .csparam vsup={vdd}
+.param iref=10u
 Vdd vdd 0 {vdd}
 * bench reference: 10 uA into IREF from a current source with 10 MOhm across it
-Iref vdd iref 10u
+Iref vdd iref {iref}
 Rref vdd iref 10meg
 * trim pins at code 16 (10000), driven from VDD or VSS through 1 kOhm
 Vb4 tb4 0 {vdd}

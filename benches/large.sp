@@ -8,8 +8,9 @@ algid-ctia large: the largest input, i_d = 10 nA peak at 100 kHz, against 1 nA (
 *   s_min_mv      lowest voltage at S (either side) at 10 nA
 .include ip/ctia.sp
 .param iamp=10n ftest=100e3 tramp=20u
+.param iref=10u
 Vdd vdd 0 {vdd}
-Iref vdd iref 10u
+Iref vdd iref {iref}
 Rref vdd iref 10meg
 Vb4 tb4 0 {vdd}
 Rb4 tb4 trim4 1k

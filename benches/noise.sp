@@ -2,8 +2,9 @@ algid-ctia noise: input-referred differential current noise at 10 MHz, mid code
 * Output differential noise from .noise, divided by |Zt| at the same frequency from an .ac in this
 * deck (not .noise's inoise, whose source is not i_d). Default solver: KLU breaks .noise.
 .include ip/ctia.sp
+.param iref=10u
 Vdd vdd 0 {vdd}
-Iref vdd iref 10u
+Iref vdd iref {iref}
 Rref vdd iref 10meg
 Vb4 tb4 0 {vdd}
 Rb4 tb4 trim4 1k

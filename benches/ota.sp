@@ -5,12 +5,14 @@ algid-ctia ota: the OTA's differential gain with its real load (CMFB divider, M1
 * the OTA's offset does not rail it; the AC input is differential, 1 V.
 *   a0_db      gain v(G_n - G_p)/v(INP - INN) at 100 Hz (the plan: >= 60 dB with the sense attached, DR6)
 *   gbw_mhz    frequency where that gain falls to 0 dB
+.param iref=10u
 Vdd vdd 0 {vdd}
-Iref vdd iref 10u
+Iref vdd iref {iref}
 Rref vdd iref 10meg
-XBIAS vdd 0 iref vcm vref vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
+XBIAS vdd 0 iref vcm vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
 XOTA vdd 0 inp inn gn gp cmc vbp vbpc vbnc vbn ctia_ota
 XCMFB vdd 0 gp gn vref cmc vbn1 vbpc ctia_cmfb
+XSERVO vdd 0 sp sn vcm vref vbp ctia_cmservo
 XOUT vdd 0 gp gn sp sn vdd vdd vbn1 vbn1c vbp ctia_outpair
 * estimated wire loads, as in ip/ctia.sp
 CWGP gp 0 20f

@@ -1,7 +1,8 @@
 algid-ctia power: VDD x (I(VDD) + IREF) from a settled transient, mid code, no signal
 .include ip/ctia.sp
+.param iref=10u
 Vdd vdd 0 {vdd}
-Iref vdd iref 10u
+Iref vdd iref {iref}
 Rref vdd iref 10meg
 Vb4 tb4 0 {vdd}
 Rb4 tb4 trim4 1k

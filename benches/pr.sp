@@ -5,10 +5,11 @@ algid-ctia pr: the stacked pseudo-resistor, X to S, with its bias from ctia_bias
 *   i_sat_na      the lesser |current| at S - X = +-290 mV: the stack's linear current, which must
 *                 reach >= 1 nA in both directions (a shared gate line gives about 0.25 nA one way)
 .csparam vsup={vdd}
+.param iref=10u
 Vdd vdd 0 {vdd}
-Iref vdd iref 10u
+Iref vdd iref {iref}
 Rref vdd iref 10meg
-XBIAS vdd 0 iref vcm vref vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
+XBIAS vdd 0 iref vcm vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
 XPR vdd 0 xp xn sp sn vpr ctia_pseudores
 Vxp xp 0 {2*vdd/9}
 Vxn xn 0 {2*vdd/9}

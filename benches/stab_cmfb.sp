@@ -5,8 +5,9 @@ algid-ctia stab_cmfb: phase margin of the common-mode feedback loop, broken at C
 *   run 1, voltage:  T_v = -v(CMCD) / v(CMC)
 *   run 2, current:  T_i = -i_DL / (1 + i_DL)    (i_DL: current from the CMFB side to the OTA side)
 *   T = (T_v T_i - 1) / (T_v + T_i + 2);  pm_deg = 180 - |phase of T| at |T| = 1.
+.param iref=10u
 Vdd vdd 0 {vdd}
-Iref vdd iref 10u
+Iref vdd iref {iref}
 Rref vdd iref 10meg
 Vb4 tb4 0 {vdd}
 Rb4 tb4 trim4 1k
@@ -22,11 +23,12 @@ Cop outp 0 200f
 Con outn 0 200f
 XOTA vdd 0 inp inn gn gp cmc vbp vbpc vbnc vbn ctia_ota
 XCMFB vdd 0 gp gn vref cmcd vbn1 vbpc ctia_cmfb
+XSERVO vdd 0 sp sn vcm vref vbp ctia_cmservo
 XOUT vdd 0 gp gn sp sn outp outn vbn1 vbn1c vbp ctia_outpair
 XTRIM vdd 0 outp outn trim4 trim3 trim2 trim1 trim0 ctia_trim
 XCFB 0 inp inn sp sn ctia_cfb
 XPR vdd 0 inp inn sp sn vpr ctia_pseudores
-XBIAS vdd 0 iref vcm vref vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
+XBIAS vdd 0 iref vcm vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
 CWXP inp 0 20f
 CWXN inn 0 20f
 CWGP gp 0 20f

@@ -7,8 +7,9 @@ algid-ctia stab_dm: phase margin of the differential signal loop, broken at G_p 
 *   run 2, current:  T_i = -i_DG,dm / (1 + i_DG,dm)    (i_DG: current from the OTA side to the G side)
 *   T = (T_v T_i - 1) / (T_v + T_i + 2);  pm_deg = 180 - |phase of T| at |T| = 1.
 * Mid trim code; sensor model and 200 fF loads; bias from IREF as in every bench.
+.param iref=10u
 Vdd vdd 0 {vdd}
-Iref vdd iref 10u
+Iref vdd iref {iref}
 Rref vdd iref 10meg
 Vb4 tb4 0 {vdd}
 Rb4 tb4 trim4 1k
@@ -25,11 +26,12 @@ Con outn 0 200f
 * ---- the macro, wired leaf by leaf (as ip/ctia.sp) ----
 XOTA vdd 0 inp inn dgn dgp cmc vbp vbpc vbnc vbn ctia_ota
 XCMFB vdd 0 gp gn vref cmc vbn1 vbpc ctia_cmfb
+XSERVO vdd 0 sp sn vcm vref vbp ctia_cmservo
 XOUT vdd 0 gp gn sp sn outp outn vbn1 vbn1c vbp ctia_outpair
 XTRIM vdd 0 outp outn trim4 trim3 trim2 trim1 trim0 ctia_trim
 XCFB 0 inp inn sp sn ctia_cfb
 XPR vdd 0 inp inn sp sn vpr ctia_pseudores
-XBIAS vdd 0 iref vcm vref vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
+XBIAS vdd 0 iref vcm vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
 * estimated wire loads, as in ip/ctia.sp
 CWXP inp 0 20f
 CWXN inn 0 20f

@@ -2,8 +2,9 @@ algid-ctia startup: supply and IREF ramp from zero, mid code; time until every o
 * common-mode node stays within 5 mV of its end value (the value at the end of the 400 us record).
 * VDD ramps from 0 to {vdd} in 2 us and the 10 uA reference (10 MOhm across it) ramps with it.
 .include ip/ctia.sp
+.param iref=10u
 Vdd vdd 0 pwl(0 0 2u {vdd})
-Iref vdd iref pwl(0 0 2u 10u)
+Iref vdd iref pwl(0 0 2u {iref})
 Rref vdd iref 10meg
 Rb4 vdd trim4 1k
 Rb3 0 trim3 1k

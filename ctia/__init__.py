@@ -1,1 +1,0 @@
-"""algid-ctia: the tester's trim procedure, its lock-in and the ngspice-backed tester."""

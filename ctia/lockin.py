@@ -1,15 +1,3 @@
-"""Lock-in: amplitude and phase of one tone in a record.
-
-ngspice writes its transient points at uneven times, so the record is first resampled to a uniform
-grid of whole cycles, then multiplied by cos and sin of the tone and averaged:
-
-    I = (2/T) int y(t) cos(w t) dt,   Q = (2/T) int y(t) sin(w t) dt
-    y(t) ~ A cos(w t + phi)  =>  A = sqrt(I^2 + Q^2),  phi = atan2(-Q, I)
-
-A record that is too short, not increasing in time, or holds a non-finite value is refused
-(ValueError): a reading that can't be made is never a zero.
-"""
-
 import math
 
 import numpy as np

@@ -1,25 +1,3 @@
-"""The ngspice-backed tester: the production trim of ctia/trim.py run on the transistor netlist.
-
-One ngspice session a part (so that a mismatch draw holds across codes: the codes are set with
-alterparam and reset), driven through a pipe. Each measurement:
-  - sets the trim pins (driven from VDD or VSS through 1 kOhm) with alterparam, then reset;
-  - runs a transient with the sensor model on each input (current source, 0.5 pF to VSS, 10 MOhm to
-    VCM) carrying a 1 MHz differential test tone of 10 nA peak (i_d), ramped in over 3 us, and 200 fF on
-    each output;
-  - writes a fresh record (file named by the request number, removed before the run) holding v_od,
-    i_d = i(INP) - i(INN) and the trim pins;
-  - takes |Zt| = |v_od| / |i_d| from the lock-in over the last 10 cycles, and reads the code back from
-    the pins.
-ngspice's devices are silent in transient, so its readings are marked noiseless (ctia/trim.py allows the
-10-cycle reading for such a source only).
-
-Command benches (signoff): run from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR set:
-    python3 -m ctia.tester trim     prints zt_pre_kohm, code, zt_kohm
-    python3 -m ctia.tester tempco   trims at 27 C, then prints dev_pct over -20, 27 and 85 C
-The exit status is non-zero when a simulation fails or a record can't be read.
-"""
-
 import math
 import os
 import queue
@@ -206,16 +184,12 @@ def signoff_tester():
 
 
 def run_trim(tester):
+    """Trim one part; a part that fails its procedure raises PartFailed and prints no zt_kohm."""
     result = trim.Procedure(tester).run()
     if result.zt_pre_ohm is not None:
         print(f"zt_pre_kohm = {result.zt_pre_ohm / 1e3:.3f}")
     if not result.passed:
-        print(f"trim_note = part failed: {result.reason}", file=sys.stderr)
-        last = result.readings[-1] if result.readings else None
-        if last is not None and last.zt_ohm is not None and math.isfinite(last.zt_ohm):
-            print(f"code = {last.code}")
-            print(f"zt_kohm = {last.zt_ohm / 1e3:.3f}")
-        return result
+        raise trim.PartFailed(f"part rejected: {result.reason}")
     print(f"code = {result.code}")
     print(f"zt_kohm = {result.zt_ohm / 1e3:.3f}")
     return result
@@ -229,8 +203,6 @@ def main(argv):
         tester = signoff_tester()
         result = run_trim(tester)
         if argv[1] == "tempco":
-            if not result.passed:
-                raise TesterError("the part failed its trim at 27 C; no tempco")
             worst = abs(result.zt_ohm / trim.ZT_TARGET_OHM - 1.0)
             for temp in (-20, 85):
                 tester.set_temp(temp)

@@ -1,26 +1,3 @@
-"""The tester's gain-trim procedure for algid-ctia, as a test engineer would write it.
-
-The trim array sets the drain load of each side to G(code) = G0 (1.2 - code/80), code 0..31
-(architecture.md, Trim array), and Zt is proportional to 1/G(code) because Rd sits outside the loop.
-A higher code therefore gives a higher Zt; code 16 is nominal (G = G0).
-
-Steps for one part:
-  1. Set code 16 and measure Zt16 at 1 MHz.
-  2. Predict code = round(80 (1.2 - Zt16 / 300 kOhm)) and clamp it to 0..31. A prediction beyond the
-     range is not a failure by itself: the part is judged on the measurement at the clamped code.
-  3. Set the code and measure. Hold the measured ratio Zt(k)/Zt(16) to G(16)/G(k) within 1%:
-     a stuck or swapped trim bit moves it further than that.
-  4. Only where the prediction lay near a half step, also measure the neighbour and keep the closer.
-  5. Verify: the kept measurement must lie within the guard band around 300 kOhm.
-
-Every reading is checked before use. A missing, garbled (non-finite), stale (answers another request),
-mis-echoed (the code read back from the pins is not the one set) or implausible reading fails the part,
-and so does a production reading integrated for less than 1 ms: on silicon the sinks, Rd and the leaks
-give about 0.2 pA/rtHz at 1 MHz, so a 10 us (10-cycle) reading of a 10 nA tone has about 0.63% rms
-error, too much for the 1% ratio check; 1 ms brings it to about 0.06%. The 8-to-10-cycle reading is
-kept for ngspice alone, whose devices are silent in transient; such a reading says so (noiseless).
-"""
-
 import math
 from dataclasses import dataclass, field
 
@@ -31,6 +8,9 @@ GUARD_BAND = 0.025            # tester's verification band, inside the specifica
 RATIO_TOLERANCE = 0.01        # measured Zt(k)/Zt(16) against G(16)/G(k)
 HALF_STEP_WINDOW = 0.35       # |prediction - code| above this measures the neighbour too
 PLAUSIBLE_OHM = (150e3, 600e3)  # outside this a reading is not a working part's
+# On silicon the sinks, Rd and the leaks give about 0.2 pA/rtHz at 1 MHz: a 10 us reading of a 10 nA
+# tone errs by about 0.63 % rms, too much for the 1 % ratio check, and 1 ms brings it to 0.06 %.
+# Only a noiseless simulator may read for less.
 MIN_PRODUCTION_INTEGRATION_S = 1e-3
 
 

@@ -22,11 +22,12 @@
 .subckt ctia VDD VSS INP INN OUTP OUTN VCM IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 XOTA VDD VSS INP INN GN GP CMC VBP VBPC VBNC VBN ctia_ota
 XCMFB VDD VSS GP GN VREF CMC VBN1 VBPC ctia_cmfb
+XSERVO VDD VSS SP SN VCM VREF VBP ctia_cmservo
 XOUT VDD VSS GP GN SP SN OUTP OUTN VBN1 VBN1C VBP ctia_outpair
 XTRIM VDD VSS OUTP OUTN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ctia_trim
 XCFB VSS INP INN SP SN ctia_cfb
 XPR VDD VSS INP INN SP SN VPR ctia_pseudores
-XBIAS VDD VSS IREF VCM VREF VBP VBPC VBN VBNC VBN1 VBN1C VPR ctia_bias
+XBIAS VDD VSS IREF VCM VBP VBPC VBN VBNC VBN1 VBN1C VPR ctia_bias
 * ---- estimated wire loads (not extracted) ----
 * X: 30 um of metal 2 to the input pair plus the C2 top-plate strap, about 20 fF a side
 CWXP INP VSS 20f

@@ -23,7 +23,7 @@
 * VBP the OTA's tail finger at the same density, the VREF replica one 5 um finger of M1.
 * No start-up circuit: every branch hangs from IREF, which the macro does not make itself.
 
-.subckt ctia_bias VDD VSS IREF VCM VREF VBP VBPC VBN VBNC VBN1 VBN1C VPR
+.subckt ctia_bias VDD VSS IREF VCM VBP VBPC VBN VBNC VBN1 VBN1C VPR
 * ---- VBN: IREF itself in one OTA folding-sink unit (L = 4, W = 2); VBN is that diode's voltage
 * through a 500 kOhm / 0.5 pF low-pass (640 kHz; no DC current in the resistor), so noise and pickup on
 * the IREF pin do not reach the OTA's sinks and the CMFB tail directly ----
@@ -63,17 +63,6 @@ XRC8 VCM RC8 VSS sky130_fd_pr__res_high_po w=0.35 l=39.15
 XRC9 RC8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=39.15
 * 0.5 pF MIM on VCM (w = l = 15.7 um): holds VCM against the sensors' common-mode pickup
 XCVCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-* ---- VREF: one 5 um finger of M1 (L = 0.35, body at its source in an isolated p-well) at M1's
-* density with its source at VCM: VREF = VCM + V_GS1, so the CMFB sets S_cm = VCM + delta with delta
-* only the replica's and the CMFB's errors (DR5). M1's sinks give 28.2 uA, 2.35 uA a finger (their
-* bottoms sit at 0.13 V against the VBN1 diode's 0.63 V), so the replica is fed 2.35 uA (W = 9.4 um of
-* the VBP reference) rather than 2.5; what remains is DIBL (M1 at V_DS 0.97 V, the replica at its
-* V_GS), about 10 mV at the fast corner (docs/failures.md).
-* The replica's current leaves VCM again through one VBNQ unit (2.5 uA), so the divider carries only
-* the two mirrors' difference, 0.15 uA (9 mV on the 62 kOhm Thevenin: VCM is 0.39 V at tt) ----
-XMP5 VREF VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=9.4 nf=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
-XMR VREF VREF VCM VCM sky130_fd_pr__nfet_01v8 L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMN3 VCM VBNQ VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- VPR: 2.5 uA (one VBNQ unit) -> 10:1 PMOS -> 5:1 NMOS -> 50 nA in the VPR diode, 8 units of the
 * pseudo-resistor's source unit (W = 1, L = 10), so each unit there carries I0 = 6.25 nA and each stack
 * device I_F = I0/4: Rp = 8 U_T / I_F = 132 MOhm at 27 C. Whole-unit ratios only. ----

@@ -1,5 +1,3 @@
-"""Known-answer tests of the lock-in (ctia/lockin.py)."""
-
 import math
 
 import numpy as np

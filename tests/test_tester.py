@@ -1,9 +1,3 @@
-"""The ngspice-backed tester's reading of its records (ctia/tester.py), with a stand-in for ngspice.
-
-The stand-in session writes the record that ngspice's wrdata would write (time and value pairs for
-v_od, i_d and the five trim pins), so these tests need no simulator.
-"""
-
 import math
 import os
 
@@ -95,3 +89,31 @@ def test_sign_slip_fails(tmp_path):
     tst = make_tester(tmp_path, phase=math.pi)
     with pytest.raises(tester.TesterError):
         tst.measure(16, 1)
+
+
+class ClosingTester:
+    """An NgspiceTester on the stand-in session, as main() gets it from signoff_tester()."""
+
+    def __new__(cls, tmp_path, **kw):
+        tst = make_tester(tmp_path, **kw)
+        tst.close = lambda: None
+        return tst
+
+
+def test_rejected_part_fails_the_trim_command(tmp_path, monkeypatch, capsys):
+    # the pins always read code 16, so the procedure refuses the reading at the predicted code
+    monkeypatch.setattr(tester, "signoff_tester", lambda: ClosingTester(tmp_path, zt=330e3))
+    status = tester.main(["tester", "trim"])
+    out, err = capsys.readouterr()
+    assert status != 0
+    assert "zt_kohm" not in out.replace("zt_pre_kohm", "")
+    assert "part rejected" in err and "pins read back code 16" in err
+
+
+def test_passing_part_prints_its_trimmed_zt(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(tester, "signoff_tester", lambda: ClosingTester(tmp_path, zt=300e3))
+    status = tester.main(["tester", "trim"])
+    out, _ = capsys.readouterr()
+    assert status == 0
+    assert "code = 16" in out
+    assert "zt_kohm = 300.0" in out

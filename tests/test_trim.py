@@ -1,5 +1,3 @@
-"""Short tests of the tester's trim procedure (ctia/trim.py) against simulated parts."""
-
 import math
 import random
 
