@@ -46,10 +46,18 @@ XMPC VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd
 * ---- VBN1: 3.75 uA (15 um VBP copy) into 1/8 of a sink bottom (7.5 um / 2 um, one finger) ----
 XMP3 VBN1 VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMN1R VBN1 VBN1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-* ---- VBN1C: 2.5 uA into 48 kOhm of res_high_po (l = 51 um, w = 0.35): 0.13 V, where a
-* near-weak-inversion sink bottom is saturated (> 4 U_T) with the most room left for its cascode ----
-XMP4 VBN1C VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRN1C VBN1C VSS VSS sky130_fd_pr__res_high_po w=0.35 l=51
+* ---- VBN1C: a triode replica of the sinks' bottoms. Two VBN1 reference fingers (7.5 um / 2 um, gate
+* at VBN1) are fed from a 25.5 um VBP copy, and their drain settles where they carry that current,
+* about 0.92 of the VBN1 diode's. That is near 0.12 V at every corner. Each sink's bottom is 8 such
+* fingers held at VBN1C, so it carries 4 times the replica's current and follows IREF. The copy gives
+* 6.9 uA, 8% over its width ratio, because its drain sits 0.5 V below the VBN1 diode's. Note that
+* VBN1C is steep in this width: half a micron more raises it by about 15 mV. The 2 pF MIM keeps each
+* boost amplifier's tail, which reaches VBN1C through the amplifier's reference input, off the other
+* side. ----
+XMP4 VBN1C VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=25.5 nf=3 ad=4.93 as=4.93 pd=18.16 ps=18.16
+XMN1C1 VBN1C VBN1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN1C2 VBN1C VBN1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XCN1C VBN1C VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * ---- VCM: nine equal 40 kOhm res_high_po units (l = 39.15 um), two below the tap: 2/9 VDD, a ratio
 * of like units that holds at every res corner and temperature (DR4); 5 uA; Thevenin 62 kOhm ----
 XRC1 VDD RC1 VSS sky130_fd_pr__res_high_po w=0.35 l=39.15
