@@ -1,7 +1,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := func ac noise power startup stab_dm stab_cmfb stab_servo trim tempco ota pr sink trim_ron large
+BENCHES := func ac noise power startup stab_dm stab_cmfb stab_servo stab_sink trim tempco ota pr sink trim_ron large
 
 .PHONY: sim test pytest signoff pending netlists crossings
 

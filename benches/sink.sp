@@ -13,7 +13,7 @@ algid-ctia sink: output resistance of the output pair's current sinks over S's s
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
 Rref vdd iref 10meg
-XBIAS vdd 0 iref vcm vref vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
+XBIAS vdd 0 iref vcm vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
 XOUT vdd 0 0 0 sp sn vdd vdd vbn1 vbn1c vbp ctia_outpair
 Vsp sp 0 0.4 ac 1
 Vsn sn 0 0.4

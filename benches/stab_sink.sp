@@ -33,12 +33,13 @@ Con outn 0 200f
 * ---- the macro, wired leaf by leaf (as ip/ctia.sp), the output pair as two halves ----
 XOTA vdd 0 inp inn gn gp cmc vbp vbpc vbnc vbn ctia_ota
 XCMFB vdd 0 gp gn vref cmc vbn1 vbpc ctia_cmfb
+XSERVO vdd 0 sp sn vcm vref vbp ctia_cmservo
 XSIDEP vdd 0 gp sp outp amp cas vbn1 vbn1c vbp ctia_outpair_side
 XSIDEN vdd 0 gn sn outn ampn casn vbn1 vbn1c vbp ctia_outpair_side
 XTRIM vdd 0 outp outn trim4 trim3 trim2 trim1 trim0 ctia_trim
 XCFB 0 inp inn sp sn ctia_cfb
 XPR vdd 0 inp inn sp sn vpr ctia_pseudores
-XBIAS vdd 0 iref vcm vref vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
+XBIAS vdd 0 iref vcm vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
 * estimated wire loads, as in ip/ctia.sp
 CWXP inp 0 20f
 CWXN inn 0 20f
