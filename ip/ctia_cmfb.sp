@@ -24,9 +24,11 @@ XMA DA M TL VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=
 XMB CMC VREF TL VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * TAIL
-* V_dsat about 0.1 V: the pair's sources sit only 0.3 V up
-XMTA TL VB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=21 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58
-XMTB TL VB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=21 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58
+* V_dsat about 0.1 V: the pair's sources sit only 0.3 V up. VB is the gate of the self-cascoded VBN1
+* diode, whose bottom finger carries 3.75 uA at 0.89 of its saturated current; a saturated device at
+* VB runs about 12 % denser, so 2 x 18.7 um gives 21 uA.
+XMTA TL VB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=35.7 nf=1 ad=10.353 as=10.353 pd=71.98 ps=71.98
+XMTB TL VB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=35.7 nf=1 ad=10.353 as=10.353 pd=71.98 ps=71.98
 
 * LOADS
 * the OTA's steered sources at the same density; the cascodes put the load's drain where the steered

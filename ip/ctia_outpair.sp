@@ -24,22 +24,25 @@ XM1_11 D G S S sky130_fd_pr__nfet_01v8 L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 
 XM1_12 D G S S sky130_fd_pr__nfet_01v8 L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * SINK
-* The bottom is 8 fingers of the VBN1 reference device (7.5 um / 2 um) and runs just inside triode
-* at V_DS = VBN1C, about 0.12 V. The bias bank's replica of two such fingers sets that voltage, so
-* the sink carries 4 times the replica's current at every corner.
-XMB B VBN1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=60 nf=8 ad=8.7 as=10.875 pd=32.32 ps=40.4
-XMC S CAS B VSS sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=4 ad=8.7 as=13.05 pd=31.16 ps=46.74
+* The bottom is 8 fingers of the bias bank's VBN1 finger (15 um / 2 um) with its drain held at
+* VBN1C, about 80 mV, by the boost amplifier: the same V_GS and V_DS as that finger, so 8 x 3.75 =
+* 30 uA at every corner, at 0.85 of the saturated current. A low drain leaves the cascode room when S
+* is at the bottom of its swing (0.23 V at ff, 1.62 V, 85 C, cap low). The cascode is short and
+* narrow (40 um / 0.5 um) so that its gate loads the boost amplifier little.
+XMB B VBN1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=120 nf=8 ad=17.4 as=21.75 pd=62.32 ps=77.9
+XMC S CAS B VSS sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=21.16 ps=31.74
 
 * BOOST AMPLIFIER
-* PMOS pair because its inputs sit near 0.12 V. The long pair and loads give 45 to 50 dB of loop
-* gain, which the hot corners at 1.62 V need when S is at the bottom of its swing.
-XMT T VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=16 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
+* PMOS pair because its inputs sit near 80 mV. The long pair and loads give 44 to 49 dB of loop gain.
+* The tail is 8 uA: above the amplifier's pole the sink looks like a capacitance 1/(omega_T r_oc) at S,
+* and at 4 uA with 0.5 pF its change over S's swing gave 0.9 % compression at 100 kHz (ff, 1.62 V,
+* 85 C, cap low); at 8 uA with 0.3 pF the crossover is 7 to 12 MHz and the compression 0.4 %.
+XMT T VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=32 nf=2 ad=4.64 as=9.28 pd=16.58 ps=33.16
 XMAP AMP B T T sky130_fd_pr__pfet_01v8 L=4 W=16 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
 XMAR M VBN1C T T sky130_fd_pr__pfet_01v8 L=4 W=16 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
 XMLR M M VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLP AMP M VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Without this MIM the loop crosses over near 20 MHz with under 30 degrees of margin, because the
-* long pair and mirror are slow. With it the crossover is 4 to 7 MHz. A larger value adds
-* capacitance at S.
-XCC AMP VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* Without this MIM the loop crosses over above 20 MHz with under 30 degrees of margin, because the
+* long pair and mirror are slow; with 0.3 pF the margin is 55 degrees or more.
+XCC AMP VSS sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 .ends ctia_outpair_side

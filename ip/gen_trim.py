@@ -5,13 +5,17 @@ import math
 # DESIGN CONSTANTS
 # G(code) = G0 (1.2 - code/80) a side: base branch 80 R0/65 always on, bit k branch 80 R0/2^k in series
 # with its own PMOS switch at VDD, opened by T_k = 1.
-R0 = 14.13e3       # Ohm, Rd at code 16, centred on the untrimmed Zt of benches/func.sp at tt
-W_RES = 0.35       # um, least poly capacitance at the output
+R0 = 13.95e3       # Ohm, Rd at code 16: benches/func.sp's untrimmed Zt at the highest and lowest corners
+                   # lies about equally inside 244 and 360 kOhm
+W_RES = 0.7        # um: the kit's poly width bias with the fet corner (rbody_dw = 2e6 sw_polycd, 11 nm an
+                   # edge) moves a 0.35 um line by 3.4 %, and Rd alone then spread 1.5 : 1 over the corners,
+                   # past the trim's reach; 0.7 um moves 1.6 %. 1 um would move 1.1 % but its poly
+                   # capacitance at the output costs about 0.6 dB more of band flatness at code 31.
 N_SEG0 = 32        # units in bit 0, N_SEG0/2^k in bit k: one unit everywhere, so heads track
 N_BASE = 2         # base units in parallel, the bit unit's length
 GRID = 0.005       # um
 
-# Every switch stays under 1 % of the smallest branch it serves (bit 4, 70.7 kOhm) at ss, 1.62 V,
+# Every switch stays under 1 % of the smallest branch it serves (bit 4, 80 R0/16 = 69.8 kOhm) at ss, 1.62 V,
 # -20 C. Binary-scaled widths would keep R_on/R equal but reach 8.3 kOhm on bit 0 there.
 SW_L = 0.15
 SW_W = {4: 10.0, 3: 8.0, 2: 8.0, 1: 8.0, 0: 8.0}      # um
