@@ -4,7 +4,7 @@ algid-ctia ac: |Zt(f)| at trim codes 0, 16 and 31; band flatness, peaking, f_low
 * peak_db:     largest 20 log |Zt(f)/Zt(1 MHz)| at any frequency of the sweep (0 at 1 MHz itself).
 * f_low_khz:   the highest of the three codes' low -3 dB corners (the frequency below 1 MHz where
 *              |Zt| is 3 dB under its 1 MHz value).
-* delta_mv:    DC offset of S's common mode from VCM, (v(SP) + v(SN))/2 - v(VCM) (DR5).
+* delta_mv:    DC offset of S's common mode from VCM, (v(SP) + v(SN))/2 - v(VCM).
 .include ip/ctia.sp
 .param b4=0 b3=0 b2=0 b1=0 b0=0
 .param iref=10u
@@ -38,7 +38,7 @@ set num_threads=1
 op
 let delta_mv = ((v(xdut.sp) + v(xdut.sn))/2 - v(vcm))*1000
 echo "delta_mv = $&delta_mv"
-* ---- code 0 ----
+* CODE 0
 alterparam b4=0
 alterparam b3=0
 alterparam b2=0
@@ -63,7 +63,7 @@ echo "zt_1m_kohm_code0 = $&zk"
 echo "band_dev_db_code0 = $&dev"
 echo "peak_db_code0 = $&pk"
 echo "f_low_khz_code0 = $&flk"
-* ---- code 16 ----
+* CODE 16
 alterparam b4=1
 alterparam b3=0
 alterparam b2=0
@@ -88,7 +88,7 @@ echo "zt_1m_kohm_code16 = $&zk"
 echo "band_dev_db_code16 = $&dev"
 echo "peak_db_code16 = $&pk"
 echo "f_low_khz_code16 = $&flk"
-* ---- code 31 ----
+* CODE 31
 alterparam b4=1
 alterparam b3=1
 alterparam b2=1
@@ -113,7 +113,8 @@ echo "zt_1m_kohm_code31 = $&zk"
 echo "band_dev_db_code31 = $&dev"
 echo "peak_db_code31 = $&pk"
 echo "f_low_khz_code31 = $&flk"
-* ---- the worst of the three codes (each analysis is its own plot: ac1, ac2, ac3) ----
+* WORST OF THE THREE CODES
+* each analysis is its own plot: ac1, ac2, ac3
 let band = ac1.dev
 if ac2.dev > band
   let band = ac2.dev

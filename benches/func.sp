@@ -1,7 +1,7 @@
 algid-ctia func: Zt at 1 MHz from a transient of the whole macro, sensor model, mid code
 * i_d = 10 nA peak at 1 MHz, ramped in over 3 us; Zt = |v_od| / |i_d| by lock-in over the last 10
 * cycles (the record after 5 us, linearised to a uniform grid). Also prints G's spare headroom and the
-* DC level of S (architecture.md, DC window).
+* DC level of S.
 .include ip/ctia.sp
 .param iamp=10n ftest=1e6 tramp=3u
 .csparam vsup={vdd}
@@ -50,7 +50,7 @@ let gtop = vecmax(v(xdut.gp))
 if vecmax(v(xdut.gn)) > gtop
   let gtop = vecmax(v(xdut.gn))
 end
-* spare headroom at G: the OTA's top side needs about 0.35 V below VDD (architecture.md, DC window)
+* spare headroom at G: the OTA's top side needs about 0.35 V below VDD
 let g_spare_mv = (vsup - 0.35 - gtop)*1000
 let s_mv = mean(v(xdut.sp) + v(xdut.sn))/2*1000
 let delta_mv = s_mv - mean(v(vcm))*1000

@@ -1,7 +1,6 @@
 algid-ctia large: the largest input, i_d = 10 nA peak at 100 kHz, against 1 nA (linearity at S)
-* S swings i/(2 pi f C2), about 106 mV a side here; the sink must keep its output resistance and the
-* pseudo-resistor its linearity over that swing (DR8; review cases on the pseudo-resistor and the DC
-* window). Two transients of the whole macro, mid code, the tone ramped in over 2 cycles; lock-in over
+* S swings i/(2 pi f C2), about 106 mV a side here (125 mV with cap low); the sink must keep its
+* output resistance and the pseudo-resistor its linearity over that swing. Two transients of the whole macro, mid code, the tone ramped in over 2 cycles; lock-in over
 * cycles 5 to 8 (plots: tran1 and tran3 are the transients, tran2 and tran4 their uniform copies). Prints:
 *   compress_pct  |Zt(10 nA)/Zt(1 nA) - 1| x 100, the fundamental
 *   hd_pct        sqrt(H2^2 + H3^2)/H1 x 100 of v_od at 10 nA
@@ -33,7 +32,7 @@ XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
 .control
 set num_threads=1
 let w = 2*3.141592653589793*100e3
-* ---- 10 nA ----
+* 10 NA
 tran 20n 80u 40u 20n
 let smin = vecmin(v(xdut.sp))
 if vecmin(v(xdut.sn)) < smin
@@ -48,7 +47,7 @@ let h2 = mag(mean(vod*cos(2*w*time)) - j(mean(vod*sin(2*w*time))))
 let h3 = mag(mean(vod*cos(3*w*time)) - j(mean(vod*sin(3*w*time))))
 let hd_pct = sqrt(h2*h2 + h3*h3)/h1*100
 let s_min_mv = tran1.smin*1000
-* ---- 1 nA ----
+* 1 NA
 alterparam iamp=1n
 reset
 tran 20n 80u 40u 20n

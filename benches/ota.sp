@@ -3,7 +3,7 @@ algid-ctia ota: the OTA's differential gain with its real load (CMFB divider, M1
 * them (drains at VDD, sinks from the bank), ctia_bias from IREF. The inputs sit at VCM plus a DC
 * correction that a slow bench loop (1 GOhm, 1 F: no effect above a nHz) derives from the outputs, so
 * the OTA's offset does not rail it; the AC input is differential, 1 V.
-*   a0_db      gain v(G_n - G_p)/v(INP - INN) at 100 Hz (the plan: >= 60 dB with the sense attached, DR6)
+*   a0_db      gain v(G_n - G_p)/v(INP - INN) at 100 Hz (at least 60 dB with the CMFB divider attached)
 *   gbw_mhz    frequency where that gain falls to 0 dB
 .param iref=10u
 Vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 algid-ctia pr: the stacked pseudo-resistor, X to S, with its bias from ctia_bias
 * X held at VCM (2/9 VDD), S swept by a source from VCM - 0.3 V to VCM + 0.3 V; side P.
-*   rp_mohm       small-signal Rp at S = X (the plan: 100 to 250 MOhm at every corner)
+*   rp_mohm       small-signal Rp at S = X (100 to 250 MOhm at every corner)
 *   i_p106_na     current at S - X = +106 mV (the largest input's swing), and i_m106_na at -106 mV
 *   i_sat_na      the lesser |current| at S - X = +-290 mV: the stack's linear current, which must
 *                 reach >= 1 nA in both directions (a shared gate line gives about 0.25 nA one way)

@@ -37,7 +37,8 @@ CWSP sp 0 30f
 CWSN sn 0 30f
 CWOP outp 0 20f
 CWON outn 0 20f
-* ---- probe: v(CMC) - v(CMCD) = source; current injected into the OTA side ----
+* PROBE
+* v(CMC) - v(CMCD) = source; current injected into the OTA side
 VPC cmc cmcd dc 0 ac 1
 IPC 0 cmc dc 0 ac 0
 .control

@@ -23,7 +23,8 @@ Csn inn 0 0.5p
 Rsn inn vcm 10meg
 Cop outp 0 200f
 Con outn 0 200f
-* ---- the macro, wired leaf by leaf (as ip/ctia.sp) ----
+* THE MACRO
+* wired leaf by leaf, as ip/ctia.sp
 XOTA vdd 0 inp inn dgn dgp cmc vbp vbpc vbnc vbn ctia_ota
 XCMFB vdd 0 gp gn vref cmc vbn1 vbpc ctia_cmfb
 XSERVO vdd 0 sp sn vcm vref vbp ctia_cmservo
@@ -41,7 +42,8 @@ CWSP sp 0 30f
 CWSN sn 0 30f
 CWOP outp 0 20f
 CWON outn 0 20f
-* ---- probes: v(G) - v(D) = source; current injected into the G side ----
+* PROBES
+* v(G) - v(D) = source; current injected into the G side
 VPP gp dgp dc 0 ac 0.5
 VPN gn dgn dc 0 ac 0.5 180
 IPP 0 gp dc 0 ac 0

@@ -37,7 +37,8 @@ CWSP sp 0 30f
 CWSN sn 0 30f
 CWOP outp 0 20f
 CWON outn 0 20f
-* ---- probe: v(VREF) - v(VREFD) = source; current injected into the CMFB side ----
+* PROBE
+* v(VREF) - v(VREFD) = source; current injected into the CMFB side
 VPC vref vrefd dc 0 ac 1
 IPC 0 vref dc 0 ac 0
 .control

@@ -30,7 +30,8 @@ Rsn inn vcm 10meg
 Cop outp 0 200f
 Con outn 0 200f
 
-* ---- the macro, wired leaf by leaf (as ip/ctia.sp), the output pair as two halves ----
+* THE MACRO
+* wired leaf by leaf, as ip/ctia.sp, the output pair as two halves
 XOTA vdd 0 inp inn gn gp cmc vbp vbpc vbnc vbn ctia_ota
 XCMFB vdd 0 gp gn vref cmc vbn1 vbpc ctia_cmfb
 XSERVO vdd 0 sp sn vcm vref vbp ctia_cmservo
@@ -50,7 +51,8 @@ CWSN sn 0 30f
 CWOP outp 0 20f
 CWON outn 0 20f
 
-* ---- probes: v(CAS) - v(AMP) = source; current injected into the cascode side ----
+* PROBES
+* v(CAS) - v(AMP) = source; current injected into the cascode side
 VPC cas amp dc 0 ac 1
 VPN casn ampn dc 0 ac 0
 IPC 0 cas dc 0 ac 0

@@ -21,35 +21,35 @@ XDUT vdd 0 dp dn t4 t3 t2 t1 t0 ctia_trim
 set num_threads=1
 op
 let i31 = i(vdp)
-* ---- bit 4 alone on ----
+* BIT 4 ALONE ON
 alterparam t4=0
 reset
 op
 let ron4 = (vsup - v(xdut.hp4))/(i(vdp) - op1.i31)
 echo "ron_bit4_ohm = $&ron4"
 alterparam t4=1
-* ---- bit 3 alone on ----
+* BIT 3 ALONE ON
 alterparam t3=0
 reset
 op
 let ron3 = (vsup - v(xdut.hp3))/(i(vdp) - op1.i31)
 echo "ron_bit3_ohm = $&ron3"
 alterparam t3=1
-* ---- bit 2 alone on ----
+* BIT 2 ALONE ON
 alterparam t2=0
 reset
 op
 let ron2 = (vsup - v(xdut.hp2))/(i(vdp) - op1.i31)
 echo "ron_bit2_ohm = $&ron2"
 alterparam t2=1
-* ---- bit 1 alone on ----
+* BIT 1 ALONE ON
 alterparam t1=0
 reset
 op
 let ron1 = (vsup - v(xdut.hp1))/(i(vdp) - op1.i31)
 echo "ron_bit1_ohm = $&ron1"
 alterparam t1=1
-* ---- bit 0 alone on ----
+* BIT 0 ALONE ON
 alterparam t0=0
 reset
 op

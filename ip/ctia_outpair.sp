@@ -33,7 +33,7 @@ XMB B VBN1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=120 nf=8 ad=17.4 as=21.75 pd=62
 XMC S CAS B VSS sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=21.16 ps=31.74
 
 * BOOST AMPLIFIER
-* PMOS pair because its inputs sit near 80 mV. The long pair and loads give 44 to 49 dB of loop gain.
+* PMOS pair because its inputs sit near 80 mV. The long pair and loads give 45 to 49 dB of loop gain.
 * The tail is 8 uA: above the amplifier's pole the sink looks like a capacitance 1/(omega_T r_oc) at S,
 * and at 4 uA with 0.5 pF its change over S's swing gave 0.9 % compression at 100 kHz (ff, 1.62 V,
 * 85 C, cap low); at 8 uA with 0.3 pF the crossover is 7 to 12 MHz and the compression 0.4 %.
