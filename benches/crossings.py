@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Each block's shortest bench once at every crossing, into doc/crossings.md."""
-
 import argparse
 import concurrent.futures
 import datetime
@@ -16,10 +14,18 @@ DOC = pathlib.Path("doc/crossings.md")
 LOCKED = {"tt", "slow", "fast"}
 
 # one short bench a block, then the whole macro; trim runs at 27 C (its rows say so)
-BENCHES = ["ota", "stab_cmfb", "sink", "stab_sink", "trim_ron", "pr", "ac", "func", "large",
-           "stab_dm", "noise", "startup", "trim"]
+BENCHES = ["ota", "stab_cmfb", "stab_servo", "sink", "stab_sink", "trim_ron", "pr", "ac", "func",
+           "large", "stab_dm", "noise", "startup", "trim"]
 
 ROW = re.compile(r"^row (\S+), (met|missed) on the (\w+): (\S+) (\S+) \((.*?)\) at (.*)$")
+
+
+def rows_at_every_corner():
+    names = set()
+    for path in ("signoff/ctia.limits.toml", "signoff/ctia.toml"):
+        with open(path, "rb") as f:
+            names |= {s["name"] for s in tomllib.load(f).get("spec", []) if "corners" not in s}
+    return names
 
 
 def crossing_corners():
@@ -42,14 +48,18 @@ def main():
     parser.add_argument("-j", type=int, default=4, help="simulations at once")
     args = parser.parse_args()
     corners = crossing_corners()
+    judged = rows_at_every_corner()
     jobs = [(c["name"], b) for c in corners for b in BENCHES]
     results = []
     with concurrent.futures.ThreadPoolExecutor(args.j) as pool:
         for corner, bench, status, text in pool.map(lambda job: run(*job), jobs):
             (OUT / corner).mkdir(parents=True, exist_ok=True)
             (OUT / corner / f"{bench}.log").write_text(text)
-            rows = [m.groups() for m in map(ROW.match, text.splitlines()) if m]
-            if status != 0 or not rows:
+            printed = [m.groups() for m in map(ROW.match, text.splitlines()) if m]
+            missed = any(r[1] == "missed" for r in printed)
+            # a row with its own corners list is judged there, not at a crossing
+            rows = [r for r in printed if r[0] in judged]
+            if not rows or (status != 0 and not missed):
                 last = text.strip().splitlines()[-1] if text.strip() else "no output"
                 rows = [(f"({bench})", "did not run", "", "", "", "", last)]
             results.append((corner, bench, rows))
@@ -62,8 +72,9 @@ def main():
         f"Written by benches/crossings.py (`make crossings`) on {date}: each bench of the list below once at",
         "every crossing, schematic, no mismatch samples (`signoff sim " + CONFIG + " BENCH --corner C",
         "--samples 0`). The logs are in build/crossings/, which is not committed. The rows are those of",
-        "signoff/ctia.toml; a miss here is kept as a row at its own corner in signoff/ctia.toml or listed in",
-        "signoff/pending.",
+        "signoff/ctia.toml that hold at every corner; a row with its own corners list (function_typical,",
+        "power, f_low, the mismatch and IREF rows) is judged only there. A miss here is kept as a row at",
+        "its own corner in signoff/ctia.toml or listed in signoff/pending.",
         "",
         "| crossing | process | VDD (V) | temp (C) | res, cap |",
         "|---|---|---|---|---|",

@@ -1,0 +1,279 @@
+Design review
+=============
+
+We keep here every fault that a review of the design showed, with its answer. Four sets of cases are
+listed. The first two come from readings of the plan and the specification in which nothing was
+simulated. The third is the review of the common-mode servo on S, made before the servo was built,
+which worked its cases through on the schematic at the worst corner. The fourth comes from runs of the
+first circuit at corners, mismatch samples and reference currents that CI did not then cover.
+
+Unless another run is named, a figure below is from ``signoff run signoff/ctia.toml`` on the schematic
+(2026-12-24), at the nine corners of that file: the specification's tt, slow and fast, and six
+crossings kept as corners (tt at 1.62 V; ss at 1.62 V, -20 C, res and cap low; ss at 1.62 V, 85 C;
+ff at 1.62 V, 85 C, res and cap low and high; sf at 1.62 V, -20 C). No layout is drawn yet, so no
+answer here is on an extracted netlist. Rows not in the locked limits are the project's own, in
+signoff/ctia.toml. The F numbers are entries of doc/failures.md.
+
+First plan
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 26 8
+
+   * - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - DR1. The trim code ran the wrong way, so a high gain picked a higher code.
+     - serious
+     - Trim law G = G0 (1.2 - code/80), T = 1 turns a branch on (ip/gen_trim.py).
+     - pytest ``test_gain_3pct_high_selects_lower_code``, ``test_gain_3pct_low_selects_higher_code``;
+       zt_trimmed 298.3 to 301.7 kOhm.
+     - met
+   * - DR2. One gate-biased pseudo-resistor can't carry the leak current.
+     - serious
+     - A stack of 8 with a gate driver a pair that follows its own tap (ip/gen_pseudores.py).
+     - pseudo_resistance 121.9 to 154.8 MOhm; pseudo_linear_current 1.21 nA or more each way;
+       function_mismatch.
+     - met
+   * - DR3. f_low was budgeted with nominal C2.
+     - serious
+     - C2 = 3 units with C1 = 57 (ip/gen_cfb.py).
+     - f_low 17.7 kHz at fast; ``make crossings`` (doc/crossings.md) at the cold, cap-low crossings.
+     - met
+   * - DR4. The DC window was closed at the slow corner.
+     - serious
+     - VCM = 2/9 VDD from like units; M1's body at S.
+     - g_headroom 238 mV or more spare at G; function_corners. S's upper bound at the slow corner is
+       lower than planned (signoff/pending, plan:dc_window).
+     - met
+   * - DR5. The common-mode loop fixes G, not the voltage across Rp.
+     - serious
+     - First an M1 replica for VREF. It did not hold under mismatch (F12), so a slow servo now sets
+       VREF from S's common mode.
+     - cm_offset -6.9 to +1.8 mV (8 samples at each corner, limit +-15 mV); cm_offset_iref.
+     - met
+   * - DR6. The CMFB divider capped the OTA's gain.
+     - serious
+     - 3 MOhm divider a side (F1).
+     - ota_gain 60.4 dB worst (ff, 1.62 V, 85 C, res and cap low), with 0.4 dB to spare.
+     - met, thin
+   * - DR7. The gain centre ignored the capacitance at S and the loop loss.
+     - serious
+     - R0 centred on the simulated untrimmed Zt, now 13.95 kOhm (F3, F16); the prediction is clamped
+       to 0..31 and judged by its measurement.
+     - function_typical 298.3 kOhm; function_corners 249.4 to 352.3 kOhm; pytest
+       ``test_prediction_beyond_31_is_clamped_and_judged_by_measurement``.
+     - met
+   * - DR8. S overloads at low frequency.
+     - serious
+     - The largest input is 10 nA peak at 100 kHz, and the tester's tone is 10 nA.
+     - largest_input_distortion 0.57 % and largest_input_compression 0.39 % worst; their mismatch
+       rows at slow.
+     - met
+   * - DR9. Nanoamp bias nodes start slowly.
+     - serious
+     - The VPR branch at 2.8 uA, the gate drivers' line fed 8 I0 (F10).
+     - startup 91.8 us worst; startup_mismatch 113.2 us worst (limit 200 us).
+     - met
+   * - DR10. The output pole left out the trim array.
+     - serious
+     - The array's capacitance is counted in the ac bench. Its poly is now 0.7 um wide, not 0.35 um,
+       because the kit's width bias spread Rd past the trim's reach (F16).
+     - band_flatness 1.30 dB and peaking 0.26 dB worst at codes 0, 16, 31. The array's own
+       capacitance was not measured again at 0.7 um (signoff/pending, plan:trim_capacitance).
+     - met
+   * - DR11. The CMFB divider's own pole sat near the common-mode crossover.
+     - serious
+     - A MIM across each divider resistor (ip/ctia_cmfb.sp).
+     - cmfb_pm 75.5 degrees worst; cmfb_pm_mismatch; cmfb_pm_iref.
+     - met
+   * - DR12. CI time.
+     - serious
+     - Two transients a part in the usual trim; one ngspice session a part.
+     - doc/bench-times.md; the spec check of ``signoff run`` took 185 s on 8 cores.
+     - recorded
+   * - DR13. The tester could read a stale or wrong value.
+     - serious
+     - Fresh record files named by request, the code read back from the pins, exit status and
+       ngspice errors checked.
+     - pytest ``test_stale_reading_fails_the_part``, ``test_swapped_trim_bit_order_fails_the_part``,
+       ``test_pin_readback_mismatch_fails_the_part``.
+     - met
+   * - The CMFB's sense ports, wired to S, would lift the 100 kHz gain by about 10 dB.
+     - minor
+     - The ports are GP/GN and sense G.
+     - ip/ctia.sp; ``ac`` at 100 kHz.
+     - met
+   * - stab_dm must break G_p and G_n together, or the common-mode loop mixes in.
+     - minor
+     - benches/stab_dm.sp breaks both with a differential probe.
+     - dm_loop_pm 67.0 degrees worst.
+     - met
+   * - A 30 MOhm sink puts the bias zero at 5.3 kHz.
+     - minor
+     - The sinks are regulated cascodes.
+     - sink_output_resistance 45.2 MOhm worst over S's swing (limit 32).
+     - met
+   * - The head resistance of res_high_po is 3.8 % of the base branch.
+     - minor
+     - ip/gen_trim.py counts the head in each length.
+     - trim; function_typical.
+     - met
+   * - res_high_po moves Zt by +3.4 % at 85 C and -2.1 % at -20 C.
+     - minor
+     - None in the circuit; the tempco stretch row watches it.
+     - trim_tempco 3.72 % worst (stretch limit 5 %).
+     - met
+   * - A 4 mV offset costs about 50 um2 of gate a device at X.
+     - minor
+     - Input pair 41 um2 a device.
+     - noise_10m 0.74 pA/rtHz worst; dm_loop_pm.
+     - met
+   * - f_low is near its limit cold with cap low too.
+     - minor
+     - The crossing is in the crossing sweep.
+     - ``make crossings`` (doc/crossings.md).
+     - run
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 26 8
+
+   * - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - R2-1. A stack with one shared gate is linear over about U_T, not N U_T. It would carry 15 nA
+       one way and saturate at 0.25 nA the other at 106 mV.
+     - serious
+     - Held on the pseudo-resistor's block bench: 0.24 nA one way and 3.9 nA the other for a shared
+       gate. Each pair of devices now has a gate driver that follows its own tap and draws nothing from
+       the stack; a MIM from each gate to its tap keeps the drivers from lagging at 100 kHz (F9).
+     - pseudo_linear_current; largest_input_distortion and largest_input_compression at 100 kHz at
+       every corner.
+     - fixed
+   * - R2-2. A 10-cycle reading is too noisy on silicon for the 1 % ratio check (0.63 % rms a reading
+       at 0.2 pA/rtHz).
+     - serious
+     - Held. ctia/trim.py refuses a production reading shorter than 1 ms and allows the short reading
+       only from a noiseless simulator.
+     - pytest ``test_noise_at_1ms_keeps_good_parts``, ``test_noise_at_10us_would_reject_good_parts``,
+       ``test_short_production_reading_fails_the_part``.
+     - fixed
+   * - R2-3. The DC window left out S's swing, so the sink loses compliance at low supply.
+     - serious
+     - Held. A plain cascode sink fell to 0.3 MOhm at 0.22 V (F7). The sinks are regulated cascodes
+       whose bottom drain is held near 80 mV by a self-cascoded bias (F13, F14).
+     - sink_output_resistance over VCM +- 140 mV (down to 0.22 V at 1.62 V); the ``large`` rows at
+       100 kHz at every corner, S down to 233 mV.
+     - fixed
+
+Common-mode servo on S
+----------------------
+
+The change: a slow servo compares S's common mode with VCM and sets the CMFB's reference VREF, in place
+of the M1 replica. The reviewer had the specification and a short note of the change, and worked its
+cases at sf, 1.62 V, -20 C and at the ends of IREF on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 26 8
+
+   * - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - The servo drives VREF while the CMFB senses G through its divider, whose lag doublet (pole
+       0.42 MHz, zero 1.33 MHz) cut the common-mode margin to about 55 degrees at sf, -20 C, IREF
+       12 uA with 0.6 uA tails.
+     - serious
+     - The servo's tails cut to 0.25 uA and its integrator set at 3 pF, so it crosses over far below
+       the doublet.
+     - servo_pm 84.2 degrees worst (limit 55), servo_pm_iref; cmfb_pm and its mismatch and IREF rows.
+     - fixed
+   * - The budget "divider pole at least 5 times the crossover" fails as written (0.42 MHz against
+       50 MHz).
+     - minor
+     - The divider's doublet is judged by the loop's margin, which the rows above measure.
+     - cmfb_pm, servo_pm.
+     - fixed
+   * - The servo's tail had 141 mV of headroom at sf, 1.62 V, -20 C.
+     - minor
+     - The pairs' n-wells at their tails (35 mV less V_SG) and the tails at 0.25 uA/um.
+     - cm_offset at sf, 1.62 V, -20 C.
+     - fixed
+   * - Held: one DC state at 135 operating points and at start-up; residual offset -2 to -3 mV with
+       sigma 2.7 to 3.3 mV; the outer loop alone at 76 to 89 degrees; 21 fF added at S (+1.4 % gain);
+       linearity, noise and IREF unharmed.
+     - none
+     - No change needed.
+     - cm_offset, startup, startup_mismatch, noise_10m, the ``large`` rows.
+     - held
+
+Runs of the first circuit at added corners
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 26 8
+
+   * - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - S's common mode left +-20 mV under mismatch (-37.6 mV at slow), at sf, 1.62 V, -20 C
+       (-22.0 mV) and at IREF 7 or 13 uA.
+     - serious
+     - The common-mode servo above (F12).
+     - cm_offset at all nine corners with 8 samples; cm_offset_iref at 8 and 12 uA.
+     - fixed
+   * - The sinks fell to 5.4 to 24.3 MOhm at S = 0.22 V and 1.62 V.
+     - serious
+     - VBN1C from devices, not a resistor: first a triode replica (F13), then a self-cascoded diode
+       after the replica ran away under mismatch (F14).
+     - sink_output_resistance at the nine corners, sink_output_resistance_mismatch.
+     - fixed
+   * - Compression 1.10 % at ss, 1.62 V, -20 C, res and cap low.
+     - serious
+     - The servo took out S's offset; the sinks got more room and a faster boost loop (F15).
+     - largest_input_compression 0.29 % at that corner, 0.39 % worst over nine corners.
+     - fixed
+   * - Peaking over 1 dB at code 0 with IREF 7 uA (1.07 dB at tt, 1.20 dB at slow).
+     - minor
+     - No change was made for it. IREF is specified from 8 to 12 uA, so the rows run at 8 and 12 uA.
+       At 7 uA the peaking is now 0.22 dB at tt and 0.26 dB at slow (``signoff sim signoff/ctia.toml
+       ac --corner tt --samples 0 --at iref=7u``, and slow). It left with the sink and servo changes;
+       which of them took it out was not isolated.
+     - peaking_iref 0.21 dB at 8 uA; peaking at the nine corners.
+     - met
+   * - Untrimmed Zt 360.7 kOhm at ff, 1.62 V, 85 C, res and cap high, past the trim's reach.
+     - serious
+     - Trim poly 0.7 um wide and R0 recentred (F16).
+     - function_corners 249.4 to 352.3 kOhm.
+     - fixed
+   * - The trim command passed a part its procedure had rejected.
+     - serious
+     - The command exits 1 with no figure on a rejected part (F17).
+     - pytest ``test_rejected_part_fails_the_trim_command``.
+     - fixed
+   * - The boost amplifiers' loops were not shown stable.
+     - serious
+     - A bench that breaks each loop at the cascode gate (benches/stab_sink.sp) and a MIM on the
+       amplifier's output (F18).
+     - sink_loop_pm 55.5 degrees worst; sink_loop_pm_iref.
+     - fixed
+   * - Held: the trim law is monotonic with steps of 0.99 to 1.59 %; 16 supply-ramp start-ups reach
+       one operating point; overload at 10 times the largest input recovers within 33 us.
+     - none
+     - No change needed. These runs were made on the first circuit and not repeated.
+     - trim; startup and startup_mismatch.
+     - held

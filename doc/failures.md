@@ -36,7 +36,7 @@ one block outside CI, whose deck is not in the repository; every other run named
   F6 then lowered the crossover, and the degeneration was taken out again for F5.
 - Shown by: `stab_cmfb` at tt, slow, fast: 76.3, 80.9, 75.9 deg (crossover 10 to 11 MHz).
 
-## F5. S's common mode sits off VCM (DR5); still open at the fast corner
+## F5. S's common mode sat off VCM
 - Seen: `func`/`ac` at tt: delta = -54 mV with simple diode loads, then -41, -17, and over corners
   -38 / +4.5 / +34 mV (slow / tt / fast), against the plan's +-20 mV.
 - Causes, in turn: (1) the CMFB's diode loads ran at V_SD = 1.07 V against 0.19 V at the OTA's steered
@@ -52,8 +52,8 @@ one block outside CI, whose deck is not in the repository; every other run named
   side current centred at 10.5 uA, so that its error (the OTA needs 12.8 uA steered at ss, 10.2 uA at
   ff) and the replica's DIBL (about +10 mV at ff) split the corners evenly.
 - Now: `ac`: +0.7 (tt), -19.2 (slow), +17.4 mV (fast); the row cm_offset is met, with under 1 mV to
-  spare at slow, on the nominal corners only (no mismatch run of this row). What is left to take out
-  is the DIBL of the replica (M1 at V_DS 0.97 V, the replica at its V_GS) and the CMFB's finite gm.
+  spare at slow, on the nominal corners only (no mismatch run of this row). Mismatch and the added
+  corners then showed more (F12), and the replica gave way to a servo.
 
 ## F6. The main loop had 54 deg and Zt peaked 1.9 dB at code 0
 - Seen: `stab_dm` at tt: 53.9 deg at 24 MHz; `ac` at tt: peaking 1.94 dB at code 0, 1.01 dB at code 16.
@@ -71,7 +71,7 @@ one block outside CI, whose deck is not in the repository; every other run named
   in this kit; the plan's 32 MOhm (bias zero) and the largest input's swing (S down to 0.22 V at ss)
   both need more.
 - Fix: a regulated cascode: a PMOS-input boost amplifier (2 uA a side) holds the bottom drain at
-  VBN1C = 0.13 V.
+  VBN1C = 0.13 V (its bias later changed twice, F13 and F14).
 - Shown by: `sink`: the least output resistance over VCM +- 140 mV is 62.6 / 42.8 / 40.0 MOhm
   (tt / slow / fast).
 
@@ -80,7 +80,8 @@ one block outside CI, whose deck is not in the repository; every other run named
   branch, about 750 Ohm).
 - Cause: the switch widths halved with the bit weight (R_on/R equal in every bit).
 - Fix: every switch W >= 8 um (bit 4: 10 um), about 7 fF more at the output at code 31.
-- Shown by: `trim_ron`: the largest switch 419 / 531 / 366 Ohm (tt / slow / fast), under 700 Ohm.
+- Shown by: `trim_ron`: the largest switch 419 / 531 / 366 Ohm (tt / slow / fast), under 700 Ohm
+  (697 Ohm since R0 moved to 13.95 kOhm in F16).
 
 ## F9. Zt at 100 kHz moved with the input level through the pseudo-resistor
 - Seen: pseudo-resistor block bench, 106 mV peak at 100 kHz across the stack: 11% second harmonic in
@@ -114,3 +115,83 @@ one block outside CI, whose deck is not in the repository; every other run named
   reads the code back from the pins, so a wrong code can't pass unseen.
 - `stab_dm` printed a loop gain of -53 dB: the AC magnitudes of the injection sources were parameters,
   and alterparam with reset did not change them. The benches now switch the injection with `alter`.
+
+## F12. S's common mode left +-15 mV under mismatch, at sf and at the ends of IREF
+- Seen: `ac` outside CI: 4 mismatch samples at slow gave -15.1, -33.0, -25.0 and -37.6 mV, at fast
+  +21.2 mV; sf at 1.62 V and -20 C gave -22.0 mV; IREF 7 uA at fast +26.4 mV, 13 uA at slow -28.3 mV.
+- Cause: VREF was set open loop. The CMFB pair's V_GS step carried the corner's change of steered
+  current (6.99 against 12.90 uA at sf, -20 C), and the replica's mismatch and its current's tracking
+  with IREF passed straight to S.
+- Fix: a slow servo (ip/ctia_cmservo.sp) compares S's common mode with VCM in two PMOS pairs and
+  sets VREF on a 3 pF integrator. The replica left the bias bank. The change was reviewed before it
+  was built (doc/design_review.rst). The review's worst case, sf at -20 C and IREF 12 uA, had only
+  55 degrees with 0.6 uA tails, so the tails are 0.25 uA.
+- Shown by: `signoff run signoff/ctia.toml`: cm_offset -6.9 to +1.8 mV over 8 samples at each of
+  the nine corners, -1.87 and -1.83 mV at IREF 8 and 12 uA; servo_pm 84.2 degrees or more.
+
+## F13. The sinks lost their output resistance at 1.62 V
+- Seen: `sink` at S = 0.22 V: 24.3 MOhm at tt and 1.62 V; 7.1, 10.2 and 5.4 MOhm at 1.62 V and
+  85 C (ss res high, ff res low, ff res high), against 32 MOhm.
+- Cause: VBN1C came from 2.5 uA in res_high_po and followed the resistor corner (108 to 166 mV),
+  while the cascode's and the bottom's V_dsat add up to about 188 mV at 85 C.
+- Fix: VBN1C from a triode replica, 6.9 uA forced into two bottom fingers (0.92 of their saturated
+  current), and longer boost amplifiers with a 0.5 pF MIM.
+- Shown by: `sink`: 62.8 MOhm or more at every corner. F14 then replaced the replica.
+
+## F14. The triode replica's drain ran away under mismatch
+- Seen: `func` at slow, mismatch sample 8: Zt 544.7 kOhm at -24.5 degrees. VBN1C sat at 358 mV
+  instead of 122 mV, and both boost amplifiers had railed. `sink` under mismatch had already shown
+  VBN1C from 107 to 167 mV over 4 samples.
+- Cause: a current forced into the knee of a device. With 8 % between the copy's current and the
+  two fingers' saturated current, a few percent of mirror mismatch pushed the copy past it, and the
+  drain rose until channel-length modulation took the surplus.
+- Attempt 1: 10 bottom fingers at 0.75 of their saturated current. VBN1C held (59 to 75 mV, sigma
+  3 mV), but the sink's capacitance at S rose from 179 to 323 fF at 1 MHz and Zt by 9 %, because the
+  bottom's lower r_o cut the boost loop's crossover. Attempt 2, 9 fingers, gave 250 fF. Both undone.
+- Fix: VBN1 comes from a self-cascoded diode. Its middle node, between a bottom finger and a top 24
+  times its W/L, is VBN1C, so VBN1C is a ratio of two devices. The sinks copy that finger at the same
+  V_GS and V_DS. The CMFB tail, also on VBN1, was resized for the 12 % denser saturated current.
+- Shown by: `sink`: VBN1C 70 to 94 mV over the corners, sigma 0.5 mV under mismatch, sink current
+  28.2 to 31.8 uA; `func` under mismatch 268 to 327 kOhm.
+
+## F15. Compression at the bottom of S's swing
+- Seen: `large`, first circuit: 1.097 % at ss, 1.62 V, -20 C, res and cap low (S down to 212 mV).
+  After F12 to F14 that corner gave 0.36 %, but ff, 1.62 V, 85 C, res and cap low gave 0.905 %
+  compression and 0.909 % harmonics (S down to 233 mV), against 1 %.
+- Cause: with an ideal current source in place of each sink (an experiment on a copy of the netlist)
+  the compression was 0.02 %. Above its amplifier's pole the regulated cascode looks like a
+  capacitance 1/(omega_T r_oc) at S, and that changes over the swing as the cascode nears triode at
+  85 C. The first circuit's S offset (18 mV low) was taken out by the servo (F12).
+- Tried: a 1 um cascode, 3.1 % (its gate slowed the amplifier); a 120 um cascode, 1.03 %.
+- Fix: the bias finger and the sinks' bottom at 15 um (VBN1C about 80 mV, more room for the
+  cascode), the cascode 40 um / 0.5 um, the boost amplifier's tail 8 uA and its MIM 0.3 pF, so the
+  boost loop crosses over at 7 to 12 MHz.
+- Shown by: `signoff run`: compression 0.39 % and harmonics 0.57 % worst over the nine corners;
+  0.28 % and 0.70 % under mismatch at slow.
+
+## F16. Untrimmed Zt past the trim's reach at ff, 1.62 V, 85 C, res and cap high
+- Seen: `func`: 360.7 kOhm on the first circuit. After F12 and F13, 369.9 kOhm there and 247.5 kOhm at
+  ss, 1.62 V, -20 C, res and cap low, a 1.494 : 1 spread against the 1.475 : 1 that 244 to 360 allows.
+- Cause: Rd alone spread from 11.42 to 17.18 kOhm (1.504 : 1) over those corners, measured on the trim
+  array at code 16. Besides the res corner and temperature, the kit's poly width bias follows the fet
+  corner (sw_polycd) and moved a 0.35 um line by 3.4 % each way.
+- Fix: the trim poly is 0.7 um wide (1.6 % each way) and R0 moved to 13.95 kOhm, centring the nine
+  corners in the trim's reach. 1 um gave a 1.39 : 1 spread but 2.09 dB of band flatness at code 31.
+- Shown by: `signoff run`: 249.4 to 352.3 kOhm over the nine corners, 298.3 kOhm at tt; band
+  flatness 1.30 dB worst.
+
+## F17. The trim command passed a rejected part
+- Seen: the trim command bench printed its last reading and exited 0 on a part that its procedure
+  had failed, and signoff judged zt_trimmed met at 308.33 kOhm.
+- Cause: ctia/tester.py printed zt_kohm whatever the verdict.
+- Fix: a rejected part raises PartFailed, and the command prints no figure and exits 1.
+- Shown by: pytest `test_rejected_part_fails_the_trim_command` and
+  `test_passing_part_prints_its_trimmed_zt`.
+
+## F18. The boost amplifiers' loops had under 30 degrees
+- Seen: `stab_sink`, written for these loops: without a MIM on the amplifier's output the loop
+  crossed over near 20 MHz with under 30 degrees.
+- Cause: the long input pair and mirror add slow poles.
+- Fix: a 0.5 pF MIM on AMP, 0.3 pF since F15.
+- Shown by: `stab_sink`: 55.5 to 61.1 degrees over the nine corners, 58.3 and 59.0 at IREF 8 and
+  12 uA.
