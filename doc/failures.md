@@ -195,3 +195,33 @@ one block outside CI, whose deck is not in the repository; every other run named
 - Fix: a 0.5 pF MIM on AMP, 0.3 pF since F15.
 - Shown by: `stab_sink`: 55.5 to 61.1 degrees over the nine corners, 58.3 and 59.0 at IREF 8 and
   12 uA.
+
+# Departures from the first plan
+
+Three budgets of the first plan for the blocks were not met. None is a limit of the specification;
+each row that the budget served is met. They stand here as departures, with the figure reached.
+
+## D1. S's upper DC bound at the slow corner
+- Seen: the first plan put S's upper bound near 0.52 V at the slow corner. The OTA's block bench at
+  ss, 1.62 V, -20 C kept the tail saturated only for inputs up to about 0.42 V, a 0.40 V bound on S.
+- Cause: the input pair's |V_T| is about 1.0 V there (its body is tied to its source).
+- What stands: S sits at VCM, 2/9 VDD, which is 0.36 V at 1.62 V: 40 mV under that bound, with S held
+  at VCM by the servo. `func`, `large` and `sink` meet their rows at every corner (`signoff run`,
+  schematic).
+
+## D2. Input pair transconductance
+- Seen: the first plan budgeted gm_in near 0.7 mS. The OTA's block bench gave 0.62 mS at tt and
+  0.55 mS at ff at the allowed gate area.
+- Cause: the same |V_T|, which leaves less overdrive for the current at that area.
+- What stands: the noise row is met, 0.74 pA/rtHz worst over the nine corners (`signoff run`,
+  schematic).
+
+## D3. Trim array capacitance
+- Seen: the first plan allowed the trim array about 40 fF a side. With 0.35 um poly its block bench
+  gave 91 fF at DP at code 31 (tt, 1 MHz). Since F16 the poly is 0.7 um wide and twice as long, and
+  the same measurement (block bench, an .ac at 1 MHz on DP with DN held, tt) gives 336 fF at code 31
+  and 122 fF at code 0.
+- Cause: the poly's capacitance to the substrate grows with its area; F16 needed the wider line for
+  the trim's reach.
+- What stands: band flatness 1.30 dB and peaking 0.26 dB worst over the nine corners (`signoff run`,
+  schematic), both met.
