@@ -7,7 +7,7 @@ one block outside CI, whose deck is not in the repository; every other run named
 `signoff run signoff/ctia.toml`.
 
 ## F1. The OTA's DC gain fell under 60 dB at the fast corner with a 2 MOhm CMFB divider
-- Seen: OTA block bench at ff, 1.98 V, 85 C: 58.9 dB with the plan's load (budget >= 60 dB, DR6).
+- Seen: OTA block bench at ff, 1.98 V, 85 C: 58.9 dB with the plan's load (budget >= 60 dB).
 - Cause: gm_in falls to 0.55 mS hot and the divider to 1.9 MOhm at res low; gm_in x R_div caps the
   gain at 60.4 dB whatever the OTA's own output resistance.
 - Fix: the divider in ctia_cmfb is 3 MOhm a side (6 x 500 kOhm).
@@ -24,7 +24,7 @@ one block outside CI, whose deck is not in the repository; every other run named
 ## F3. The untrimmed Zt came out 6% high with R0 = 15 kOhm
 - Seen: `func` at tt: 318.5 kOhm at code 16 (function_typical allows 285 to 315).
 - Cause: the capacitance at S (M1, the sinks, wiring) adds to C1 and raises the current gain over
-  (C1 + C2)/C2 = 20, as DR7 foresaw.
+  (C1 + C2)/C2 = 20, as doc/design_review.rst foresaw for the gain centre.
 - Fix: R0 centred on the simulated Zt: R0 = 15 k x 300/318.46 = 14.13 kOhm (ip/gen_trim.py).
 - Shown by: `func` at tt: 299.98 kOhm; now 298.8 kOhm after F6 and F7.
 
@@ -103,7 +103,7 @@ one block outside CI, whose deck is not in the repository; every other run named
   96 to 134 us under mismatch at slow, against 200 us; 16 MIMs of 66 um2.
 
 ## F10. The pseudo-resistor's first bias started in 56 us
-- Seen: pseudo-resistor block bench: VPR settled in 56 us, the gate drivers in 84 us (DR9 asks 50 us).
+- Seen: pseudo-resistor block bench: VPR settled in 56 us, the gate drivers in 84 us (the design review asks it settled within 50 us).
 - Cause: one 6.25 nA branch charged the shared NB gate line of 16 sinks.
 - Fix: the NB diode is 8 units fed with 8 I0.
 - Shown by: `startup` at tt / slow / fast: 39.8 / 46.8 / 33.0 us for the whole macro (before the G-T
