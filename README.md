@@ -56,7 +56,7 @@ checks that the committed files are what the scripts write.
 |---|---|---|---|
 | VDD, VSS | supply | | 1.62 to 1.98 V |
 | INP, INN | analog | input | sensor current, up to 10 nA peak differential at 100 kHz; DC at VCM |
-| OUTP, OUTN | analog | output | about 0.42 V under VDD at DC, 200 fF load each |
+| OUTP, OUTN | analog | output | 0.43 V under VDD at DC at tt (the power bench's settled transient, schematic), 200 fF load each |
 | VCM | analog | output | 2/9 VDD (0.40 V at 1.8 V), the return for the sensors' 10 MOhm leaks |
 | IREF | current | input | 8 to 12 uA into the pin (the benches use a source with 10 MOhm across it) |
 | TRIM4..TRIM0 | digital | input | static trim code, CMOS levels at VDD, through inverter buffers |
@@ -81,7 +81,7 @@ The tester procedure (ctia/trim.py, run through ngspice by ctia/tester.py) is:
 
 A reading that is missing, garbled, stale, implausible or echoes the wrong code fails the part. A
 production reading must integrate for at least 1 ms, because device noise makes a 10-cycle reading
-err by about 0.6 % rms; only the noiseless simulator may read over 10 cycles. A rejected part makes
+err by about 0.6 % rms (an estimate from about 0.2 pA/rtHz at 1 MHz, not a simulation); only the noiseless simulator may read over 10 cycles. A rejected part makes
 the trim command exit 1 with no figure.
 
 ## Results
