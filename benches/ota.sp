@@ -15,8 +15,8 @@ XCMFB vdd 0 gp gn vref cmc vbn1 vbpc ctia_cmfb
 XSERVO vdd 0 sp sn vcm vref vbp ctia_cmservo
 XOUT vdd 0 gp gn sp sn vdd vdd vbn1 vbn1c vbp ctia_outpair
 * estimated wire loads, as in ip/ctia.sp
-CWGP gp 0 20f
-CWGN gn 0 20f
+CWGP gp 0 15f
+CWGN gn 0 15f
 * bench loop for the DC point only
 Edif vo 0 gn gp 1
 Rlp vo lp 1e9

@@ -34,14 +34,14 @@ XCFB 0 inp inn sp sn ctia_cfb
 XPR vdd 0 inp inn sp sn vpr ctia_pseudores
 XBIAS vdd 0 iref vcm vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
 * estimated wire loads, as in ip/ctia.sp
-CWXP inp 0 20f
-CWXN inn 0 20f
-CWGP gp 0 20f
-CWGN gn 0 20f
-CWSP sp 0 30f
-CWSN sn 0 30f
-CWOP outp 0 20f
-CWON outn 0 20f
+CWXP inp 0 10f
+CWXN inn 0 10f
+CWGP gp 0 15f
+CWGN gn 0 15f
+CWSP sp 0 15f
+CWSN sn 0 15f
+CWOP outp 0 15f
+CWON outn 0 15f
 * PROBES
 * v(G) - v(D) = source; current injected into the G side
 VPP gp dgp dc 0 ac 0.5

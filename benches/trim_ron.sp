@@ -3,7 +3,7 @@ algid-ctia trim_ron: on-resistance of each trim switch, side P
 * the branch current I_k is the change of I(DP) when bit k alone is turned on from code 31, and the
 * switch's drop is VDD - v(HPk) (the node between switch and poly) with bit k on:
 * R_on,k = drop / I_k. The specification holds every switch below 1% of the smallest segment that a
-* switch serves (bit 4's branch, 80 R0/16 = 69.8 kOhm at R0 = 13.95 kOhm): below 697 Ohm.
+* switch serves (bit 4's branch, 80 R0/16 = 67.8 kOhm at R0 = 13.55 kOhm): below 677 Ohm.
 *   ron_max_ohm  the largest of the five, the row's figure
 .param t4=1 t3=1 t2=1 t1=1 t0=1
 .csparam vsup={vdd}

@@ -10,9 +10,10 @@ first circuit at corners, mismatch samples and reference currents that CI did no
 Unless another run is named, a figure below is from ``signoff run signoff/ctia.toml`` on the schematic
 (2026-12-24), at the nine corners of that file: the specification's tt, slow and fast, and six
 crossings kept as corners (tt at 1.62 V; ss at 1.62 V, -20 C, res and cap low; ss at 1.62 V, 85 C;
-ff at 1.62 V, 85 C, res and cap low and high; sf at 1.62 V, -20 C). No layout is drawn yet, so no
-answer here is on an extracted netlist. Rows not in the locked limits are the project's own, in
-signoff/ctia.toml. The F numbers are entries of doc/failures.md.
+ff at 1.62 V, 85 C, res and cap low and high; sf at 1.62 V, -20 C), run before any block was drawn.
+The same rows were run again with the five core blocks extracted from their layouts, and every row
+but the model's is met there too. Those figures are in the README's results. Rows not in the locked
+limits are the project's own, in signoff/ctia.toml. The F numbers are entries of doc/failures.md.
 
 First plan
 ----------
@@ -47,7 +48,7 @@ First plan
      - serious
      - VCM = 2/9 VDD from like units; M1's body at S.
      - g_headroom 238 mV or more spare at G; function_corners. S's upper bound at the slow corner is
-       lower than planned (signoff/pending, plan:dc_window).
+       lower than planned (doc/failures.md, D1).
      - met
    * - DR5. The common-mode loop fixes G, not the voltage across Rp.
      - serious
@@ -62,9 +63,10 @@ First plan
      - met, thin
    * - DR7. The gain centre ignored the capacitance at S and the loop loss.
      - serious
-     - R0 centred on the simulated untrimmed Zt, now 13.95 kOhm (F3, F16); the prediction is clamped
-       to 0..31 and judged by its measurement.
-     - function_typical 298.3 kOhm; function_corners 249.4 to 352.3 kOhm; pytest
+     - R0 centred on the simulated untrimmed Zt, now 13.55 kOhm with the drawn blocks extracted
+       (F3, F16, F21); the prediction is clamped to 0..31 and judged by its measurement.
+     - function_typical 298.3 kOhm; function_corners 249.4 to 352.3 kOhm (250.4 to 351.8 extracted);
+       pytest
        ``test_prediction_beyond_31_is_clamped_and_judged_by_measurement``.
      - met
    * - DR8. S overloads at low frequency.
@@ -83,7 +85,8 @@ First plan
      - The array's capacitance is counted in the ac bench. Its poly is now 0.7 um wide, not 0.35 um,
        because the kit's width bias spread Rd past the trim's reach (F16).
      - band_flatness 1.30 dB and peaking 0.26 dB worst at codes 0, 16, 31. The array's own
-       capacitance was not measured again at 0.7 um (signoff/pending, plan:trim_capacitance).
+       capacitance at 0.7 um is in doc/failures.md, D3. Bit 0 is now 0.35 um again, because its
+       0.7 um string upset the 1 MHz trim steps (F20).
      - met
    * - DR11. The CMFB divider's own pole sat near the common-mode crossover.
      - serious

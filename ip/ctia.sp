@@ -10,17 +10,18 @@ XPR VDD VSS INP INN SP SN VPR ctia_pseudores
 XBIAS VDD VSS IREF VCM VBP VBPC VBN VBNC VBN1 VBN1C VPR ctia_bias
 
 * ESTIMATED WIRE LOADS
-* Not extracted: they stand for the wiring until the blocks are drawn.
-* X: input pair, C2 top plates, sensor route
-CWXP INP VSS 20f
-CWXN INN VSS 20f
-* G: OTA to M1 and the CMFB divider
-CWGP GP VSS 20f
-CWGN GN VSS 20f
-* S: C1/C2 array to M1, the sink and the servo
-CWSP SP VSS 30f
-CWSN SN VSS 30f
-* outputs: trim array to M1's drain and the pin
-CWOP OUTP VSS 20f
-CWON OUTN VSS 20f
+* Routes between the drawn blocks, which have no top-level layout yet: about 100 to 150 um of met2 or
+* met3 each at 0.1 fF/um. Wiring inside a block comes from its extraction.
+* X: OTA inputs to the C2 top plates and the pseudo-resistor
+CWXP INP VSS 10f
+CWXN INN VSS 10f
+* G: OTA outputs to M1's gates and the CMFB divider
+CWGP GP VSS 15f
+CWGN GN VSS 15f
+* S: C1/C2 array to M1, the sink, the pseudo-resistor and the servo
+CWSP SP VSS 15f
+CWSN SN VSS 15f
+* outputs: M1's drain to the trim array and the pin
+CWOP OUTP VSS 15f
+CWON OUTN VSS 15f
 .ends ctia

@@ -5,17 +5,21 @@ import math
 # DESIGN CONSTANTS
 # G(code) = G0 (1.2 - code/80) a side: base branch 80 R0/65 always on, bit k branch 80 R0/2^k in series
 # with its own PMOS switch at VDD, opened by T_k = 1.
-R0 = 13.95e3       # Ohm, Rd at code 16: benches/func.sp's untrimmed Zt at the highest and lowest corners
-                   # lies about equally inside 244 and 360 kOhm
+R0 = 13.55e3       # Ohm, Rd at code 16: benches/func.sp's untrimmed Zt at the highest and lowest corners
+                   # lies about equally inside 244 and 360 kOhm, with the drawn blocks extracted
 W_RES = 0.7        # um: the kit's poly width bias with the fet corner (rbody_dw = 2e6 sw_polycd, 11 nm an
                    # edge) moves a 0.35 um line by 3.4 %, and Rd alone then spread 1.5 : 1 over the corners,
                    # past the trim's reach; 0.7 um moves 1.6 %. 1 um would move 1.1 % but its poly
                    # capacitance at the output costs about 0.6 dB more of band flatness at code 31.
+# Bit 0 is 0.35 um wide and half as long: at 0.7 um its 1.1 MOhm string held about 170 fF, and when
+# switched off it still drew half its on-conductance at 1 MHz through that capacitance, so the code's
+# least step read 0.7 % instead of 1.25 %. A quarter of the capacitance leaves about 3 % of a step.
+W_BIT = {4: W_RES, 3: W_RES, 2: W_RES, 1: W_RES, 0: 0.35}
 N_SEG0 = 32        # units in bit 0, N_SEG0/2^k in bit k: one unit everywhere, so heads track
 N_BASE = 2         # base units in parallel, the bit unit's length
 GRID = 0.005       # um
 
-# Every switch stays under 1 % of the smallest branch it serves (bit 4, 80 R0/16 = 69.8 kOhm) at ss, 1.62 V,
+# Every switch stays under 1 % of the smallest branch it serves (bit 4, 80 R0/16 = 67.8 kOhm) at ss, 1.62 V,
 # -20 C. Binary-scaled widths would keep R_on/R equal but reach 8.3 kOhm on bit 0 there.
 SW_L = 0.15
 SW_W = {4: 10.0, 3: 8.0, 2: 8.0, 1: 8.0, 0: 8.0}      # um
@@ -66,7 +70,7 @@ def mos_geom(w, nf):
 def main():
     r_bit = {k: 80.0 * R0 / 2 ** k for k in range(5)}
     n_seg = {k: N_SEG0 // 2 ** k for k in range(5)}
-    l_seg = {k: length_for((r_bit[k] - RON_TT[k]) / n_seg[k]) for k in range(5)}
+    l_seg = {k: length_for((r_bit[k] - RON_TT[k]) / n_seg[k], W_BIT[k]) for k in range(5)}
     r_base_unit = N_BASE * 80.0 * R0 / 65.0
     l_base = length_for(r_base_unit)
 
@@ -96,7 +100,7 @@ def main():
             nodes = [top] + [f"{side}{k}_{j}" for j in range(1, n_seg[k])] + [d]
             for j in range(n_seg[k]):
                 p(f"XR{side}{k}_{j + 1} {nodes[j]} {nodes[j + 1]} VSS sky130_fd_pr__res_high_po "
-                  f"w={W_RES} l={l_seg[k]:.3f}")
+                  f"w={W_BIT[k]} l={l_seg[k]:.3f}")
     p(".ends ctia_trim")
     print("\n".join(out))
 

@@ -9,8 +9,10 @@ carries that current times (C1 + C2)/C2 = 20 into a trimmed drain resistor Rd, s
 holds the DC level of the input.
 
 The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po.
-No layout is drawn yet, so every figure below is from the schematic, with junction areas and
-estimated wire loads.
+The five core blocks (OTA, CMFB, output pair, trim array and C1/C2) are drawn in Magic from the kit's
+device generators, and every row of the sign-off simulates their extracted netlists. The bias bank,
+the common-mode servo and the pseudo-resistor are not drawn yet and are simulated from the schematic,
+and the routes between blocks are estimated wire loads in ip/ctia.sp.
 
 ## Block diagram
 
@@ -44,7 +46,7 @@ bottom copies a self-cascoded finger in the bias bank.
 | C1/C2 | ip/ctia_cfb.sp | 25 fF MIM units: C1 = 57, C2 = 3 a side |
 | pseudo-resistor | ip/ctia_pseudores.sp | 8 NMOS in series a side, a gate driver for each pair |
 | bias bank | ip/ctia_bias.sp | mirrors from IREF, VCM divider, VPR branch |
-| top | ip/ctia.sp | the blocks joined, with estimated wire loads |
+| top | ip/ctia.sp | the blocks joined, with estimated loads for the routes between them |
 
 ip/ctia_cfb.sp, ip/ctia_trim.sp and ip/ctia_pseudores.sp are written by the scripts beside them
 (ip/gen_*.py) and say so in their first line. `make netlists` writes them again, and a pytest case
@@ -56,7 +58,7 @@ checks that the committed files are what the scripts write.
 |---|---|---|---|
 | VDD, VSS | supply | | 1.62 to 1.98 V |
 | INP, INN | analog | input | sensor current, up to 10 nA peak differential at 100 kHz; DC at VCM |
-| OUTP, OUTN | analog | output | 0.43 V under VDD at DC at tt (the power bench's settled transient, schematic), 200 fF load each |
+| OUTP, OUTN | analog | output | 0.42 V under VDD at DC at tt (the power bench's settled transient, drawn blocks extracted), 200 fF load each |
 | VCM | analog | output | 2/9 VDD (0.40 V at 1.8 V), the return for the sensors' 10 MOhm leaks |
 | IREF | current | input | 8 to 12 uA into the pin (the benches use a source with 10 MOhm across it) |
 | TRIM4..TRIM0 | digital | input | static trim code, CMOS levels at VDD, through inverter buffers |
@@ -66,7 +68,7 @@ The trim bits are static pins. The macro has no clocked logic.
 ## Trim
 
 The code sets Rd's conductance to G0 (1.2 - code/80): code 16 is the centre, code 0 gives 0.833 and
-code 31 gives 1.231 of code 16's Zt, in steps of about 1.25 %. R0 (Rd at code 16) is 13.95 kOhm, so
+code 31 gives 1.231 of code 16's Zt, in steps of about 1.25 %. R0 (Rd at code 16) is 13.55 kOhm, so
 the untrimmed Zt at code 16 stays between 244 and 360 kOhm at every corner and the trim can bring it
 to 300 kOhm +-3 %.
 
@@ -81,57 +83,91 @@ The tester procedure (ctia/trim.py, run through ngspice by ctia/tester.py) is:
 
 A reading that is missing, garbled, stale, implausible or echoes the wrong code fails the part. A
 production reading must integrate for at least 1 ms, because device noise makes a 10-cycle reading
-err by about 0.6 % rms (an estimate from about 0.2 pA/rtHz at 1 MHz, not a simulation); only the noiseless simulator may read over 10 cycles. A rejected part makes
-the trim command exit 1 with no figure.
+err by about 0.6 % rms (an estimate from about 0.2 pA/rtHz at 1 MHz, not a simulation). Only the
+noiseless simulator may read over 10 cycles. A rejected part makes the trim command exit 1 with no
+figure.
+
+## Layout
+
+Each core block is drawn by a short Magic Tcl script in layout/ from the kit's device generators
+(`make layout` writes build/layout/BLOCK.gds, which is never committed). Each has its own sign-off
+configuration, signoff/BLOCK.toml, of kind analog at the specification's three corners, with zero DRC
+errors in Magic's and KLayout's rules, an LVS match in netgen, a capacitance-only extraction and one
+row on the block alone. In signoff/ctia.toml each drawn block has its layout key, so every row of the
+macro simulates the extracted netlist.
+
+| block | matching | area (um2) | wiring (fF) | block row | tt | slow | fast |
+|---|---|---|---|---|---|---|---|
+| ctia_ota | input pair DABBAABBAABBAD in its own n-well on TAIL; folding sinks PNPNPN over NPNPNP; top sources ABCDDCBA | 4289 | 559 | gain with a 3 MOhm and 60 fF stand-in load, >= 60 dB | 63.0 | 63.4 | 62.2 |
+| ctia_cmfb | divider snakes interleaved P N P N; pair A B B A between the two tails | 9296 | 201 | offset under mismatch, 8 samples, +-10 mV | -1.9 to 3.1 | -1.9 to 3.1 | -1.9 to 3.1 |
+| ctia_outpair | M1p and M1n each in its own deep n-well, body at S, mirrored; sink bottoms PNNPPNNP | 3741 | 381 | sinks' least output resistance, >= 32 MOhm | 126.6 | 111.6 | 118.7 |
+| ctia_trim | one row of poly columns in groups PNNP, two dummy columns at each end, switches and buffers at the VDD end | 12318 | 316 | largest switch resistance, <= 677 Ohm | 419 | 532 | 365 |
+| ctia_cfb | 14 x 12 units with a ring of dummies, columns mirrored, C2 units at the centre | 8601 | 495 | current gain (C1 + C2 + C_S)/C2, 19 to 21 | 20.75 | 20.64 | 20.88 |
+
+The figures come from `signoff run signoff/ctia_BLOCK.toml` on 2026-12-24, extracted. The wiring
+column is Magic's extracted capacitance (pex), all nets together. The pictures are in doc/layout/
+(`make layout-png`).
+
+Notes on the extraction:
+- Magic adds about 1.3 fF between the plates of each 25 fF MIM unit and 19.5 fF on each 430 fF
+  compensation MIM, beside the kit's MIM model, which carries its own perimeter term. Part of this
+  may be counted twice (about 5 %). It scales C1 and C2 alike, and it is kept.
+- The extracted C1/C2 array adds about 150 fF a side at S, so the current gain is 20.6 to 20.9
+  against 20.0 on the schematic. R0 is centred on the extracted circuit (doc/failures.md, F19 and F21).
+- The sinks' boost loops (sink_loop_pm) are judged on the output pair's schematic. benches/stab_sink.sp
+  opens each loop between the amplifier's output and the cascode's gate, which are one net in the
+  extracted block.
 
 ## Results
 
-From `signoff run signoff/ctia.toml` on 2026-12-24, schematic. Besides the specification's tt (1.8 V,
-27 C), slow (ss, 1.62 V, -20 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low), every
-row without its own corner list also holds at six crossings kept as corners: tt at 1.62 V; ss at
-1.62 V and -20 C with res and cap low; ss at 1.62 V and 85 C; ff at 1.62 V and 85 C with res and cap
-low and high; sf at 1.62 V and -20 C. The last column is the worst over all nine. `make crossings`
-ran the benches at four more crossings (doc/crossings.md).
+From `signoff run signoff/ctia.toml` on 2026-12-24, with the five drawn blocks extracted and the bias
+bank, servo and pseudo-resistor from the schematic (signoff's table calls such a mixed run "met on the
+schematic"). Besides the specification's tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high)
+and fast (ff, 1.98 V, 85 C, res and cap low), every row without its own corner list also holds at six
+crossings kept as corners: tt at 1.62 V; ss at 1.62 V and -20 C with res and cap low; ss at 1.62 V and
+85 C; ff at 1.62 V and 85 C with res and cap low and high; sf at 1.62 V and -20 C. The last column is
+the worst over all nine. `make crossings` ran the benches at four more crossings before the blocks were
+drawn (doc/crossings.md, schematic, with the limits of that day).
 
 | row | limit | tt | slow | fast | worst of nine |
 |---|---|---|---|---|---|
-| Zt at 1 MHz after trim, 27 C (kOhm; code) | 291 to 309 | 300.4 (17) | 301.7 (8) | 301.0 (27) | 298.3 |
-| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | 298.8 to 300.6 | 296.3 to 301.9 | 298.5 to 301.5 | |
-| band flatness 100 kHz to 10 MHz, codes 0/16/31 (dB) | <= 3 | 1.05 | 1.30 | 0.78 | 1.30 |
-| peaking (dB) | <= 1 | 0.19 | 0.23 | 0.16 | 0.26 |
-| f_low (kHz) | <= 30 at fast | | | 17.7 | |
-| input noise at 10 MHz (pA/rtHz) | <= 1.5 (stretch 1.0) | 0.68 | 0.64 | 0.72 | 0.74 |
-| power (mW) | <= 1.0 at tt | 0.466 | | | |
-| CMFB loop phase margin (deg) | >= 55 | 78.9 | 83.2 | 76.4 | 75.5 |
-| differential loop phase margin (deg) | >= 45 | 69.9 | 67.0 | 72.7 | 67.0 |
-| start-up (us) | <= 200 | 69.3 | 91.8 | 46.6 | 91.8 |
-| untrimmed Zt, mid code (kOhm) | 285 to 315 at tt; 244 to 360 | 298.3 | 325.5 | 268.4 | 249.4 and 352.3 |
-| trimmed Zt over -20 to 85 C, 27 C code (%) | <= 5 (stretch) | 3.17 | 3.72 | 3.17 | 3.72 |
+| Zt at 1 MHz after trim, 27 C (kOhm; code) | 291 to 309 | 298.6 (16) | 301.0 (8) | 299.0 (26) | 298.6 |
+| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | 298.6 to 301.4 | 300.0 to 302.2 | 298.0 to 301.6 | |
+| band flatness 100 kHz to 10 MHz, codes 0/16/31 (dB) | <= 3 | 1.21 | 1.45 | 0.95 | 1.45 |
+| peaking (dB) | <= 1 | 0.17 | 0.19 | 0.15 | 0.21 |
+| f_low (kHz) | <= 30 at fast | | | 16.2 | |
+| input noise at 10 MHz (pA/rtHz) | <= 1.5 (stretch 1.0) | 0.68 | 0.64 | 0.72 | 0.75 |
+| power (mW) | <= 1.0 at tt | 0.465 | | | |
+| CMFB loop phase margin (deg) | >= 55 | 79.8 | 84.7 | 72.7 | 69.9 |
+| differential loop phase margin (deg) | >= 45 | 69.0 | 66.3 | 71.6 | 66.3 |
+| start-up (us) | <= 200 | 69.5 | 91.9 | 46.7 | 91.9 |
+| untrimmed Zt, mid code (kOhm) | 285 to 315 at tt; 244 to 360 | 298.6 | 324.7 | 269.9 | 250.4 and 351.8 |
+| trimmed Zt over -20 to 85 C, 27 C code (%) | <= 5 (stretch) | 2.58 | 3.45 | 2.56 | 3.50 |
 | model against transistors (%) | <= 2 | | | | not built |
 
 The project's own rows (doc/design_review.rst says which case each answers):
 
 | row | limit | tt | slow | fast | worst of nine |
 |---|---|---|---|---|---|
-| untrimmed Zt under mismatch, 8 samples (kOhm) | 244 to 360 | 297.8 to 299.6 | 325.0 to 327.1 | 268.1 to 269.6 | |
-| start-up under mismatch, 4 samples (us) | <= 200 | | 95.1 to 113.2 | | |
-| S's common mode against VCM, 8 samples (mV) | -15 to 15 | -6.6 to 1.4 | -6.4 to 1.7 | -6.9 to 1.1 | -6.9 |
-| G's spare headroom (mV) | >= 150 | 434 | 241 | 633 | 238 |
-| OTA gain with its load (dB) | >= 60 | 63.0 | 64.0 | 61.3 | 60.4 |
+| untrimmed Zt under mismatch, 8 samples (kOhm) | 244 to 360 | 297.6 to 299.9 | 323.6 to 326.2 | 269.0 to 271.1 | |
+| start-up under mismatch, 4 samples (us) | <= 200 | | 82.4 to 135.3 | | |
+| S's common mode against VCM, 8 samples (mV) | -15 to 15 | -8.3 to 1.5 | -7.9 to 1.6 | -8.6 to 1.3 | -8.6 |
+| G's spare headroom (mV) | >= 150 | 435 | 242 | 634 | 240 |
+| OTA gain with its load (dB) | >= 60 | 63.0 | 63.9 | 61.3 | 60.4 |
 | pseudo-resistor Rp (MOhm) | 100 to 250 | 131.6 | 121.9 | 144.3 | 121.9 |
 | pseudo-resistor current at +-290 mV (nA) | >= 1 | 1.33 | 1.25 | 1.37 | 1.21 |
-| largest trim switch (Ohm) | <= 697 | 419 | 531 | 366 | 531 |
-| sinks' least output resistance over S's swing (MOhm) | >= 32 | 126.7 | 110.5 | 119.7 | 45.2 |
-| the same under mismatch, 4 samples (MOhm) | >= 32 | | 104.9 to 117.9 | | |
-| harmonics at 10 nA, 100 kHz (%) | <= 1 | 0.20 | 0.20 | 0.22 | 0.57 |
-| Zt change, 10 nA against 1 nA at 100 kHz (%) | <= 1 | 0.11 | 0.08 | 0.15 | 0.39 |
-| the two above under mismatch, 4 samples (%) | <= 1 | | 0.70 and 0.28 | | |
-| CMFB phase margin under mismatch, 4 samples (deg) | >= 55 | | 81.9 | | |
-| servo phase margin (deg) | >= 55 | 97.7 | 84.2 | 114.9 | 84.2 |
-| sinks' loop phase margin (deg) | >= 45 | 58.6 | 60.6 | 56.6 | 55.5 |
+| largest trim switch (Ohm) | <= 677 | 419 | 532 | 365 | 533 |
+| sinks' least output resistance over S's swing (MOhm) | >= 32 | 126.6 | 111.6 | 118.7 | 45.6 |
+| the same under mismatch, 4 samples (MOhm) | >= 32 | | 108.4 to 119.0 | | |
+| harmonics at 10 nA, 100 kHz (%) | <= 1 | 0.15 | 0.17 | 0.16 | 0.44 |
+| Zt change, 10 nA against 1 nA at 100 kHz (%) | <= 1 | 0.09 | 0.07 | 0.13 | 0.28 |
+| the two above under mismatch, 4 samples (%) | <= 1 | | 0.36 and 0.16 | | |
+| CMFB phase margin under mismatch, 4 samples (deg) | >= 55 | | 84.2 | | |
+| servo phase margin (deg) | >= 55 | 80.4 | 73.8 | 101.4 | 73.8 |
+| sinks' loop phase margin, output pair's schematic (deg) | >= 45 | 58.6 | 60.6 | 56.7 | 55.7 |
 
-At tt with IREF at 8 and 12 uA: peaking 0.21 dB, S's common mode -1.87 mV, CMFB margin 77.6 degrees,
-differential loop 69.7 degrees, servo 89.5 degrees, sinks' loops 58.3 degrees (worst of the two).
+At tt with IREF at 8 and 12 uA: peaking 0.19 dB, S's common mode -1.87 mV, CMFB margin 78.8 degrees,
+differential loop 68.8 degrees, servo 75.7 degrees, sinks' loops 58.3 degrees (worst of the two ends).
 
 The OTA's gain has 0.4 dB to spare at ff, 1.62 V, 85 C with res and cap low. Open items, each with
 its figure and reason, are in signoff/pending, which CI prints.
@@ -139,17 +175,22 @@ its figure and reason, are in signoff/pending, which CI prints.
 ## Commands
 
     make sim        every bench at the typical corner, with its time (doc/bench-times.md)
-    make test       what CI runs: pytest, then signoff run on each configuration in signoff/, then
-                    the pending list
+    make test       what CI runs: pytest, the layouts, then signoff run on each configuration in
+                    signoff/, then the pending list
+    make layout     every drawn block from its script into build/layout/ (Magic, needs PDK_ROOT)
+    make layout-png the layout pictures in doc/layout/, from the built GDS
     make netlists   write the generated netlists again
     make crossings  the benches at the crossings outside CI, into doc/crossings.md
 
 `signoff` is a tool this project needs (`signoff help`). Only a run whose last line reads SIGNOFF
-PASS is signed off. Today the run ends SIGNOFF OPEN: the model row fails because the model is not
-built, and it stands in signoff/pending with the layouts, the planted faults and the datasheet, which
-are not built yet. CI is `.ci/run`, which installs what it uses and calls `make test`.
+PASS is signed off. Today signoff/ctia.toml ends SIGNOFF OPEN: the model row fails because the model
+is not built, and it stands in signoff/pending with the planted circuit faults and the datasheet,
+which are not built yet. Each drawn block's configuration ends SIGNOFF PASS, and signoff/ctia_cfb.toml
+also plants a layout slip (tests/faults/cfb_extra_c2.patch, a third C2 unit on side N) that its LVS
+catches. CI is `.ci/run`, which installs what it uses and calls `make test`.
 
-Files: ip/ (one block a file), benches/ (plain ngspice decks), ctia/ (the trim procedure, its
-lock-in and the ngspice-backed tester), tests/ (pytest), signoff/ (the sign-off configuration, the
-project's copy of the locked limits, the pending list), doc/ (design_review.rst, failures.md,
-crossings.md, bench-times.md).
+Files: ip/ (one block a file), layout/ (one Magic script a drawn block, and png.py), benches/ (plain
+ngspice decks), ctia/ (the trim procedure, its lock-in and the ngspice-backed tester), tests/ (pytest,
+and the planted faults in tests/faults/), signoff/ (the sign-off configurations, the project's copy of
+the locked limits, the pending list), doc/ (design_review.rst, failures.md, crossings.md,
+bench-times.md, layout pictures).

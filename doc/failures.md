@@ -1,7 +1,8 @@
 # Design failures
 
 Each entry: what was seen (bench, corner, figure), the cause, the fix, and the run that showed the fix.
-All figures are from the schematic (no layout is drawn yet). "Block bench" means a deck run by hand on
+F1 to F18 are from the schematic, before any block was drawn; F19 onwards name whether their figures
+are schematic or extracted. "Block bench" means a deck run by hand on
 one block outside CI, whose deck is not in the repository; every other run named here is
 `signoff sim signoff/ctia.toml BENCH --corner C` on the project as it stood then, or
 `signoff run signoff/ctia.toml`.
@@ -195,6 +196,44 @@ one block outside CI, whose deck is not in the repository; every other run named
 - Fix: a 0.5 pF MIM on AMP, 0.3 pF since F15.
 - Shown by: `stab_sink`: 55.5 to 61.1 degrees over the nine corners, 58.3 and 59.0 at IREF 8 and
   12 uA.
+
+## F19. The C1/C2 array broke the MIM spacing rules and loaded S with 160 fF
+- Seen: the first drawing of layout/ctia_cfb.tcl, at a 5.75 x 5.69 um pitch with each column's S line
+  over the bottom plates, gave 3228 capm.11 and 84 capm.2b errors (`signoff run signoff/ctia_cfb.toml`)
+  and 160 fF from S to VSS in the extraction.
+- Cause: a MIM's bottom plate needs 1.2 um to any other met3 and its capm 1.34 um, and an S line over a
+  grounded bottom plate couples to it along the whole column.
+- Fix: a 6.5 x 7.5 um pitch, the X lines in the gap between the two middle rows, and each S line
+  beside its units rather than over them. The units' own top-plate fringe, about 1.3 fF a unit, stays.
+- Shown by: `signoff run signoff/ctia_cfb.toml`: no DRC error, current gain (C1 + C2 + C_S)/C2 of
+  20.64 to 20.88 extracted against 20.00 on the schematic.
+
+## F20. The trim's least step read 0.7 % at 1 MHz
+- Seen: `signoff run signoff/ctia.toml` with the five blocks extracted rejected three trims, for
+  example at slow: Zt(5)/Zt(16) = 0.8703 against 0.8791 from the trim law, beyond the tester's 1 %
+  check. An .ac deck run by hand on the whole macro (schematic, tt, not in the repository) gave steps
+  alternating between 0.7 % (bit 0) and 1.9 %, although the array's DC conductance followed the law
+  within 0.01 %.
+- Cause: bit 0's 1.1 MOhm string of 0.7 um poly held about 170 fF. Switched off, it hangs from D with
+  its far end open, and at 1 MHz (omega R C = 1.2) it still draws about half its on-conductance through
+  that capacitance. The extracted blocks raised Zt16 enough that the trim reached codes across the
+  MSB, where the error adds up.
+- Fix: bit 0 of 0.35 um poly at half the length, two units stacked in each column, which quarters its
+  capacitance (ip/gen_trim.py, layout/ctia_trim.tcl). The array's 1 MHz resistance then follows its DC
+  resistance within 0.2 % at every code (an .ac deck run by hand on ctia_trim alone at tt, schematic).
+- Shown by: `signoff run signoff/ctia.toml`, drawn blocks extracted: every part of zt_trimmed and
+  zt_trimmed_mismatch accepted, 298.0 to 302.2 kOhm, including code 5 at ff, 1.62 V, 85 C, res and
+  cap high.
+
+## F21. Untrimmed Zt 0.4 % over its limit with the blocks extracted
+- Seen: `signoff run signoff/ctia.toml` with the five blocks extracted: function_corners 361.4 kOhm at
+  ff, 1.62 V, 85 C, res and cap high (limit 360), 257.7 kOhm at the low end.
+- Cause: the C1/C2 array adds about 150 fF a side at S (F19), which raises the current gain by about
+  4 %.
+- Fix: R0 centred again on the extracted circuit, 13.95 to 13.55 kOhm. The switch-resistance limit,
+  1 % of bit 4's branch, tightens with it from 697 to 677 Ohm.
+- Shown by: `signoff run signoff/ctia.toml`, drawn blocks extracted: function_corners 250.4 to
+  351.8 kOhm over the nine corners.
 
 # Departures from the first plan
 
