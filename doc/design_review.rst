@@ -96,7 +96,8 @@ First plan
    * - DR12. CI time.
      - serious
      - Two transients a part in the usual trim; one ngspice session a part.
-     - doc/bench-times.md; the spec check of ``signoff run`` took 185 s on 8 cores.
+     - doc/bench-times.md; the spec check of ``signoff run`` took 185 s on 8 cores on the schematic
+       and 324 s with the five drawn blocks extracted.
      - recorded
    * - DR13. The tester could read a stale or wrong value.
      - serious

@@ -15,7 +15,7 @@ W_RES = 0.7        # um: the kit's poly width bias with the fet corner (rbody_dw
 # switched off it still drew half its on-conductance at 1 MHz through that capacitance, so the code's
 # least step read 0.7 % instead of 1.25 %. A quarter of the capacitance leaves about 3 % of a step.
 W_BIT = {4: W_RES, 3: W_RES, 2: W_RES, 1: W_RES, 0: 0.35}
-N_SEG0 = 32        # units in bit 0, N_SEG0/2^k in bit k: one unit everywhere, so heads track
+N_SEG0 = 32        # units in bit 0, N_SEG0/2^k in bit k: one unit length in bits 1 to 4, so heads track
 N_BASE = 2         # base units in parallel, the bit unit's length
 GRID = 0.005       # um
 

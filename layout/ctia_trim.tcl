@@ -10,11 +10,20 @@ set pattern "PNNP"              ;# units 2m and 2m+1 of both sides in one group 
 set ndummy 2                    ;# dummy columns at each end
 set pitch 1.18
 set x0 5.0
-array set unit_l {b 70.730 4 71.500 3 71.630 2 71.740 1 71.795 0 33.065}   ;# as in ip/ctia_trim.sp
+
+# UNIT LENGTHS
+# Read from the schematic, which ip/gen_trim.py writes from R0, so the two cannot drift apart.
+set netlist [open ip/ctia_trim.sp]
+foreach line [split [read $netlist] "\n"] {
+    if {[regexp {^XRBP1 .* l=([0-9.]+)} $line -> l]} { set unit_l(b) $l }
+    if {[regexp {^XRP([0-4])_1 .* l=([0-9.]+)} $line -> bit l]} { set unit_l($bit) $l }
+}
+close $netlist
+if {[array size unit_l] != 6} { error "ip/ctia_trim.sp: unit lengths not found" }
 set y_upper [expr {$unit_l(0) + 4.56}]                  ;# a bit-0 column's upper unit
 set stack_l [expr {$y_upper + $unit_l(0) + 0.1}]        ;# where its top head meets the stubs
 array set switch_w {4 5 3 4 2 4 1 4 0 4}      ;# per finger, nf 4 with two fingers a side
-set lmax 71.795
+set lmax [tcl::mathfunc::max $unit_l(b) $unit_l(4) $unit_l(3) $unit_l(2) $unit_l(1)]
 
 # TRACKS
 # DP and DN are kept 1.5 um apart; their coupling counts twice in the differential load.
