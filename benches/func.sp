@@ -54,7 +54,13 @@ end
 let g_spare_mv = (vsup - 0.35 - gtop)*1000
 let s_mv = mean(v(xdut.sp) + v(xdut.sn))/2*1000
 let delta_mv = s_mv - mean(v(vcm))*1000
-echo "zt_kohm = $&zt_kohm"
+* Zt is real and positive at 1 MHz; beyond 60 degrees the loop has latched or a sign has slipped,
+* and the magnitude means nothing, so no reading is printed
+if abs(zt_deg) < 60
+  echo "zt_kohm = $&zt_kohm"
+else
+  echo "func: Zt phase $&zt_deg deg at 1 MHz, no reading"
+end
 echo "zt_phase_deg = $&zt_deg"
 echo "g_spare_mv = $&g_spare_mv"
 echo "s_mv = $&s_mv"

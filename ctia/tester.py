@@ -17,6 +17,8 @@ CYCLES = 10             # lock-in cycles
 T_STEP_MAX = 5e-9       # s, 200 points a cycle
 PHASE_LIMIT_DEG = 60.0  # Zt is real and positive at 1 MHz; a phase beyond this is a slip or a sign
 HANG_GUARD_S = 1800     # a stuck ngspice is killed; the run's own limit is ngspice's step count
+C_SENSOR = 0.5e-12      # F, the sensor model a side, and its leak to VCM
+R_SENSOR = 10e6         # Ohm
 
 DECK = """* algid-ctia tester deck: whole macro, sensor model, 1 MHz test tone (written by ctia/tester.py)
 .include {header}
@@ -41,12 +43,12 @@ Vb0 tb0 0 {{b0*vdd}}
 Rb0 tb0 trim0 1k
 * sensor model a side: +-i_d/2, 0.5 pF to VSS, 10 MOhm to VCM; ammeters into the pins
 Bsp 0 sp i = {{iamp/2}} * min(time/tramp, 1) * sin(2*3.141592653589793*ftest*time)
-Csp sp 0 0.5p
-Rsp sp vcm 10meg
+Csp sp 0 {c_sensor:g}
+Rsp sp vcm {r_sensor:g}
 Vmp sp inp 0
 Bsn 0 sn i = {{-iamp/2}} * min(time/tramp, 1) * sin(2*3.141592653589793*ftest*time)
-Csn sn 0 0.5p
-Rsn sn vcm 10meg
+Csn sn 0 {c_sensor:g}
+Rsn sn vcm {r_sensor:g}
 Vmn sn inn 0
 * outputs: 200 fF each
 Cop outp 0 200f
@@ -130,7 +132,8 @@ class NgspiceTester:
         b = bits(trim.CODE_NOMINAL)
         with open(deck, "w") as f:
             f.write(DECK.format(header=header, netlist=netlist, top=top, iamp=I_TEST, ftest=F_TEST,
-                                tramp=T_RAMP, b4=b[0], b3=b[1], b2=b[2], b1=b[3], b0=b[4]))
+                                tramp=T_RAMP, c_sensor=C_SENSOR, r_sensor=R_SENSOR,
+                                b4=b[0], b3=b[1], b2=b[2], b1=b[3], b0=b[4]))
         self.session = Session(deck, workdir)
         self.temp = None
 
@@ -201,18 +204,20 @@ def main(argv):
         return 2
     try:
         tester = signoff_tester()
-        result = run_trim(tester)
-        if argv[1] == "tempco":
-            worst = abs(result.zt_ohm / trim.ZT_TARGET_OHM - 1.0)
-            for temp in (-20, 85):
-                tester.set_temp(temp)
-                reading = tester.measure(result.code, 100 + temp)
-                trim.check_reading(reading, 100 + temp, result.code)
-                dev = abs(reading.zt_ohm / trim.ZT_TARGET_OHM - 1.0)
-                print(f"zt_{'m' if temp < 0 else ''}{abs(temp)}c_kohm = {reading.zt_ohm / 1e3:.3f}")
-                worst = max(worst, dev)
-            print(f"dev_pct = {100 * worst:.3f}")
-        tester.close()
+        try:
+            result = run_trim(tester)
+            if argv[1] == "tempco":
+                worst = abs(result.zt_ohm / trim.ZT_TARGET_OHM - 1.0)
+                for temp in (-20, 85):
+                    tester.set_temp(temp)
+                    reading = tester.measure(result.code, 100 + temp)
+                    trim.check_reading(reading, 100 + temp, result.code)
+                    dev = abs(reading.zt_ohm / trim.ZT_TARGET_OHM - 1.0)
+                    print(f"zt_{'m' if temp < 0 else ''}{abs(temp)}c_kohm = {reading.zt_ohm / 1e3:.3f}")
+                    worst = max(worst, dev)
+                print(f"dev_pct = {100 * worst:.3f}")
+        finally:
+            tester.close()
     except (TesterError, lockin.LockinError, trim.PartFailed, OSError, ValueError) as exc:
         print(f"tester: {exc}", file=sys.stderr)
         return 1

@@ -1,0 +1,221 @@
+import csv
+import glob
+import json
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import model, trim
+
+F_TEST = 1e6
+DIES = 1000
+SEED = 20261224
+CORNERS = ("tt", "slow", "fast")
+WITHIN = 0.03
+
+
+class RecordError(ValueError):
+    """A record is missing, unreadable or does not hold what the population needs."""
+
+
+# RECORDS
+# A model record is the model bench's model_record.json: the half circuit at code 16, R_d and C_out
+# at every code, and the transistor trim of the same part. Each corner has a nominal record and
+# records under fixed-seed mismatch.
+
+def read_record(path):
+    try:
+        with open(path) as f:
+            record = json.load(f)
+        params = model.HalfCircuit.from_record(record["params"])
+        R_d, C_out = record["R_d"], record["C_out"]
+        corner = record["corner"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as exc:
+        raise RecordError(f"{path}: {exc}") from None
+    if len(R_d) != 32 or len(C_out) != 32:
+        raise RecordError(f"{path}: R_d and C_out need 32 codes")
+    return {"corner": corner, "params": params, "R_d": [float(r) for r in R_d],
+            "C_out": [float(c) for c in C_out], "trim": record.get("trim", {}),
+            "err_pct": record.get("err_pct")}
+
+
+def collect(folder):
+    """Records of `signoff sim ... model --samples N --out folder/CORNER`, by corner."""
+    found = {}
+    for corner in CORNERS:
+        runs = os.path.join(folder, corner, "spec", "model")
+        nominal = os.path.join(runs, corner, "model_record.json")
+        samples = sorted(glob.glob(os.path.join(runs, f"{corner}_sample_*", "model_record.json")))
+        if not os.path.exists(nominal):
+            raise RecordError(f"{nominal} not found")
+        if len(samples) < 2:
+            raise RecordError(f"{runs}: {len(samples)} mismatch records, 2 or more needed")
+        found[corner] = {"nominal": read_record(nominal), "nominal_path": nominal,
+                         "samples": [read_record(p) for p in samples]}
+    return found
+
+
+def read_values(path, row):
+    """The values of one row in signoff's spec/values.csv, by corner: a list over samples."""
+    by_corner = {}
+    try:
+        with open(path, newline="") as f:
+            for line in csv.DictReader(f):
+                if line["row"] != row:
+                    continue
+                corner = line["where"].split()[0]
+                by_corner.setdefault(corner, []).append(float(line["value"]))
+    except (OSError, KeyError, ValueError) as exc:
+        raise RecordError(f"{path}: {exc}") from None
+    if not by_corner:
+        raise RecordError(f"{path}: no values of row {row}")
+    return by_corner
+
+
+def at_code(record, code, R_scale=1.0, k_scale=1.0):
+    """The half circuit at a trim code, R_d and the current gain (C_1 + C_S + C_2)/C_2 scaled."""
+    p = record["params"]
+    C_12 = (p.C_1 + p.C_S + p.C_2) * k_scale - p.C_2
+    values = dict(vars(p))
+    values.update(R_d=record["R_d"][code] * R_scale, C_out=record["C_out"][code],
+                  C_1=C_12 * p.C_1 / (p.C_1 + p.C_S), C_S=C_12 * p.C_S / (p.C_1 + p.C_S))
+    return model.HalfCircuit(**values)
+
+
+def zt(record, code, R_scale=1.0, k_scale=1.0):
+    return abs(model.Z_t(F_TEST, at_code(record, code, R_scale, k_scale)))
+
+
+def relative_sd(values):
+    values = np.asarray(values, dtype=float)
+    return float(np.std(values, ddof=1) / np.mean(values))
+
+
+# SPREAD
+# sigma_R and sigma_k are the relative spreads of R_d at code 16 and of the current gain over the
+# model bench's mismatch samples. The untrimmed Zt of function_mismatch may spread more (the loop,
+# the OTA's offset); that rest is drawn as one more factor, so that the population spreads as the
+# transistors did.
+
+def spreads(corner_records, function_values):
+    samples = corner_records["samples"]
+    sigma_R = relative_sd([s["R_d"][trim.CODE_NOMINAL] for s in samples])
+    sigma_k = relative_sd([(s["params"].C_1 + s["params"].C_S + s["params"].C_2) / s["params"].C_2
+                           for s in samples])
+    sigma_zt = relative_sd(function_values)
+    sigma_rest = math.sqrt(max(0.0, sigma_zt ** 2 - sigma_R ** 2 - sigma_k ** 2))
+    return {"sigma_R": sigma_R, "sigma_k": sigma_k, "sigma_zt": sigma_zt, "sigma_rest": sigma_rest}
+
+
+class ModelInstrument:
+    """A die of the model on the tester: measure(code, seq) -> trim.Reading."""
+
+    def __init__(self, record, R_scale, k_scale, rest):
+        self.record, self.R_scale, self.k_scale, self.rest = record, R_scale, k_scale, rest
+
+    def measure(self, code, seq):
+        value = zt(self.record, code, self.R_scale, self.k_scale) * self.rest
+        return trim.Reading(seq=seq, code=code, zt_ohm=value,
+                            integration_s=trim.MIN_PRODUCTION_INTEGRATION_S, noiseless=True)
+
+
+def population(record, sigma, dies=DIES, seed=SEED):
+    rng = np.random.default_rng(seed)
+    draws = rng.standard_normal((dies, 3))
+    before, after, codes, rejected = [], [], [], 0
+    for z_R, z_k, z_rest in draws:
+        die = ModelInstrument(record, 1 + sigma["sigma_R"] * z_R, 1 + sigma["sigma_k"] * z_k,
+                              1 + sigma["sigma_rest"] * z_rest)
+        result = trim.trim(die)
+        before.append(result.zt_pre_ohm)
+        if result.passed:
+            after.append(result.zt_ohm)
+            codes.append(result.code)
+        else:
+            rejected += 1
+    before, after = np.array(before), np.array(after)
+    target = trim.ZT_TARGET_OHM
+    if len(after) == 0:
+        raise RecordError(f"every one of {dies} dies was rejected by the trim")
+    return {
+        "dies": dies, "seed": seed, "rejected": rejected,
+        "before_mean_kohm": float(before.mean() / 1e3),
+        "before_sd_pct": float(100 * before.std() / before.mean()),
+        "before_min_kohm": float(before.min() / 1e3), "before_max_kohm": float(before.max() / 1e3),
+        "before_within": float(np.mean(abs(before / target - 1) <= WITHIN)),
+        "after_mean_kohm": float(after.mean() / 1e3),
+        "after_sd_pct": float(100 * after.std() / after.mean()),
+        "after_min_kohm": float(after.min() / 1e3), "after_max_kohm": float(after.max() / 1e3),
+        "after_within": float(np.sum(abs(after / target - 1) <= WITHIN) / dies),
+        "codes": sorted(set(codes)),
+        "before_kohm": [round(x / 1e3, 3) for x in before],
+        "after_kohm": [round(x / 1e3, 3) for x in after],
+    }
+
+
+# RECORDS FOR THE DATASHEET
+
+def curves(record):
+    f = np.logspace(3, 8, 101)
+    out = {"f_hz": [float(x) for x in f]}
+    for code in (0, 16, 31):
+        out[f"zt_code{code}_kohm"] = [float(x) for x in abs(model.Z_t(f, at_code(record, code))) / 1e3]
+    out["trim_law_kohm"] = [zt(record, code) / 1e3 for code in range(32)]
+    return out
+
+
+def noise_curve(path):
+    with open(path) as f:
+        record = json.load(f)
+    p = model.HalfCircuit.from_record(record["params"])
+    n = model.NoiseSources(**record["noise"])
+    f = np.logspace(5, 7, 41)
+    return {"f_hz": [float(x) for x in f],
+            "in_pa": [model.input_noise(x, p, n) * 1e12 for x in f],
+            "terms_pa": {name: [model.noise_terms(x, p, n)[name] * 1e12 for x in f]
+                         for name in model.noise_terms(1e6, p, n)}}
+
+
+def main(argv):
+    if len(argv) != 4:
+        print("usage: python3 -m ctia.population RECORDS_FOLDER VALUES_CSV OUT_JSON", file=sys.stderr)
+        return 2
+    folder, values_csv, out_path = argv[1:]
+    try:
+        records = collect(folder)
+        function = read_values(values_csv, "function_mismatch")
+        result = {"written_by": "ctia/population.py (make monte-carlo)", "corners": {}}
+        for corner in CORNERS:
+            if corner not in function:
+                raise RecordError(f"{values_csv}: no function_mismatch values at {corner}")
+            rec = records[corner]
+            sigma = spreads(rec, function[corner])
+            nominal_path = rec["nominal_path"]
+            result["corners"][corner] = {
+                "sigma": sigma,
+                "model_err_pct": [s["err_pct"] for s in [rec["nominal"]] + rec["samples"]],
+                "function_mismatch_kohm": function[corner],
+                "population": population(rec["nominal"], sigma),
+                "curves": curves(rec["nominal"]),
+                "noise": noise_curve(nominal_path),
+                "trim_tran": rec["nominal"]["trim"],
+            }
+    except (RecordError, model.ModelError) as exc:
+        print(f"population: {exc}", file=sys.stderr)
+        return 1
+    with open(out_path, "w") as f:
+        json.dump(result, f, indent=1)
+    for corner, r in result["corners"].items():
+        p = r["population"]
+        print(f"{corner}: before {p['before_mean_kohm']:.1f} kOhm sd {p['before_sd_pct']:.2f} %, "
+              f"after {p['after_min_kohm']:.1f} to {p['after_max_kohm']:.1f} kOhm "
+              f"sd {p['after_sd_pct']:.2f} %, within 3 %: {100 * p['after_within']:.1f} %, "
+              f"rejected {p['rejected']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -235,6 +235,32 @@ one block outside CI, whose deck is not in the repository; every other run named
 - Shown by: `signoff run signoff/ctia.toml`, drawn blocks extracted: function_corners 250.4 to
   351.8 kOhm over the nine corners.
 
+## F22. The model read Zt 1.4 % high and the noise 40 % high
+- Seen: the first model bench (`signoff sim signoff/ctia.toml model --corner tt`) gave 302.9 kOhm at
+  code 16 against 298.6 kOhm from the tester's trim, err_pct 1.43, and 0.96 pA/rtHz at 10 MHz against
+  0.68 pA/rtHz from `noise`.
+- Cause: the capacitance at S was read with M1's gate, source and drain all moving together, so the
+  current that G's swing drives through C_gd into the drain (about 20 fF of the 1.8 pF) was left out.
+  An .ac deck run by hand on the closed loop (tt, drawn blocks extracted, not in the repository) gave
+  a drain current of 1784 fF times j omega v(S), against 1805 fF from the block. The sinks' noise was
+  taken a side and added twice, but most of it comes from VBN1, which both sinks share, so it cancels
+  in v_od.
+- Fix: C_S is read from the drain's side, with M1 as a follower whose drain is held
+  (ctia/model_bench.py, `follower_block`), and the sinks' noise is read differentially.
+- Shown by: `signoff sim signoff/ctia.toml model` at tt, slow and fast: err_pct 0.39, 0.59 and 0.49,
+  noise 0.70, 0.65 and 0.76 pA/rtHz against 0.68, 0.64 and 0.72 from `noise`.
+
+## F23. The func bench read a latched loop as 294 kOhm
+- Seen: with the planted fault tests/faults/ota_outputs_uncrossed.patch (the OTA's outputs not crossed
+  over), benches/func.sp at tt printed zt_kohm = 294.2 with a phase of -112 degrees, inside the
+  function rows' limits.
+- Cause: the bench printed the lock-in's magnitude whatever its phase, and the latched circuit still
+  passed part of the tone to the outputs.
+- Fix: the bench prints no zt_kohm when the phase at 1 MHz lies beyond 60 degrees, as the tester
+  already does, so a latched loop fails the function rows.
+- Shown by: the same fault at tt gives no zt_kohm and a g_headroom of -344.5 mV; the clean circuit
+  reads 298.6 kOhm at -3.4 degrees.
+
 # Departures from the first plan
 
 Three budgets of the first plan for the blocks were not met. None is a limit of the specification;
