@@ -1,9 +1,9 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := func ac noise power startup stab_dm stab_cmfb stab_servo stab_sink trim tempco ota pr sink trim_ron large
+BENCHES := func ac noise power startup stab_dm stab_cmfb stab_servo stab_sink trim tempco model ota pr sink trim_ron large
 
-.PHONY: sim test pytest layout layout-png signoff pending netlists crossings
+.PHONY: sim test pytest layout layout-png signoff pending netlists crossings model-records monte-carlo datasheet
 
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -44,6 +44,35 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py doc/layout $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 
+# OUTSIDE CI: THE MODEL'S RECORDS AND THE DATASHEET
+# model-records runs the model bench at tt, slow and fast with 8 mismatch samples each; monte-carlo
+# trims 1000 model dies a corner with the spreads measured there and by `make signoff`; datasheet
+# draws the curves and writes the results table of doc/datasheet.md from both.
+MODEL_DIR  := build/model
+VALUES     := build/signoff/ctia/spec/values.csv
+PLOT_VENV  := build/plot-venv
+DATASHEET_RUN ?= signoff run signoff/ctia.toml
+
+model-records:
+	@for c in tt slow fast; do \
+	  $(SIGNOFF) sim signoff/ctia.toml model --corner $$c --samples 8 --out $(MODEL_DIR)/$$c \
+	    > $(MODEL_DIR)-$$c.log 2>&1 || { tail -n 5 $(MODEL_DIR)-$$c.log; exit 1; }; \
+	  grep '^row model_agreement' $(MODEL_DIR)-$$c.log; \
+	done
+
+monte-carlo:
+	@test -f $(VALUES) || { echo "monte-carlo: $(VALUES) not found; run make signoff first"; exit 1; }
+	$(PYTHON) -m ctia.population $(MODEL_DIR) $(VALUES) $(MODEL_DIR)/population.json
+
+$(PLOT_VENV)/bin/python:
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q matplotlib numpy
+
+datasheet: $(PLOT_VENV)/bin/python
+	@test -f $(MODEL_DIR)/population.json || { echo "datasheet: run make model-records monte-carlo first"; exit 1; }
+	@mkdir -p doc/plots
+	$(PLOT_VENV)/bin/python doc/plots.py $(MODEL_DIR)/population.json $(VALUES) doc/datasheet.md doc/plots "$(DATASHEET_RUN)"
+
 test: pytest layout signoff pending
 
 pytest:
@@ -55,4 +84,4 @@ signoff:
 
 pending:
 	@echo "== signoff/pending: open items (printed, not skipped)"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi

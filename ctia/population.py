@@ -179,6 +179,29 @@ def noise_curve(path):
                          for name in model.noise_terms(1e6, p, n)}}
 
 
+def model_figures(record, path):
+    """The nominal record's parameters and the model's main figures, for the datasheet."""
+    p = record["params"]
+    with open(path) as f:
+        raw = json.load(f)
+    n = model.NoiseSources(**raw["noise"])
+    code = record["trim"]["code"]
+    return {
+        "A_0_db": 20 * math.log10(p.A_0), "f_0_khz": p.omega_0 / 2e3 / math.pi,
+        "C_in_ff": p.C_in * 1e15, "C_1_ff": p.C_1 * 1e15, "C_S_ff": p.C_S * 1e15,
+        "C_2_ff": p.C_2 * 1e15, "g_m1_us": p.g_m1 * 1e6, "g_ds1_us": p.g_ds1 * 1e6,
+        "R_bias_mohm": p.R_bias / 1e6, "R_p_mohm": p.R_p / 1e6, "R_d16_kohm": p.R_d / 1e3,
+        "C_out16_ff": p.C_out * 1e15, "G_0": model.G_0(p), "m": model.m(p),
+        "f_p2_mhz": model.omega_p2(p) / 2e6 / math.pi,
+        "bw_mhz": model.Delta_omega_BW(p) / 2e6 / math.pi,
+        "f_low_khz": model.omega_Rp(p) / 2e3 / math.pi,
+        "zt16_kohm": zt(record, 16) / 1e3, "code": code, "zt_code_kohm": zt(record, code) / 1e3,
+        "zt_tran_kohm": record["trim"]["zt_ohm"] / 1e3, "err_pct": record["err_pct"],
+        "in_10m_pa": model.input_noise(10e6, p, n) * 1e12,
+        "v_nd_nv": n.v_nd * 1e9, "i_sink_pa": n.i_sink * 1e12,
+    }
+
+
 def main(argv):
     if len(argv) != 4:
         print("usage: python3 -m ctia.population RECORDS_FOLDER VALUES_CSV OUT_JSON", file=sys.stderr)
@@ -202,6 +225,7 @@ def main(argv):
                 "curves": curves(rec["nominal"]),
                 "noise": noise_curve(nominal_path),
                 "trim_tran": rec["nominal"]["trim"],
+                "model": model_figures(rec["nominal"], nominal_path),
             }
     except (RecordError, model.ModelError) as exc:
         print(f"population: {exc}", file=sys.stderr)

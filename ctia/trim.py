@@ -8,8 +8,9 @@ GUARD_BAND = 0.025            # tester's verification band, inside the specifica
 RATIO_TOLERANCE = 0.01        # measured Zt(k)/Zt(16) against G(16)/G(k)
 HALF_STEP_WINDOW = 0.35       # |prediction - code| above this measures the neighbour too
 PLAUSIBLE_OHM = (150e3, 600e3)  # outside this a reading is not a working part's
-# On silicon the sinks, Rd and the leaks give about 0.2 pA/rtHz at 1 MHz: a 10 us reading of a 10 nA
-# tone errs by about 0.63 % rms, too much for the 1 % ratio check, and 1 ms brings it to 0.06 %.
+# On silicon the sinks, Rd and the leaks give about 0.41 pA/rtHz at 1 MHz (the noise model at tt): a
+# 10 us reading of a 10 nA tone errs by about 1.3 % rms, too much for the 1 % ratio check, and 1 ms
+# brings it to 0.13 %.
 # Only a noiseless simulator may read for less.
 MIN_PRODUCTION_INTEGRATION_S = 1e-3
 

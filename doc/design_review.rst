@@ -11,8 +11,8 @@ Unless another run is named, a figure below is from ``signoff run signoff/ctia.t
 (2026-12-24), at the nine corners of that file: the specification's tt, slow and fast, and six
 crossings kept as corners (tt at 1.62 V; ss at 1.62 V, -20 C, res and cap low; ss at 1.62 V, 85 C;
 ff at 1.62 V, 85 C, res and cap low and high; sf at 1.62 V, -20 C), run before any block was drawn.
-The same rows were run again with the five core blocks extracted from their layouts, and every row
-but the model's is met there too. Those figures are in the README's results. Rows not in the locked
+The same rows were run again with the five core blocks extracted from their layouts, and every row,
+the model's agreement among them, is met there too. Those figures are in the README's results. Rows not in the locked
 limits are the project's own, in signoff/ctia.toml. The F numbers are entries of doc/failures.md.
 
 First plan

@@ -154,16 +154,16 @@ def test_short_reading_allowed_only_when_noiseless():
     assert result.passed, result.reason
 
 
-def reading_noise(integration_s, density=0.2e-12, tone=10e-9):
+def reading_noise(integration_s, density=0.41e-12, tone=10e-9):
     """Relative rms amplitude error of a lock-in reading: density / sqrt(T) / tone."""
     return density / math.sqrt(integration_s) / tone
 
 
 def test_noise_at_1ms_keeps_good_parts():
-    # Parts spread over the trim's reach; 1 ms readings (0.063% rms) must not reject good parts.
+    # Parts spread over the trim's reach; 1 ms readings (0.13% rms) must not reject good parts.
     rng = random.Random(7)
     sigma = reading_noise(1e-3)
-    assert sigma == pytest.approx(6.3e-4, rel=0.02)
+    assert sigma == pytest.approx(1.3e-3, rel=0.02)
     rejected = 0
     for _ in range(400):
         zt16 = rng.uniform(255e3, 355e3)
@@ -173,11 +173,11 @@ def test_noise_at_1ms_keeps_good_parts():
 
 
 def test_noise_at_10us_would_reject_good_parts():
-    # The same parts read over 10 cycles on silicon (0.63% rms): the procedure refuses the reading,
+    # The same parts read over 10 cycles on silicon (1.3% rms): the procedure refuses the reading,
     # and the arithmetic shows why: the ratio check alone would reject many good parts.
     rng = random.Random(11)
     sigma = reading_noise(10e-6)
-    assert sigma == pytest.approx(6.3e-3, rel=0.02)
+    assert sigma == pytest.approx(1.3e-2, rel=0.02)
     rejected = 0
     n = 400
     for _ in range(n):

@@ -63,7 +63,9 @@ checks that the committed files are what the scripts write.
 | IREF | current | input | 8 to 12 uA into the pin (the benches use a source with 10 MOhm across it) |
 | TRIM4..TRIM0 | digital | input | static trim code, CMOS levels at VDD, through inverter buffers |
 
-The trim bits are static pins. The macro has no clocked logic.
+The trim bits are static pins that reach the array through inverter buffers. The macro has no
+clocked logic, so it has no logic fault and goes through no OpenROAD flow. The datasheet, with the
+curves and the spread before and after trim, is doc/datasheet.md.
 
 ## Trim
 
@@ -83,7 +85,8 @@ The tester procedure (ctia/trim.py, run through ngspice by ctia/tester.py) is:
 
 A reading that is missing, garbled, stale, implausible or echoes the wrong code fails the part. A
 production reading must integrate for at least 1 ms, because device noise makes a 10-cycle reading
-err by about 0.6 % rms (an estimate from about 0.2 pA/rtHz at 1 MHz, not a simulation). Only the
+err by about 1.3 % rms and a 1 ms reading by 0.13 %. Both come from the noise model's 0.41 pA/rtHz at
+1 MHz at tt (doc/datasheet.md), which takes the sinks' noise as white from its 10 MHz value. Only the
 noiseless simulator may read over 10 cycles. A rejected part makes the trim command exit 1 with no
 figure.
 
@@ -143,7 +146,7 @@ drawn (doc/crossings.md, schematic, with the limits of that day).
 | start-up (us) | <= 200 | 69.5 | 91.9 | 46.7 | 91.9 |
 | untrimmed Zt, mid code (kOhm) | 285 to 315 at tt; 244 to 360 | 298.6 | 324.7 | 269.9 | 250.4 and 351.8 |
 | trimmed Zt over -20 to 85 C, 27 C code (%) | <= 5 (stretch) | 2.58 | 3.45 | 2.56 | 3.50 |
-| model against transistors (%) | <= 2 | | | | not built |
+| model against transistors, trimmed Zt at 1 MHz (%; model) | <= 2 | 0.39 | 0.59 | 0.49 | 0.71 |
 
 The project's own rows (doc/design_review.rst says which case each answers):
 
@@ -169,8 +172,18 @@ The project's own rows (doc/design_review.rst says which case each answers):
 At tt with IREF at 8 and 12 uA: peaking 0.19 dB, S's common mode -1.87 mV, CMFB margin 78.8 degrees,
 differential loop 68.8 degrees, servo 75.7 degrees, sinks' loops 58.3 degrees (worst of the two ends).
 
-The OTA's gain has 0.4 dB to spare at ff, 1.62 V, 85 C with res and cap low. Open items, each with
-its figure and reason, are in signoff/pending, which CI prints.
+The OTA's gain has 0.4 dB to spare at ff, 1.62 V, 85 C with res and cap low. Every row is met, so
+signoff/pending, which CI prints, holds no item, and signoff/ctia.toml ends SIGNOFF PASS.
+
+## Model
+
+ctia/model.py is the C-TIA transfer function of Schmidt et al. (ICECS 2021, section II) on one side
+of the circuit, with the pseudo-resistor's low corner, the capacitance at S besides the MIM units
+and the output pole added, and a noise model beside it. The model bench (ctia/model_bench.py, bench
+`model` in signoff/ctia.toml) takes every parameter from block simulations at the corner, trims the
+part on transistors with the tester's procedure and prints err_pct, the model's departure from the
+tester's trimmed Zt at 1 MHz. doc/datasheet.md lists the parameters, the departures from the paper
+and the Monte Carlo of the trim.
 
 ## Commands
 
@@ -181,16 +194,22 @@ its figure and reason, are in signoff/pending, which CI prints.
     make layout-png the layout pictures in doc/layout/, from the built GDS
     make netlists   write the generated netlists again
     make crossings  the benches at the crossings outside CI, into doc/crossings.md
+    make model-records  the model bench at tt, slow and fast with 8 mismatch samples each
+    make monte-carlo    1000 model dies a corner through the trim, from those records and the
+                        function_mismatch samples of `make signoff`
+    make datasheet  the curves in doc/plots/ and the tables of doc/datasheet.md (installs matplotlib
+                    into build/plot-venv)
 
 `signoff` is a tool this project needs (`signoff help`). Only a run whose last line reads SIGNOFF
-PASS is signed off. Today signoff/ctia.toml ends SIGNOFF OPEN: the model row fails because the model
-is not built, and it stands in signoff/pending with the planted circuit faults and the datasheet,
-which are not built yet. Each drawn block's configuration ends SIGNOFF PASS, and signoff/ctia_cfb.toml
-also plants a layout slip (tests/faults/cfb_extra_c2.patch, a third C2 unit on side N) that its LVS
-catches. CI is `.ci/run`, which installs what it uses and calls `make test`.
+PASS is signed off. signoff/ctia.toml plants two circuit slips (tests/faults/bias_vpr_width.patch, the
+pseudo-resistors' bias at five times its current, caught by pseudo_resistance; and
+tests/faults/ota_outputs_uncrossed.patch, the OTA's outputs not crossed over, caught by g_headroom).
+signoff/ctia_cfb.toml plants a layout slip (tests/faults/cfb_extra_c2.patch, a third C2 unit on side
+N) that its LVS catches. CI is `.ci/run`, which installs what it uses and calls `make test`.
 
 Files: ip/ (one block a file), layout/ (one Magic script a drawn block, and png.py), benches/ (plain
-ngspice decks), ctia/ (the trim procedure, its lock-in and the ngspice-backed tester), tests/ (pytest,
-and the planted faults in tests/faults/), signoff/ (the sign-off configurations, the project's copy of
-the locked limits, the pending list), doc/ (design_review.rst, failures.md, crossings.md,
-bench-times.md, layout pictures).
+ngspice decks), ctia/ (the trim procedure, its lock-in, the ngspice-backed tester, the model, its
+bench and the Monte Carlo of the trim), tests/ (pytest, test inputs in tests/cases/, the planted
+faults in tests/faults/), signoff/ (the sign-off configurations, the project's copy of the locked
+limits, the pending list), doc/ (datasheet.md with plots.py and its pictures, design_review.rst,
+failures.md, crossings.md, bench-times.md, layout pictures).

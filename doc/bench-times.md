@@ -4,7 +4,8 @@ Wall time of each bench at the typical corner, one run each, no mismatch samples
 (signoff sim, with the five drawn blocks extracted and the bias bank, servo and pseudo-resistor from
 the schematic) on 2026-12-24 on an 8-core build machine, one ngspice thread a run. The whole
 `signoff run signoff/ctia.toml` of the same day (every bench at its corners, with the mismatch samples
-of the rows that have them) took 324 s in its spec check on the same machine. Each drawn block's own
+of the rows that have them) took 339 s in its spec check and 32 s in its faults check on the same
+machine; the model bench was timed alone with `signoff sim`. Each drawn block's own
 configuration (drc, lvs, pex and its row) took under 30 s.
 
 | bench | kind | seconds |
@@ -20,6 +21,7 @@ configuration (drc, lvs, pex and its row) took under 30 s.
 | stab_sink | deck | 8.1 |
 | trim | command (ctia/tester.py) | 16.4 |
 | tempco | command (ctia/tester.py) | 28.7 |
+| model | command (ctia/model_bench.py) | 25.9 |
 | ota | deck | 4.2 |
 | pr | deck | 2.6 |
 | sink | deck | 2.7 |
