@@ -198,7 +198,8 @@ def ota_block(env, instances, loads, op):
 # THE S NODE AND M1
 # M1's gate, drain and source, X and VREF are held at their DC levels by sources whose AC is set run
 # by run; every run is differential. A bare copy of ctia_cfb gives the MIM units alone.
-#   run s: G, S and D together, so M1 carries no AC; the load at S and C_2's current into X
+#   run s: G, S and D together, so M1 carries no AC; the sink's conductance, and C_2 and R_p from
+#          their current into X
 #   run g: G alone; M1's g_m1, and C_gd from the drain's current
 #   run d: D alone; g_ds1
 #   run x: X alone; C_2 and the rest of X's capacitance
@@ -229,7 +230,8 @@ def s_block(env, instances, loads, op):
                             f"echo \"{run}_{probe}_re_{tag} = $&{run}_{probe}_re_{tag}\"",
                             f"echo \"{run}_{probe}_im_{tag} = $&{run}_{probe}_im_{tag}\""]
     for probe in ("sp", "dp"):
-        control += [f"noise v(h{probe},h{probe[0]}n) vgp lin 3 {0.99 * F_NOISE:g} {1.01 * F_NOISE:g}",
+        output = f"v(h{probe},h{probe[0]}n)"
+        control += [f"noise {output} vgp lin 3 {0.99 * F_NOISE:g} {1.01 * F_NOISE:g}",
                     "setplot previous", f"let in_{probe} = onoise_spectrum[1]",
                     f"echo \"in_{probe} = $&in_{probe}\""]
     deck = ("algid-ctia model: the S node, M1 and C_2 with every block that touches them\n"
@@ -384,8 +386,8 @@ def report(env, params, R_d, C_out, noise, result):
     print(f"code = {result.code}")
     for name, value in lines.items():
         print(f"{name} = {value:.4f}")
-    record = {"written_by": "ctia/model_bench.py", "corner": env.corner, "vdd": env.vdd, "temp": env.temp, "params": record_of(params),
-              "R_d": R_d, "C_out": C_out, "noise": record_of(noise),
+    record = {"written_by": "ctia/model_bench.py", "corner": env.corner, "vdd": env.vdd,
+              "temp": env.temp, "params": record_of(params), "R_d": R_d, "C_out": C_out, "noise": record_of(noise),
               "trim": {"code": result.code, "zt_pre_ohm": result.zt_pre_ohm,
                        "zt_ohm": result.zt_ohm},
               "zt_model_ohm": zt_model, "err_pct": err_pct}
