@@ -201,9 +201,11 @@ and the Monte Carlo of the trim.
                     into build/plot-venv)
 
 `signoff` is a tool this project needs (`signoff help`). Only a run whose last line reads SIGNOFF
-PASS is signed off. signoff/ctia.toml plants two circuit slips (tests/faults/bias_vpr_width.patch, the
-pseudo-resistors' bias at five times its current, caught by pseudo_resistance; and
-tests/faults/ota_outputs_uncrossed.patch, the OTA's outputs not crossed over, caught by g_headroom).
+PASS is signed off. signoff/ctia.toml plants two circuit slips. tests/faults/bias_vpr_width.patch sets
+the pseudo-resistors' bias at five times its current and is caught by pseudo_resistance. It moves the
+model's figures too: on a patched copy the model bench at tt reads Rp 22.6 MOhm and a low corner of
+88.7 kHz, against 131.5 MOhm and 15.0 kHz. tests/faults/ota_outputs_uncrossed.patch leaves the OTA's
+outputs uncrossed and is caught by g_headroom.
 signoff/ctia_cfb.toml plants a layout slip (tests/faults/cfb_extra_c2.patch, a third C2 unit on side
 N) that its LVS catches. CI is `.ci/run`, which installs what it uses and calls `make test`.
 
