@@ -22,6 +22,9 @@ Features:
 - a tester procedure in Python that sets the trim, and a model of gain and noise built on the
   C-TIA transfer function
 
+The figures in this list come from `signoff run signoff/ctia.toml` on 2026-12-24, with the five core
+blocks extracted from their layouts, as in the table of electrical characteristics below.
+
 ## Pins
 
 ```
@@ -40,7 +43,7 @@ Features:
 | VDD | supply | | 1.62 to 1.98 V |
 | VSS | ground | | 0 V |
 | INP, INN | analog | input | sensor current, up to 10 nA peak differential from 100 kHz to 10 MHz; DC at VCM |
-| OUTP, OUTN | analog | output | about VDD - 0.42 V at DC, 200 fF load each |
+| OUTP, OUTN | analog | output | about VDD - 0.42 V at DC at tt (power bench, extracted), 200 fF load each |
 | VCM | analog | output | 2/9 VDD (0.40 V at 1.8 V), the return for the sensors' bias |
 | IREF | current | input | 8 to 12 uA sunk by the macro |
 | TRIM4..TRIM0 | digital | input | static trim code at CMOS levels, TRIM4 the MSB; 16 is the centre |
@@ -79,7 +82,8 @@ One side is drawn; the N side mirrors it.
 
 The OTA holds X at virtual ground and drives M1's gate. The fast common-mode loop holds G's common
 mode at VREF, and the slow servo moves VREF until S's common mode equals VCM, so the pseudo-resistors
-carry no DC current. The pseudo-resistor across C2 sets the low corner near 15 kHz.
+carry no DC current. The pseudo-resistor across C2 sets the low corner near 15 kHz at tt (the ac
+bench, extracted, and the model).
 
 | block | netlist | contents |
 |---|---|---|
@@ -99,6 +103,9 @@ generators. Each has zero DRC errors and an LVS match (`signoff run signoff/ctia
 bias bank, servo and pseudo-resistor are not drawn yet, and the routes between blocks are estimated
 wire loads (10 fF at X, 15 fF at G, S and each output), so the macro has no top-level layout and no
 area yet.
+
+The areas come from `signoff run signoff/ctia_BLOCK.toml` on 2026-12-24 (the drawn cell's bounding
+box), and the pictures from `make layout-png`.
 
 | block | area (um2) | picture |
 |---|---|---|
