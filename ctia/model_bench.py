@@ -7,14 +7,13 @@ import sys
 
 from . import lockin, model, tester, trim
 
-F_LOW = 1e3             # Hz, where conductances are read
 F_BAND = 1e6            # Hz, where capacitances are read and the model is judged
 F_NOISE = 10e6          # Hz
 C_LOAD = 200e-15        # F, each output's load
 HANG_GUARD_S = 900
 TOP = os.path.join("ip", "ctia.sp")
 AC_POINTS = "ac dec 1 1e3 1e7"          # 1 kHz, 10 kHz, 100 kHz, 1 MHz, 10 MHz
-I_LOW, I_BAND = 0, 3
+I_LOW, I_BAND = 0, 3                    # conductances at 1 kHz, capacitances at F_BAND
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -383,11 +382,11 @@ def report(env, params, R_d, C_out, noise, result):
         "zt_tran_kohm": result.zt_ohm / 1e3, "zt_model_kohm": zt_model / 1e3,
         "err_pct": err_pct,
     }
-    print(f"code = {result.code}")
     for name, value in lines.items():
         print(f"{name} = {value:.4f}")
     record = {"written_by": "ctia/model_bench.py", "corner": env.corner, "vdd": env.vdd,
-              "temp": env.temp, "params": record_of(params), "R_d": R_d, "C_out": C_out, "noise": record_of(noise),
+              "temp": env.temp, "params": record_of(params), "R_d": R_d, "C_out": C_out,
+              "noise": record_of(noise),
               "trim": {"code": result.code, "zt_pre_ohm": result.zt_pre_ohm,
                        "zt_ohm": result.zt_ohm},
               "zt_model_ohm": zt_model, "err_pct": err_pct}
