@@ -1,7 +1,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := func ac noise power startup stab_dm stab_cmfb stab_servo stab_sink trim tempco model ota pr sink trim_ron large
+BENCHES := func ac noise power startup stab_dm stab_cmfb stab_servo stab_sink trim tempco model ota pr sink trim_ron large sat
 
 .PHONY: sim test pytest layout layout-png signoff pending netlists crossings model-records monte-carlo datasheet
 
@@ -14,16 +14,22 @@ netlists:
 	$(PYTHON) ip/gen_trim.py > ip/ctia_trim.sp
 	$(PYTHON) ip/gen_pseudores.py > ip/ctia_pseudores.sp
 
-# every bench once at tt, with its wall time
-sim:
+# every bench once at tt, with its wall time, on the drawn blocks. A bench that gives no figure fails
+# the target; a missed row is printed (signoff sim exits 1 for either).
+sim: layout
 	@mkdir -p build/sim
 	@printf '%-10s %8s  %s\n' bench ms 'figures at tt (drawn blocks extracted)'
-	@for b in $(BENCHES); do \
+	@failed=""; \
+	for b in $(BENCHES); do \
 	  t0=$$(date +%s%N); \
-	  line=$$($(SIGNOFF) sim signoff/ctia.toml $$b --corner tt --samples 0 --out build/sim/$$b 2>&1 | head -n 1); \
+	  $(SIGNOFF) sim signoff/ctia.toml $$b --corner tt --samples 0 --out build/sim/$$b > build/sim/$$b.log 2>&1; \
+	  status=$$?; \
 	  t1=$$(date +%s%N); \
-	  printf '%-10s %8d  %s\n' $$b $$(( (t1 - t0) / 1000000 )) "$$line"; \
-	done
+	  printf '%-10s %8d  %s\n' $$b $$(( (t1 - t0) / 1000000 )) "$$(head -n 1 build/sim/$$b.log)"; \
+	  if [ $$status -ne 0 ] && { grep -q 'not measured' build/sim/$$b.log || ! grep -q '^row ' build/sim/$$b.log; }; then \
+	    failed="$$failed $$b"; fi; \
+	done; \
+	if [ -n "$$failed" ]; then echo "sim: failed:$$failed (logs in build/sim/)"; exit 1; fi
 
 # outside CI: each block's shortest bench at the crossings, into doc/crossings.md
 crossings:
@@ -56,7 +62,10 @@ DATASHEET_RUN ?= signoff run signoff/ctia.toml
 model-records:
 	@for c in tt slow fast; do \
 	  $(SIGNOFF) sim signoff/ctia.toml model --corner $$c --samples 8 --out $(MODEL_DIR)/$$c \
-	    > $(MODEL_DIR)-$$c.log 2>&1 || { tail -n 5 $(MODEL_DIR)-$$c.log; exit 1; }; \
+	    > $(MODEL_DIR)-$$c.log 2>&1; \
+	  ! grep -q 'not measured' $(MODEL_DIR)-$$c.log \
+	    && test -f $(MODEL_DIR)/$$c/spec/model/$$c/model_record.json \
+	    || { tail -n 5 $(MODEL_DIR)-$$c.log; exit 1; }; \
 	  grep '^row model_agreement' $(MODEL_DIR)-$$c.log; \
 	done
 
@@ -78,9 +87,26 @@ test: pytest layout signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The macro first, on every core; then the drawn blocks side by side, two cores each, because
+# their DRC and LVS run on one thread anyway.
+BLOCK_CONFIGS := $(filter-out signoff/ctia.toml,$(CONFIGS))
+
 signoff:
-	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@test -f signoff/ctia.toml || { echo "no signoff/ctia.toml"; exit 1; }
+	@echo "== signoff run signoff/ctia.toml"
+	@$(SIGNOFF) run signoff/ctia.toml
+	@mkdir -p build/blocks
+	@for c in $(BLOCK_CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  ( $(SIGNOFF) run -j 2 $$c > build/blocks/$$n.log 2>&1; echo $$? > build/blocks/$$n.status ) & \
+	done; wait; \
+	failed=""; \
+	for c in $(BLOCK_CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/blocks/$$n.log; \
+	  [ "$$(cat build/blocks/$$n.status 2>/dev/null)" = 0 ] || failed="$$failed $$n"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff: failed:$$failed"; exit 1; fi
 
 pending:
 	@echo "== signoff/pending: open items (printed, not skipped)"

@@ -5,6 +5,8 @@ algid-ctia ac: |Zt(f)| at trim codes 0, 16 and 31; band flatness, peaking, f_low
 * f_low_khz:   the highest of the three codes' low -3 dB corners (the frequency below 1 MHz where
 *              |Zt| is 3 dB under its 1 MHz value).
 * delta_mv:    DC offset of S's common mode from VCM, (v(SP) + v(SN))/2 - v(VCM).
+* band_dev_src_db and peak_src_db: the same two referred to the sensors' source current, whose
+*              differential AC value is 1 A, so that the share lost into the sensors' own 0.5 pF counts.
 .include ip/ctia.sp
 .param b4=0 b3=0 b2=0 b1=0 b0=0
 .param iref=10u
@@ -59,10 +61,24 @@ if abs(rmax) > dev
 end
 let zk = 10^(zmid/20)/1e3
 let flk = fl/1e3
+let zsdb = db(v(outp) - v(outn))
+meas ac zsmid find zsdb at=1e6
+let rels = zsdb - zsmid
+meas ac rsmax max rels from=1e5 to=1e7
+meas ac rsmin min rels from=1e5 to=1e7
+meas ac pks max rels
+let devs = abs(rsmin)
+if abs(rsmax) > devs
+  let devs = abs(rsmax)
+end
+let zsk = 10^(zsmid/20)/1e3
 echo "zt_1m_kohm_code0 = $&zk"
 echo "band_dev_db_code0 = $&dev"
 echo "peak_db_code0 = $&pk"
 echo "f_low_khz_code0 = $&flk"
+echo "zt_src_1m_kohm_code0 = $&zsk"
+echo "band_dev_src_db_code0 = $&devs"
+echo "peak_src_db_code0 = $&pks"
 * CODE 16
 alterparam b4=1
 alterparam b3=0
@@ -84,10 +100,24 @@ if abs(rmax) > dev
 end
 let zk = 10^(zmid/20)/1e3
 let flk = fl/1e3
+let zsdb = db(v(outp) - v(outn))
+meas ac zsmid find zsdb at=1e6
+let rels = zsdb - zsmid
+meas ac rsmax max rels from=1e5 to=1e7
+meas ac rsmin min rels from=1e5 to=1e7
+meas ac pks max rels
+let devs = abs(rsmin)
+if abs(rsmax) > devs
+  let devs = abs(rsmax)
+end
+let zsk = 10^(zsmid/20)/1e3
 echo "zt_1m_kohm_code16 = $&zk"
 echo "band_dev_db_code16 = $&dev"
 echo "peak_db_code16 = $&pk"
 echo "f_low_khz_code16 = $&flk"
+echo "zt_src_1m_kohm_code16 = $&zsk"
+echo "band_dev_src_db_code16 = $&devs"
+echo "peak_src_db_code16 = $&pks"
 * CODE 31
 alterparam b4=1
 alterparam b3=1
@@ -109,10 +139,24 @@ if abs(rmax) > dev
 end
 let zk = 10^(zmid/20)/1e3
 let flk = fl/1e3
+let zsdb = db(v(outp) - v(outn))
+meas ac zsmid find zsdb at=1e6
+let rels = zsdb - zsmid
+meas ac rsmax max rels from=1e5 to=1e7
+meas ac rsmin min rels from=1e5 to=1e7
+meas ac pks max rels
+let devs = abs(rsmin)
+if abs(rsmax) > devs
+  let devs = abs(rsmax)
+end
+let zsk = 10^(zsmid/20)/1e3
 echo "zt_1m_kohm_code31 = $&zk"
 echo "band_dev_db_code31 = $&dev"
 echo "peak_db_code31 = $&pk"
 echo "f_low_khz_code31 = $&flk"
+echo "zt_src_1m_kohm_code31 = $&zsk"
+echo "band_dev_src_db_code31 = $&devs"
+echo "peak_src_db_code31 = $&pks"
 * WORST OF THE THREE CODES
 * each analysis is its own plot: ac1, ac2, ac3
 let band = ac1.dev
@@ -136,8 +180,24 @@ end
 if ac3.flk > flow
   let flow = ac3.flk
 end
+let bands = ac1.devs
+if ac2.devs > bands
+  let bands = ac2.devs
+end
+if ac3.devs > bands
+  let bands = ac3.devs
+end
+let peaks = ac1.pks
+if ac2.pks > peaks
+  let peaks = ac2.pks
+end
+if ac3.pks > peaks
+  let peaks = ac3.pks
+end
 echo "band_dev_db = $&band"
 echo "peak_db = $&peak"
 echo "f_low_khz = $&flow"
+echo "band_dev_src_db = $&bands"
+echo "peak_src_db = $&peaks"
 .endc
 .end

@@ -5,6 +5,8 @@ algid-ctia large: the largest input, i_d = 10 nA peak at 100 kHz, against 1 nA (
 *   compress_pct  |Zt(10 nA)/Zt(1 nA) - 1| x 100, the fundamental
 *   hd_pct        sqrt(H2^2 + H3^2)/H1 x 100 of v_od at 10 nA
 *   s_min_mv      lowest voltage at S (either side) at 10 nA
+*   hd2_sp_pct    second harmonic of S_p against its fundamental at 10 nA; it cancels in v_od, so no
+*                 row holds it
 .include ip/ctia.sp
 .param iamp=10n ftest=100e3 tramp=20u
 .param iref=10u
@@ -33,14 +35,18 @@ XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
 set num_threads=1
 let w = 2*3.141592653589793*100e3
 * 10 NA
-tran 20n 80u 40u 20n
+tran 40n 80u 40u 40n
 let smin = vecmin(v(xdut.sp))
 if vecmin(v(xdut.sn)) < smin
   let smin = vecmin(v(xdut.sn))
 end
-linearize v(outp) v(outn) i(vmp) i(vmn)
+linearize v(outp) v(outn) i(vmp) i(vmn) v(xdut.sp)
 let vod = v(outp) - v(outn)
 let idd = i(vmp) - i(vmn)
+let vsp = v(xdut.sp)
+let s1 = mag(mean(vsp*cos(w*time)) - j(mean(vsp*sin(w*time))))
+let s2 = mag(mean(vsp*cos(2*w*time)) - j(mean(vsp*sin(2*w*time))))
+let hd2_sp_pct = s2/s1*100
 let z10 = mag((2*mean(vod*cos(w*time)) - j(2*mean(vod*sin(w*time))))/(2*mean(idd*cos(w*time)) - j(2*mean(idd*sin(w*time)))))
 let h1 = mag(mean(vod*cos(w*time)) - j(mean(vod*sin(w*time))))
 let h2 = mag(mean(vod*cos(2*w*time)) - j(mean(vod*sin(2*w*time))))
@@ -50,7 +56,7 @@ let s_min_mv = tran1.smin*1000
 * 1 NA
 alterparam iamp=1n
 reset
-tran 20n 80u 40u 20n
+tran 40n 80u 40u 40n
 linearize v(outp) v(outn) i(vmp) i(vmn)
 let vod1 = v(outp) - v(outn)
 let idd1 = i(vmp) - i(vmn)
@@ -60,9 +66,11 @@ let compress_pct = abs(zlarge/z1 - 1)*100
 let z100k_kohm = zlarge/1e3
 let hd = tran2.hd_pct
 let smv = tran2.s_min_mv
+let hd2s = tran2.hd2_sp_pct
 echo "zt_100k_kohm = $&z100k_kohm"
 echo "compress_pct = $&compress_pct"
 echo "hd_pct = $&hd"
 echo "s_min_mv = $&smv"
+echo "hd2_sp_pct = $&hd2s"
 .endc
 .end

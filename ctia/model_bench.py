@@ -5,6 +5,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 from . import lockin, model, tester, trim
 
 F_BAND = 1e6            # Hz, where capacitances are read and the model is judged
@@ -202,11 +204,13 @@ def ota_block(env, instances, loads, op):
 #   run g: G alone; M1's g_m1, and C_gd from the drain's current
 #   run d: D alone; g_ds1
 #   run x: X alone; C_2 and the rest of X's capacitance
+#   run gs: G and S together, as they move in the loop; the capacitance that M1 couples into the
+#          drain, which the drain's current loses against the current that M1 delivers to S
 # The noise runs read the differential noise current into the S sources and into the D sources (M1
 # alone); the bias lines' noise, common to both sinks, cancels there as it does at the outputs.
 
 S_RUNS = {"s": ("gp", "gn", "sp", "sn", "dp", "dn", "spm", "snm"), "g": ("gp", "gn"),
-          "d": ("dp", "dn"), "x": ("xp", "xn")}
+          "d": ("dp", "dn"), "x": ("xp", "xn"), "gs": ("gp", "gn", "sp", "sn")}
 
 
 def s_block(env, instances, loads, op):
@@ -246,19 +250,22 @@ def s_block(env, instances, loads, op):
 
     C_2 = -get("s_xp_im_mid")
     C_2m = -get("s_xpm_im_mid")
+    C_1 = get("s_spm_im_mid") - C_2m
     result = {
         "C_2": C_2,
-        "C_1": get("s_spm_im_mid") - C_2m,
+        "C_1": C_1,
+        "C_S_node": get("s_sp_im_mid") - C_1 - C_2,
         "R_p": -1.0 / get("s_xp_re_lo"),
         "g_sink": get("s_sp_re_lo") + get("s_xp_re_lo"),
         "g_m1": get("g_dp_re_lo"),
         "C_gd": -get("g_dp_im_mid"),
+        "C_d_gs": -get("gs_dp_im_mid"),
         "g_ds1": get("d_dp_re_lo"),
         "C_in_x": get("x_xp_im_mid") - C_2,
         "i_s": get("in_sp"),
         "i_m1": get("in_dp"),
     }
-    for name in ("C_2", "C_1", "R_p", "g_sink", "g_m1", "C_gd", "g_ds1", "C_in_x"):
+    for name in ("C_2", "C_1", "C_S_node", "R_p", "g_sink", "g_m1", "C_gd", "g_ds1", "C_in_x"):
         if not result[name] > 0:
             raise BenchError(f"snode: {name} = {result[name]:g}, not positive (a sign or wiring slip)")
     return result
@@ -267,7 +274,9 @@ def s_block(env, instances, loads, op):
 # M1 AS A FOLLOWER
 # The same blocks with S free: G alone moves, and M1 supplies every current at S as it does in the
 # loop. The drain's current over j omega v(S) is the capacitance that M1 carries into R_d, less the
-# gate-drain capacitance that G's swing drives into the drain.
+# gate-drain capacitance that G's swing drives into the drain. The model takes C_S from the S node's
+# admittance instead (run s above, M1 carrying no current); this figure is printed beside it as a
+# check of that reading, and no parameter is taken from it.
 
 def follower_block(env, instances, loads, op):
     blocks = "\n".join(instances[n] for n in ("XOUT", "XCFB", "XPR", "XSERVO", "XBIAS"))
@@ -312,6 +321,51 @@ def trim_block(env, instances, loads, op):
     return R_d, C_t
 
 
+# THE MACRO ON TRANSISTORS
+# Figures that no parameter is taken from: |Zt| at 10 MHz and the low corner at the trimmed code,
+# and the input noise at 10 MHz at code 16, all against the pin current as the model has them.
+
+def macro_block(env, code):
+    nominal = "".join(f"alterparam b{k}={b}\n" for k, b in zip((4, 3, 2, 1, 0), tester.bits(trim.CODE_NOMINAL)))
+    deck = (f"algid-ctia model: the macro's Zt and noise on transistors\n{head(env)}.include {env.top}\n"
+            + SUPPLY + trim_pins(code)
+            + "Isp 0 SP dc 0 ac 0.5\nIsn 0 SN dc 0 ac 0.5 180\n"
+            + f"Csp SP 0 {tester.C_SENSOR:g}\nRsp SP XCM {tester.R_SENSOR:g}\nVmp SP INP 0\n"
+            + f"Csn SN 0 {tester.C_SENSOR:g}\nRsn SN XCM {tester.R_SENSOR:g}\nVmn SN INN 0\n"
+            + f"Cop OUTP 0 {C_LOAD:g}\nCon OUTN 0 {C_LOAD:g}\n"
+            + "XDUT VDD VSS INP INN OUTP OUTN XCM IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ctia\n"
+            + ".control\nset num_threads=1\n"
+            + "ac dec 40 1e3 1e8\n"
+            + "let zdb = db((v(outp) - v(outn))/(i(vmp) - i(vmn)))\n"
+            + f"meas ac zmid find zdb at={F_BAND:g}\n"
+            + f"meas ac z10 find zdb at={F_NOISE:g}\n"
+            + "let rel = zdb - zmid\nmeas ac fl when rel=-3 rise=1\n"
+            + "let zt10_ohm = 10^(z10/20)\necho \"zt10_ohm = $&zt10_ohm\"\n"
+            + "echo \"f_low_hz = $&fl\"\n"
+            + nominal + "reset\n"
+            + f"ac lin 3 {0.99 * F_NOISE:g} {1.01 * F_NOISE:g}\n"
+            + "let zn = mag((v(outp) - v(outn))/(i(vmp) - i(vmn)))\nlet zn10 = zn[1]\n"
+            + f"noise v(outp,outn) Isp lin 3 {0.99 * F_NOISE:g} {1.01 * F_NOISE:g}\n"
+            + "setplot previous\nlet in16 = onoise_spectrum[1]/ac2.zn10\n"
+            + "echo \"in16 = $&in16\"\n"
+            + ".endc\n.end\n")
+    v = run_deck(env.workdir, "macro", deck)
+    zt10, f_low, in16 = need(v, "macro", "zt10_ohm", "f_low_hz", "in16")
+    return {"zt10": zt10, "f_low": f_low, "in16": in16}
+
+
+def model_f_low(p):
+    """The model's low -3 dB corner, below F_BAND, from |Zt| on a fine grid."""
+    f = np.logspace(1, math.log10(F_BAND), 4000)
+    rel = 20 * np.log10(abs(model.Z_t(f, p)) / abs(model.Z_t(F_BAND, p)))
+    above = np.nonzero(rel >= -3.0)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise BenchError("model: no low -3 dB corner between 10 Hz and 1 MHz")
+    k = above[0]
+    x0, x1 = math.log10(f[k - 1]), math.log10(f[k])
+    return 10 ** (x0 + (-3.0 - rel[k - 1]) * (x1 - x0) / (rel[k] - rel[k - 1]))
+
+
 # THE MODEL AT THE CORNER
 
 class Env:
@@ -340,9 +394,16 @@ def characterise(env):
     g_port = instances["XOTA"].split()[5].upper()     # the OTA port that XOTA wires to GP
     C_OA = coupling(env.netlist, "ctia_ota", "INP", "OUTN" if g_port == "GN" else "OUTP")
     C_out_fixed = s["C_gd"] + wire_load(loads, "OUTP") + C_LOAD
+    # G and S together drive M1's own capacitance into the drain, against the current that M1
+    # delivers to S; the S node's admittance does not see it, so it comes off C_S here.
+    C_S = s["C_S_node"] - s["C_d_gs"]
+    c_follower = c_drain - s["C_2"] - s["C_1"]
+    print(f"cs_node_ff = {s['C_S_node'] * 1e15:.4f}")
+    print(f"cs_follower_ff = {c_follower * 1e15:.4f}")
+    print(f"cs_check_pct = {100 * (C_S / c_follower - 1):.4f}")
     params = model.HalfCircuit(
         A_0=ota["A_0"], omega_0=ota["omega_0"], C_in=ota["C_in_ota"] + s["C_in_x"], C_OA=C_OA,
-        C_1=s["C_1"], C_S=c_drain - s["C_2"] - s["C_1"], C_2=s["C_2"], g_m1=s["g_m1"], g_ds1=s["g_ds1"],
+        C_1=s["C_1"], C_S=C_S, C_2=s["C_2"], g_m1=s["g_m1"], g_ds1=s["g_ds1"],
         R_bias=1.0 / s["g_sink"], R_p=s["R_p"], R_d=R_d[trim.CODE_NOMINAL],
         C_out=C_t[trim.CODE_NOMINAL] + C_out_fixed)
     i_sink2 = s["i_s"] ** 2 - s["i_m1"] ** 2 - 8 * model.K_B * (env.temp + model.CELSIUS) / s["R_p"]
@@ -362,10 +423,13 @@ def record_of(dataclass_value):
     return {k: v for k, v in vars(dataclass_value).items()}
 
 
-def report(env, params, R_d, C_out, noise, result):
+def report(env, params, R_d, C_out, noise, result, macro):
     p = at_code(params, R_d, C_out, result.code)
     zt_model = abs(model.Z_t(F_BAND, p))
     err_pct = 100.0 * abs(zt_model / result.zt_ohm - 1.0)
+    zt10_model = abs(model.Z_t(F_NOISE, p))
+    f_low_model = model_f_low(p)
+    in16_model = model.input_noise(F_NOISE, params, noise)
     terms = model.noise_terms(F_NOISE, params, noise)
     lines = {
         "a0_db": 20 * math.log10(params.A_0), "f0_khz": params.omega_0 / 2e3 / math.pi,
@@ -381,6 +445,12 @@ def report(env, params, R_d, C_out, noise, result):
         "isink_pa": noise.i_sink * 1e12,
         "zt_tran_kohm": result.zt_ohm / 1e3, "zt_model_kohm": zt_model / 1e3,
         "err_pct": err_pct,
+        "zt10_tran_kohm": macro["zt10"] / 1e3, "zt10_model_kohm": zt10_model / 1e3,
+        "zt10_err_pct": 100.0 * abs(zt10_model / macro["zt10"] - 1.0),
+        "f_low_tran_khz": macro["f_low"] / 1e3, "f_low_model_fit_khz": f_low_model / 1e3,
+        "f_low_err_pct": 100.0 * abs(f_low_model / macro["f_low"] - 1.0),
+        "in_tran_pa": macro["in16"] * 1e12,
+        "noise_err_pct": 100.0 * abs(in16_model / macro["in16"] - 1.0),
     }
     for name, value in lines.items():
         print(f"{name} = {value:.4f}")
@@ -389,7 +459,8 @@ def report(env, params, R_d, C_out, noise, result):
               "noise": record_of(noise),
               "trim": {"code": result.code, "zt_pre_ohm": result.zt_pre_ohm,
                        "zt_ohm": result.zt_ohm},
-              "zt_model_ohm": zt_model, "err_pct": err_pct}
+              "zt_model_ohm": zt_model, "err_pct": err_pct,
+              "unfitted": {k: lines[k] for k in ("zt10_err_pct", "f_low_err_pct", "noise_err_pct")}}
     with open(os.path.join(env.workdir, "model_record.json"), "w") as f:
         json.dump(record, f, indent=1)
 
@@ -403,7 +474,8 @@ def main():
             result = tester.run_trim(session)
         finally:
             session.close()
-        report(env, params, R_d, C_out, noise, result)
+        macro = macro_block(env, result.code)
+        report(env, params, R_d, C_out, noise, result, macro)
     except (BenchError, model.ModelError, tester.TesterError, lockin.LockinError, trim.PartFailed,
             OSError, ValueError) as exc:
         print(f"model: {exc}", file=sys.stderr)

@@ -74,18 +74,38 @@ def read_values(path, row):
     return by_corner
 
 
-def at_code(record, code, R_scale=1.0, k_scale=1.0):
-    """The half circuit at a trim code, R_d and the current gain (C_1 + C_S + C_2)/C_2 scaled."""
+def at_code(record, code, R_scale=1.0, k_scale=1.0, R_d=None):
+    """The half circuit at a trim code, R_d (or a die's own R_d curve) and the current gain
+    (C_1 + C_S + C_2)/C_2 scaled."""
     p = record["params"]
     C_12 = (p.C_1 + p.C_S + p.C_2) * k_scale - p.C_2
     values = dict(vars(p))
-    values.update(R_d=record["R_d"][code] * R_scale, C_out=record["C_out"][code],
+    curve = record["R_d"] if R_d is None else R_d
+    values.update(R_d=curve[code] * R_scale, C_out=record["C_out"][code],
                   C_1=C_12 * p.C_1 / (p.C_1 + p.C_S), C_S=C_12 * p.C_S / (p.C_1 + p.C_S))
     return model.HalfCircuit(**values)
 
 
-def zt(record, code, R_scale=1.0, k_scale=1.0):
-    return abs(model.Z_t(F_TEST, at_code(record, code, R_scale, k_scale)))
+def zt(record, code, R_scale=1.0, k_scale=1.0, R_d=None, with_sensor=False):
+    p = at_code(record, code, R_scale, k_scale, R_d)
+    if with_sensor:
+        p = sensor_attached(p)
+    return abs(model.Z_t(F_TEST, p))
+
+
+def sensor_attached(p):
+    """The half circuit with the sensor at X, so that Zt is referred to the source current."""
+    values = dict(vars(p))
+    values.update(C_in=p.C_in + trim.SENSOR_C_F, R_in=trim.SENSOR_R_OHM)
+    return model.HalfCircuit(**values)
+
+
+def input_impedance(p):
+    """Z_in = v_x / i_pin at F_TEST from the model: i_pin = i_src - v_x Y_s, so
+    Z_in = (Zt_pin / Zt_src - 1) / Y_s."""
+    y_s = 1j * 2 * math.pi * F_TEST * trim.SENSOR_C_F + 1.0 / trim.SENSOR_R_OHM
+    ratio = complex(model.Z_t(F_TEST, p)) / complex(model.Z_t(F_TEST, sensor_attached(p)))
+    return (ratio - 1.0) / y_s
 
 
 def relative_sd(values):
@@ -93,49 +113,107 @@ def relative_sd(values):
     return float(np.std(values, ddof=1) / np.mean(values))
 
 
+# TRIM ARRAY BRANCHES
+# The array's conductance is the base branch plus every branch whose bit is 0 (T = 1 turns a branch
+# off). Each record's R_d at the 32 codes gives its six branch conductances by least squares, so a
+# mismatch sample's branches can be compared with the nominal record's.
+
+BRANCHES = 6
+
+
+def branch_matrix():
+    rows = []
+    for code in range(32):
+        bits = [(code >> k) & 1 for k in (4, 3, 2, 1, 0)]
+        rows.append([1.0] + [1.0 - b for b in bits])
+    return np.array(rows)
+
+
+def branch_fit(R_d):
+    """Conductances of the base branch and bits 4 to 0 from R_d at every code."""
+    g, *_ = np.linalg.lstsq(branch_matrix(), 1.0 / np.asarray(R_d, dtype=float), rcond=None)
+    return g
+
+
+def array_R(g):
+    return 1.0 / (branch_matrix() @ np.asarray(g, dtype=float))
+
+
+def die_curve(record, delta_g):
+    """A die's R_d at every code: the nominal record's curve moved by its branches' departures."""
+    g = branch_fit(record["R_d"])
+    return list(np.asarray(record["R_d"]) * array_R(g * (1.0 + np.asarray(delta_g))) / array_R(g))
+
+
 # SPREAD
-# sigma_R and sigma_k are the relative spreads of R_d at code 16 and of the current gain over the
-# model bench's mismatch samples. The untrimmed Zt of function_mismatch may spread more (the loop,
-# the OTA's offset); that rest is drawn as one more factor, so that the population spreads as the
-# transistors did.
+# Each mismatch sample gives seven relative departures from the nominal record: the six branch
+# conductances and the current gain (C_1 + C_S + C_2)/C_2. Their covariance over the samples is
+# drawn whole, so the branches and the current gain keep the correlation that the samples show. The
+# untrimmed Zt of function_mismatch may spread more (the loop, the OTA's offset); that rest is drawn
+# as one more factor, so that the population spreads as the transistors did.
+
+def current_gain(params):
+    return (params.C_1 + params.C_S + params.C_2) / params.C_2
+
+
+def departures(corner_records):
+    nominal = corner_records["nominal"]
+    g0 = branch_fit(nominal["R_d"])
+    k0 = current_gain(nominal["params"])
+    rows = []
+    for sample in corner_records["samples"]:
+        rows.append(list(branch_fit(sample["R_d"]) / g0 - 1.0) + [current_gain(sample["params"]) / k0 - 1.0])
+    return np.array(rows)
+
 
 def spreads(corner_records, function_values):
-    samples = corner_records["samples"]
-    sigma_R = relative_sd([s["R_d"][trim.CODE_NOMINAL] for s in samples])
-    sigma_k = relative_sd([(s["params"].C_1 + s["params"].C_S + s["params"].C_2) / s["params"].C_2
-                           for s in samples])
+    d = departures(corner_records)
+    cov = np.cov(d, rowvar=False, ddof=1)
+    nominal = corner_records["nominal"]
+    zt16 = [zt(nominal, trim.CODE_NOMINAL, 1.0, 1.0 + row[-1], die_curve(nominal, row[:-1])) for row in d]
+    sigma_blocks = relative_sd(zt16)
     sigma_zt = relative_sd(function_values)
-    sigma_rest = math.sqrt(max(0.0, sigma_zt ** 2 - sigma_R ** 2 - sigma_k ** 2))
-    return {"sigma_R": sigma_R, "sigma_k": sigma_k, "sigma_zt": sigma_zt, "sigma_rest": sigma_rest}
+    sigma_rest = math.sqrt(max(0.0, sigma_zt ** 2 - sigma_blocks ** 2))
+    sd = np.sqrt(np.diag(cov))
+    corr_R_k = float(np.corrcoef(d[:, 0], d[:, -1])[0, 1]) if sd[0] > 0 and sd[-1] > 0 else 0.0
+    return {"cov": cov.tolist(), "sigma_branches": [float(x) for x in sd[:BRANCHES]],
+            "sigma_k": float(sd[-1]), "corr_base_k": corr_R_k, "sigma_blocks": sigma_blocks,
+            "sigma_zt": sigma_zt, "sigma_rest": sigma_rest}
 
 
 class ModelInstrument:
     """A die of the model on the tester: measure(code, seq) -> trim.Reading."""
 
-    def __init__(self, record, R_scale, k_scale, rest):
-        self.record, self.R_scale, self.k_scale, self.rest = record, R_scale, k_scale, rest
+    def __init__(self, record, R_d, k_scale, rest):
+        self.record, self.R_d, self.k_scale, self.rest = record, R_d, k_scale, rest
 
     def measure(self, code, seq):
-        value = zt(self.record, code, self.R_scale, self.k_scale) * self.rest
+        p = at_code(self.record, code, 1.0, self.k_scale, self.R_d)
+        value = abs(model.Z_t(F_TEST, p)) * self.rest
         return trim.Reading(seq=seq, code=code, zt_ohm=value,
-                            integration_s=trim.MIN_PRODUCTION_INTEGRATION_S, noiseless=True)
+                            integration_s=trim.MIN_PRODUCTION_INTEGRATION_S, noiseless=True,
+                            zin_ohm=input_impedance(p),
+                            zt_source_ohm=abs(model.Z_t(F_TEST, sensor_attached(p))) * self.rest)
 
 
 def population(record, sigma, dies=DIES, seed=SEED):
     rng = np.random.default_rng(seed)
-    draws = rng.standard_normal((dies, 3))
-    before, after, codes, rejected = [], [], [], 0
-    for z_R, z_k, z_rest in draws:
-        die = ModelInstrument(record, 1 + sigma["sigma_R"] * z_R, 1 + sigma["sigma_k"] * z_k,
+    cov = np.asarray(sigma["cov"], dtype=float)
+    draws = rng.multivariate_normal(np.zeros(len(cov)), cov, size=dies, method="eigh")
+    rest = rng.standard_normal(dies)
+    before, after, after_src, codes, rejected = [], [], [], [], 0
+    for d, z_rest in zip(draws, rest):
+        die = ModelInstrument(record, die_curve(record, d[:BRANCHES]), 1 + d[BRANCHES],
                               1 + sigma["sigma_rest"] * z_rest)
         result = trim.trim(die)
         before.append(result.zt_pre_ohm)
         if result.passed:
             after.append(result.zt_ohm)
+            after_src.append([r for r in result.readings if r.code == result.code][-1].zt_source_ohm)
             codes.append(result.code)
         else:
             rejected += 1
-    before, after = np.array(before), np.array(after)
+    before, after, after_src = np.array(before), np.array(after), np.array(after_src)
     target = trim.ZT_TARGET_OHM
     if len(after) == 0:
         raise RecordError(f"every one of {dies} dies was rejected by the trim")
@@ -149,6 +227,9 @@ def population(record, sigma, dies=DIES, seed=SEED):
         "after_sd_pct": float(100 * after.std() / after.mean()),
         "after_min_kohm": float(after.min() / 1e3), "after_max_kohm": float(after.max() / 1e3),
         "after_within": float(np.sum(abs(after / target - 1) <= WITHIN) / dies),
+        "after_src_min_kohm": float(after_src.min() / 1e3),
+        "after_src_max_kohm": float(after_src.max() / 1e3),
+        "after_src_within": float(np.sum(abs(after_src / target - 1) <= WITHIN) / dies),
         "codes": sorted(set(codes)),
         "before_kohm": [round(x / 1e3, 3) for x in before],
         "after_kohm": [round(x / 1e3, 3) for x in after],
@@ -196,6 +277,7 @@ def model_figures(record, path):
         "f_low_khz": model.omega_Rp(p) / 2e3 / math.pi,
         "zt16_kohm": zt(record, 16) / 1e3, "code": code, "zt_code_kohm": zt(record, code) / 1e3,
         "zt_tran_kohm": record["trim"]["zt_ohm"] / 1e3, "err_pct": record["err_pct"],
+        **raw["unfitted"],
         "in_10m_pa": model.input_noise(10e6, p, n) * 1e12,
         "v_nd_nv": n.v_nd * 1e9, "i_sink_pa": n.i_sink * 1e12,
     }
@@ -236,6 +318,7 @@ def main(argv):
         print(f"{corner}: before {p['before_mean_kohm']:.1f} kOhm sd {p['before_sd_pct']:.2f} %, "
               f"after {p['after_min_kohm']:.1f} to {p['after_max_kohm']:.1f} kOhm "
               f"sd {p['after_sd_pct']:.2f} %, within 3 %: {100 * p['after_within']:.1f} %, "
+              f"source-referred {p['after_src_min_kohm']:.1f} to {p['after_src_max_kohm']:.1f} kOhm, "
               f"rejected {p['rejected']}")
     return 0
 

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import lockin, trim
 
-F_TEST = 1e6            # Hz, mid-band
+F_TEST = trim.F_TEST_HZ  # Hz, mid-band
 I_TEST = 10e-9          # A, peak of i_d: the largest input at which S stays in its linear range
 T_RAMP = 3e-6           # s, the tone's ramp-in
 T_SETTLE = 2e-6         # s, after the ramp
@@ -17,8 +17,9 @@ CYCLES = 10             # lock-in cycles
 T_STEP_MAX = 5e-9       # s, 200 points a cycle
 PHASE_LIMIT_DEG = 60.0  # Zt is real and positive at 1 MHz; a phase beyond this is a slip or a sign
 HANG_GUARD_S = 1800     # a stuck ngspice is killed; the run's own limit is ngspice's step count
-C_SENSOR = 0.5e-12      # F, the sensor model a side, and its leak to VCM
-R_SENSOR = 10e6         # Ohm
+C_SENSOR = trim.SENSOR_C_F   # F, the sensor model a side, and its leak to VCM
+R_SENSOR = trim.SENSOR_R_OHM  # Ohm
+COLUMNS = 18                 # wrdata: time and value of each of the nine vectors below
 
 DECK = """* algid-ctia tester deck: whole macro, sensor model, 1 MHz test tone (written by ctia/tester.py)
 .include {header}
@@ -41,12 +42,14 @@ Vb1 tb1 0 {{b1*vdd}}
 Rb1 tb1 trim1 1k
 Vb0 tb0 0 {{b0*vdd}}
 Rb0 tb0 trim0 1k
-* sensor model a side: +-i_d/2, 0.5 pF to VSS, 10 MOhm to VCM; ammeters into the pins
-Bsp 0 sp i = {{iamp/2}} * min(time/tramp, 1) * sin(2*3.141592653589793*ftest*time)
+* sensor model a side: +-i_d/2, 0.5 pF to VSS, 10 MOhm to VCM; ammeters on the source and into the pin
+Bsp 0 bp i = {{iamp/2}} * min(time/tramp, 1) * sin(2*3.141592653589793*ftest*time)
+Vsrcp bp sp 0
 Csp sp 0 {c_sensor:g}
 Rsp sp vcm {r_sensor:g}
 Vmp sp inp 0
-Bsn 0 sn i = {{-iamp/2}} * min(time/tramp, 1) * sin(2*3.141592653589793*ftest*time)
+Bsn 0 bn i = {{-iamp/2}} * min(time/tramp, 1) * sin(2*3.141592653589793*ftest*time)
+Vsrcn bn sn 0
 Csn sn 0 {c_sensor:g}
 Rsn sn vcm {r_sensor:g}
 Vmn sn inn 0
@@ -54,7 +57,8 @@ Vmn sn inn 0
 Cop outp 0 200f
 Con outn 0 200f
 XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
-.save v(outp) v(outn) i(vmp) i(vmn) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(outp) v(outn) i(vmp) i(vmn) v(inp) v(inn) i(vsrcp) i(vsrcn) v(trim4) v(trim3) v(trim2) v(trim1)
++ v(trim0)
 .end
 """
 
@@ -151,23 +155,27 @@ class NgspiceTester:
         if self.temp is not None:
             cmds.append(f"option temp={self.temp}")
         cmds += [f"tran {T_STEP_MAX:g} {t_stop:g} 0 {T_STEP_MAX:g}",
-                 f"wrdata {os.path.basename(record)} v(outp)-v(outn) i(vmp)-i(vmn) "
-                 "v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)"]
+                 f"wrdata {os.path.basename(record)} v(outp)-v(outn) i(vmp)-i(vmn) v(inp)-v(inn) "
+                 "i(vsrcp)-i(vsrcn) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)"]
         self.session.command(cmds, f"seq{seq}")
         if not os.path.exists(record):
             raise TesterError(f"record {record} was not written")
         data = np.loadtxt(record)
-        if data.ndim != 2 or data.shape[1] != 14:
-            raise TesterError(f"record {record} has shape {data.shape}, 14 columns expected")
-        t, vod, i_d = data[:, 0], data[:, 1], data[:, 3]
-        z = lockin.ratio(t, vod, i_d, F_TEST, CYCLES)
+        if data.ndim != 2 or data.shape[1] != COLUMNS:
+            raise TesterError(f"record {record} has shape {data.shape}, {COLUMNS} columns expected")
+        t, vod, i_pin, v_x, i_src = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+        z = lockin.ratio(t, vod, i_pin, F_TEST, CYCLES)
         phase = math.degrees(math.atan2(z.imag, z.real))
         if abs(phase) > PHASE_LIMIT_DEG:
             raise TesterError(f"Zt phase {phase:.1f} deg at code {code}: sign or phase slip")
-        pins = data[-1, 5::2]
+        # The input impedance is what a tester reads on silicon; the source current is seen only
+        # here, and gives the source-referred figure that the procedure itself never uses.
+        zin = lockin.ratio(t, v_x, i_pin, F_TEST, CYCLES)
+        z_src = lockin.ratio(t, vod, i_src, F_TEST, CYCLES)
+        pins = data[-1, 9::2]
         echo = int("".join("1" if v > self.vdd / 2 else "0" for v in pins), 2)
         return trim.Reading(seq=seq, code=echo, zt_ohm=abs(z), integration_s=CYCLES / F_TEST,
-                            noiseless=True)
+                            noiseless=True, zin_ohm=complex(zin), zt_source_ohm=abs(z_src))
 
     def close(self):
         self.session.close()
@@ -193,8 +201,12 @@ def run_trim(tester):
         print(f"zt_pre_kohm = {result.zt_pre_ohm / 1e3:.3f}")
     if not result.passed:
         raise trim.PartFailed(f"part rejected: {result.reason}")
+    final = [r for r in result.readings if r.code == result.code][-1]
     print(f"code = {result.code}")
+    print(f"loss_pct = {100 * (1 - result.loss):.3f}")
     print(f"zt_kohm = {result.zt_ohm / 1e3:.3f}")
+    if final.zt_source_ohm is not None:
+        print(f"zt_src_kohm = {final.zt_source_ohm / 1e3:.3f}")
     return result
 
 

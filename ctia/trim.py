@@ -1,3 +1,4 @@
+import cmath
 import math
 from dataclasses import dataclass, field
 
@@ -8,6 +9,12 @@ GUARD_BAND = 0.025            # tester's verification band, inside the specifica
 RATIO_TOLERANCE = 0.01        # measured Zt(k)/Zt(16) against G(16)/G(k)
 HALF_STEP_WINDOW = 0.35       # |prediction - code| above this measures the neighbour too
 PLAUSIBLE_OHM = (150e3, 600e3)  # outside this a reading is not a working part's
+F_TEST_HZ = 1e6
+# The sensor each input is specified for: 0.5 pF to VSS, 10 MOhm to VCM. The share of its current
+# that stays in its own capacitance depends on the part's input impedance, which the tester reads.
+SENSOR_C_F = 0.5e-12
+SENSOR_R_OHM = 10e6
+PLAUSIBLE_LOSS = (0.9, 1.0)     # |i_pin / i_source| of a working part at 1 MHz
 # On silicon the sinks, Rd and the leaks give about 0.41 pA/rtHz at 1 MHz (the noise model at tt): a
 # 10 us reading of a 10 nA tone errs by about 1.3 % rms, too much for the 1 % ratio check, and 1 ms
 # brings it to 0.13 %.
@@ -31,14 +38,31 @@ def clamp(code):
     return max(CODE_MIN, min(CODE_MAX, code))
 
 
+def source_loss(zin_ohm):
+    """|i_pin / i_source| for the specified sensor: 1 / |1 + Z_in Y_s|, Y_s = j w C_s + 1/R_s."""
+    y_s = 1j * 2 * math.pi * F_TEST_HZ * SENSOR_C_F + 1.0 / SENSOR_R_OHM
+    return 1.0 / abs(1.0 + zin_ohm * y_s)
+
+
 @dataclass
 class Reading:
     """One measurement as the instrument returns it."""
     seq: int                 # the request this reading answers
     code: int                # trim code read back from the pins
-    zt_ohm: float            # |Zt| at the test frequency
+    zt_ohm: float            # |Zt| at the test frequency, against the pin current
     integration_s: float     # lock-in integration time
     noiseless: bool = False  # True only for a simulator whose devices are silent in transient
+    zin_ohm: complex = None  # differential input impedance v(INP - INN) / i_pin at the test frequency
+    zt_source_ohm: float = None  # |Zt| against the source current, where the instrument can see it
+
+    @property
+    def loss(self):
+        return source_loss(self.zin_ohm)
+
+    @property
+    def zt_centre_ohm(self):
+        """Geometric mean of the pin and source-referred Zt, the figure the trim centres."""
+        return self.zt_ohm * math.sqrt(self.loss)
 
 
 @dataclass
@@ -50,6 +74,7 @@ class TrimResult:
     zt_ohm: float = None
     predicted: float = None
     readings: list = field(default_factory=list)
+    loss: float = None       # |i_pin / i_source| at the chosen code, from the part's Z_in
 
 
 class PartFailed(Exception):
@@ -74,26 +99,27 @@ class Procedure:
             raise PartFailed(f"code {code}: no reading ({exc})") from exc
         self.readings.append(reading)
         check_reading(reading, self.seq, code)
-        return reading.zt_ohm
+        return reading
 
     def run(self):
         try:
-            zt16 = self.measure(CODE_NOMINAL)
-            x = predict(zt16)
+            r16 = self.measure(CODE_NOMINAL)
+            x = predict(r16.zt_centre_ohm)
             code = clamp(int(math.floor(x + 0.5)))
-            zt = zt16 if code == CODE_NOMINAL else self.measure(code)
-            check_ratio(zt16, code, zt)
+            best = r16 if code == CODE_NOMINAL else self.measure(code)
+            check_ratio(r16.zt_ohm, code, best.zt_ohm)
             if abs(x - round(x)) > HALF_STEP_WINDOW and CODE_MIN <= x <= CODE_MAX:
                 other = code + 1 if x > code else code - 1
                 if CODE_MIN <= other <= CODE_MAX:
-                    zt_other = zt16 if other == CODE_NOMINAL else self.measure(other)
-                    check_ratio(zt16, other, zt_other)
-                    if abs(zt_other - ZT_TARGET_OHM) < abs(zt - ZT_TARGET_OHM):
-                        code, zt = other, zt_other
-            if abs(zt / ZT_TARGET_OHM - 1.0) > GUARD_BAND:
-                raise PartFailed(f"verification: Zt = {zt / 1e3:.2f} kOhm at code {code}, "
-                                 f"outside 300 kOhm +-{GUARD_BAND:.1%}")
-            return TrimResult(True, "pass", code, zt16, zt, x, self.readings)
+                    r_other = r16 if other == CODE_NOMINAL else self.measure(other)
+                    check_ratio(r16.zt_ohm, other, r_other.zt_ohm)
+                    if abs(r_other.zt_centre_ohm - ZT_TARGET_OHM) < abs(best.zt_centre_ohm - ZT_TARGET_OHM):
+                        code, best = other, r_other
+            for name, zt in (("pin", best.zt_ohm), ("source", best.zt_ohm * best.loss)):
+                if abs(zt / ZT_TARGET_OHM - 1.0) > GUARD_BAND:
+                    raise PartFailed(f"verification: Zt against the {name} current = {zt / 1e3:.2f} kOhm "
+                                     f"at code {code}, outside 300 kOhm +-{GUARD_BAND:.1%}")
+            return TrimResult(True, "pass", code, r16.zt_ohm, best.zt_ohm, x, self.readings, best.loss)
         except PartFailed as exc:
             return TrimResult(False, str(exc), readings=self.readings,
                               zt_pre_ohm=self.readings[0].zt_ohm if self.readings else None)
@@ -112,6 +138,14 @@ def check_reading(reading, seq, code):
         raise PartFailed(f"code {code}: pins read back code {reading.code}")
     if not PLAUSIBLE_OHM[0] <= zt <= PLAUSIBLE_OHM[1]:
         raise PartFailed(f"code {code}: implausible reading {zt / 1e3:.1f} kOhm")
+    zin = reading.zin_ohm
+    if zin is None:
+        raise PartFailed(f"code {code}: missing input-impedance reading")
+    if not isinstance(zin, (int, float, complex)) or not cmath.isfinite(zin):
+        raise PartFailed(f"code {code}: garbled input-impedance reading {zin!r}")
+    if not PLAUSIBLE_LOSS[0] <= reading.loss <= PLAUSIBLE_LOSS[1]:
+        raise PartFailed(f"code {code}: implausible input impedance {zin:.4g} Ohm "
+                         f"(source loss {1 - reading.loss:.2%})")
     if not reading.noiseless and reading.integration_s < MIN_PRODUCTION_INTEGRATION_S:
         raise PartFailed(f"code {code}: production reading integrated {reading.integration_s:.3g} s, "
                          f"at least {MIN_PRODUCTION_INTEGRATION_S:g} s needed")

@@ -199,9 +199,12 @@ cases at sf, 1.62 V, -20 C and at the ends of IREF on the schematic.
        0.42 MHz, zero 1.33 MHz) cut the common-mode margin to about 55 degrees at sf, -20 C, IREF
        12 uA with 0.6 uA tails.
      - serious
-     - The servo's tails cut to 0.25 uA and its integrator set at 3 pF, so it crosses over far below
-       the doublet.
-     - servo_pm 84.2 degrees worst (limit 55), servo_pm_iref; cmfb_pm and its mismatch and IREF rows.
+     - The servo's integrator set at 3 pF and its tails meant for 0.25 uA. As first built, the tails
+       were single 1 um devices, which carried 0.53 to 0.59 uA and sat out of saturation at sf,
+       1.62 V, -20 C (F26). They are now stacks of 20 of the bias bank's 20 um fingers in series,
+       which carry 0.25 uA.
+     - servo_pm and servo_pm_iref at the nine corners; saturation_margin; cmfb_pm and its mismatch
+       and IREF rows.
      - fixed
    * - The budget "divider pole at least 5 times the crossover" fails as written (0.42 MHz against
        50 MHz).
@@ -280,4 +283,134 @@ Runs of the first circuit at added corners
      - none
      - No change needed. These runs were made on the first circuit and not repeated.
      - trim; startup and startup_mismatch.
+     - held
+
+Review of the finished specification
+------------------------------------
+
+Every row was met with the five core blocks extracted when the finished circuit was read again and
+rerun outside CI at added crossings and at the ends of the reference current. The cases below are
+that reading's. Each was reproduced before it was mended. Figures are from ``signoff run
+signoff/ctia.toml`` of 2026-12-24 with all eight blocks extracted unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 26 8
+
+   * - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - 1. The IREF rows ran at tt only. At ff, 1.62 V, 85 C, R and C low the OTA's gain was 59.46 dB
+       at IREF 8 uA and the sinks 29.1 MOhm at 12 uA (36.5 uA a sink).
+     - serious
+     - CMFB divider 10 x 500 kOhm a side (F24); sink cascode 60 um and the VBN1 top 135 um (F25).
+     - Every bias-dependent row at 8 and 12 uA at all nine corners (the *_iref rows): OTA gain 62.8 dB
+       and sinks 43.1 MOhm at worst.
+     - fixed
+   * - 2. The servo's 1 um tails carried 0.53 uA and sat out of saturation at sf, 1.62 V, -20 C; the
+       OTA tail (46 mV), CMFB pair (18 mV) and OTA top sources (59 mV) were thin there at 12 uA.
+     - serious
+     - Servo tails as 20 of the VBP finger in series, pairs 8 um (F26); input pair 10 fingers, steered
+       sources and CMFB loads at L 0.5 (F27). The servo's entry above is corrected.
+     - saturation_margin (benches/sat.sp), >= 50 mV at nine corners and IREF 8, 10, 12 uA: 63.8 mV at
+       worst.
+     - fixed
+   * - 3. Zt was referred to the pin current only; the sensor's own 0.5 pF keeps 0.65 % of the source
+       current at 1 MHz and 8.5 % at 10 MHz.
+     - serious
+     - The tester reads the input impedance and centres the pin and source-referred Zt, accepting a
+       part only when both lie within 2.5 %. The locked rows stay.
+     - zt_trimmed_source and its mismatch row (296.2 to 301.5 kOhm), band_flatness_source,
+       peaking_source, noise_10m_source; pytest ``test_trim_centres_pin_and_source_referred_zt``,
+       ``test_missing_input_impedance_fails_the_part`` and four more.
+     - fixed
+   * - 4. C_S came from M1's drain current, the same ratio that sets the transistors' Zt.
+     - serious
+     - C_S from the S node's admittance, less M1's coupling into its drain (F29); three comparisons
+       on figures no parameter is taken from.
+     - model_agreement 1.34 % at worst; model_f_low 5.9 %; model_zt_10m (6.3 %) and model_noise_10m
+       (13.3 %) miss and stand in signoff/pending (F31).
+     - open
+   * - 5. The datasheet claimed 3 % at every temperature; the 27 C code drifts 3.5 %.
+     - minor
+     - The headline says 27 C; the drift has its own line.
+     - doc/datasheet.md; trim_tempco (stretch) 4.22 % at worst.
+     - fixed
+   * - 6. C2's units of the two sides did not share a centroid (columns 6.0 and 6.33).
+     - minor
+     - P at columns 5, 5, 8 and N at 4, 7, 7, both on column 6.0, row 5.33 (layout/ctia_cfb.tcl).
+     - signoff/ctia_cfb.toml, SIGNOFF PASS with its layout fault caught.
+     - fixed
+   * - 7. sink, pr and trim_ron measured side P only; the large-input bench hid the second harmonic at
+       S.
+     - minor
+     - Each prints the worse side; benches/large.sp prints hd2_sp_pct, with no row.
+     - sink_output_resistance, pseudo_resistance, pseudo_linear_current, switch_resistance.
+     - fixed
+   * - 8. The Monte Carlo gave the trim branches no mismatch, so its 100 % held by construction.
+     - minor
+     - Branch conductances and current gain drawn together from the mismatch samples' covariance.
+     - pytest ``test_branch_fit_known_answer``, ``test_spread_keeps_the_samples_correlation``;
+       ``make monte-carlo`` (doc/datasheet.md).
+     - fixed
+   * - 9. ``make sim`` printed a missing GDS for every bench and exited 0 on a fresh clone.
+     - minor
+     - The target builds the layouts and exits 1 naming a failed bench (F28).
+     - ``make sim`` on a fresh clone.
+     - fixed
+
+Drawing the bias bank, servo and pseudo-resistor
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 26 8
+
+   * - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - The drawn pseudo-resistor's deep n-wells put a 1.6 dB bump in Zt near 84 kHz and up to 3.8 %
+       compression.
+     - serious
+     - A follower of each pair's tap carries its deep n-well (F30).
+     - peaking, peaking_iref, the large-input rows: 0.94 dB and 0.72 % at worst. Thin.
+     - fixed
+   * - The pseudo-resistor's Rp under mismatch reaches 85 MOhm (its block bench, 30 samples at slow),
+       under the 100 MOhm that its row holds at nominal corners.
+     - minor
+     - No change; f_low, the specification's figure, is now held under mismatch.
+     - f_low_mismatch, 13.9 to 17.0 kHz at fast (limit 30); listed in signoff/pending.
+     - listed
+
+The well follower was reviewed before it was drawn, by a reader who had the specification and a
+short note of the change and ran decks of the follower alone at the worst corners. It found no
+serious fault. Its three minor cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 26 8
+
+   * - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - The follower's source carries about 90 nA, not the 0.3 uA of the note.
+     - minor
+     - The netlist's comment gives 0.1 uA; the figure is not critical (pole near 9 MHz).
+     - ip/gen_pseudores.py.
+     - fixed
+   * - Eight 10 um / 2 um sources slowed VPR's start-up by 17 us at ss, 1.62 V, -20 C.
+     - minor
+     - The sources are 2 um / 1 um.
+     - startup, startup_mismatch (171.6 us at worst, limit 200).
+     - fixed
+   * - The follower's headroom binds at sf, 1.62 V, -20 C, where W tracks T up to about 0.52 V.
+     - minor
+     - No change; at the largest input T stays under 0.5 V.
+     - The large-input rows at sf, 1.62 V, -20 C.
      - held

@@ -20,7 +20,7 @@ MODEL_ROWS = [
     ("f_0_khz", "OTA bandwidth omega_0/2 pi", "kHz", "{:.0f}"),
     ("C_in_ff", "C_in at X (OTA, plates, wiring)", "fF", "{:.0f}"),
     ("C_1_ff", "C_1, MIM units", "fF", "{:.0f}"),
-    ("C_S_ff", "C_S, the rest at S as M1's drain sees it", "fF", "{:.0f}"),
+    ("C_S_ff", "C_S, S's admittance less M1's coupling into its drain", "fF", "{:.0f}"),
     ("C_2_ff", "C_2", "fF", "{:.1f}"),
     ("g_m1_us", "g_m1", "uS", "{:.0f}"),
     ("g_ds1_us", "g_ds1", "uS", "{:.2f}"),
@@ -38,6 +38,9 @@ MODEL_ROWS = [
     ("zt_code_kohm", "model Zt at that code", "kOhm", "{:.2f}"),
     ("zt_tran_kohm", "tester's Zt at that code, transistors", "kOhm", "{:.2f}"),
     ("err_pct", "model against transistors (row model_agreement)", "%", "{:.2f}"),
+    ("zt10_err_pct", "the same on |Zt| at 10 MHz (row model_zt_10m)", "%", "{:.2f}"),
+    ("f_low_err_pct", "the same on the low corner (row model_f_low)", "%", "{:.2f}"),
+    ("noise_err_pct", "the same on the noise at 10 MHz (row model_noise_10m)", "%", "{:.2f}"),
     ("in_10m_pa", "input noise at 10 MHz", "pA/rtHz", "{:.3f}"),
     ("v_nd_nv", "OTA differential input noise at 10 MHz", "nV/rtHz", "{:.2f}"),
     ("i_sink_pa", "sinks' differential noise at 10 MHz", "pA/rtHz", "{:.2f}"),
@@ -50,12 +53,17 @@ MODEL_ROWS = [
 ROWS = [
     ("zt_trimmed", "Zt at 1 MHz after trim, 27 C", "min 291, max 309"),
     ("zt_trimmed_mismatch", "Zt after trim, mismatch (8 samples)", "min 291, max 309"),
+    ("zt_trimmed_source", "the same against the sensor's source current", "min 291, max 309"),
+    ("zt_trimmed_source_mismatch", "the same, mismatch (8 samples)", "min 291, max 309"),
     ("function_corners", "Zt at 1 MHz before trim, code 16", "244 to 360"),
     ("function_mismatch", "Zt before trim, mismatch (8 samples)", "244 to 360"),
     ("band_flatness", "flatness 100 kHz to 10 MHz, codes 0/16/31", "max 3"),
     ("peaking", "peaking, codes 0/16/31", "max 1"),
+    ("band_flatness_source", "flatness against the source current", "max 3"),
+    ("peaking_source", "peaking against the source current", "max 1"),
     ("f_low", "low corner, 85 C", "max 30"),
     ("noise_10m", "input noise at 10 MHz", "max 1.5"),
+    ("noise_10m_source", "the same against the source current", "max 1.5"),
     ("power", "power", "max 1.0"),
     ("cmfb_pm", "CMFB phase margin", "min 55"),
     ("dm_loop_pm", "signal loop phase margin", "min 45"),
@@ -69,13 +77,20 @@ ROWS = [
     ("pseudo_resistance", "pseudo-resistor Rp", "100 to 250"),
     ("switch_resistance", "trim switch on-resistance", "max 677"),
     ("ota_gain", "OTA gain with its load", "min 60"),
+    ("ota_gain_iref", "the same at IREF 8 and 12 uA", "min 60"),
+    ("sink_output_resistance", "sinks' least output resistance over S's swing", "min 32"),
+    ("sink_output_resistance_iref", "the same at IREF 8 and 12 uA", "min 32"),
+    ("saturation_margin", "least V_DS - V_DSAT, bias-critical devices, IREF 8 to 12 uA", "min 50"),
     ("model_agreement", "model against transistors, trimmed Zt", "max 2"),
+    ("model_zt_10m", "model against transistors, |Zt| at 10 MHz", "max 5"),
+    ("model_f_low", "model against transistors, low corner", "max 10"),
+    ("model_noise_10m", "model against transistors, noise at 10 MHz", "max 10"),
     ("trim_tempco", "trimmed Zt over -20 to 85 C (stretch)", "max 5"),
 ]
 
-# rows whose benches hold no drawn block run on the schematic alone (stab_sink opens a loop inside
-# the output pair, so it runs on that block's schematic)
-SCHEMATIC_ONLY = {"pseudo_resistance", "sink_loop_pm"}
+# stab_sink opens a loop inside the output pair, so it runs on that block's schematic
+SCHEMATIC_ONLY = {"sink_loop_pm", "sink_loop_pm_iref"}
+MODEL_ROWS_AGAINST = {"model_agreement", "model_zt_10m", "model_f_low", "model_noise_10m"}
 
 
 def read_values(path):
@@ -89,7 +104,7 @@ def read_values(path):
 
 
 def source(row):
-    if row == "model_agreement":
+    if row in MODEL_ROWS_AGAINST:
         return "model against extracted"
     if row in SCHEMATIC_ONLY:
         return "schematic"
@@ -98,9 +113,9 @@ def source(row):
 
 def results_table(values, run):
     lines = [MARK_BEGIN, "",
-             f"From {run}. Extracted: the five core blocks from their layouts, the bias bank, servo and",
-             "pseudo-resistor from the schematic. Typ is the tt corner without mismatch where the row runs",
-             "there, else the tt samples' mean.", "",
+             f"From {run}. Extracted: the eight blocks from their layouts; the routes between blocks are",
+             "estimated wire loads. Typ is the tt corner without mismatch at IREF 10 uA where the row runs",
+             "there, else the tt values' mean.", "",
              "| parameter | min | typ | max | unit | limit | source |", "|---|---|---|---|---|---|---|"]
     for row, text, limit in ROWS:
         if row not in values:
@@ -131,20 +146,30 @@ def model_table(pop, run):
                       ("after_max_kohm", "greatest after trim (kOhm)"),
                       ("after_sd_pct", "sd after trim (%)"),
                       ("after_within", "share within 300 kOhm +-3 %"),
+                      ("after_src_min_kohm", "least after trim, source-referred (kOhm)"),
+                      ("after_src_max_kohm", "greatest after trim, source-referred (kOhm)"),
+                      ("after_src_within", "share within 300 kOhm +-3 %, source-referred"),
                       ("rejected", "rejected by the tester")):
         cells = []
         for c in CORNERS:
             value = pop["corners"][c]["population"][key]
-            cells.append(f"{100 * value:.1f} %" if key == "after_within" else
+            cells.append(f"{100 * value:.1f} %" if key.endswith("within") else
                          (str(value) if key == "rejected" else f"{value:.2f}"))
         spread_lines.append(f"| {text} | " + " | ".join(cells) + " |")
     sigma_lines = ["", "| spread drawn (relative sd) | " + " | ".join(CORNERS) + " |", "|---|---|---|---|"]
-    for key, text in (("sigma_R", "R_d at code 16, 8 model-bench samples"),
-                      ("sigma_k", "current gain, 8 model-bench samples"),
+    branch_names = ("base branch", "bit 4 branch", "bit 3 branch", "bit 2 branch", "bit 1 branch",
+                    "bit 0 branch")
+    for k, text in enumerate(branch_names):
+        cells = [f"{100 * pop['corners'][c]['sigma']['sigma_branches'][k]:.3f} %" for c in CORNERS]
+        sigma_lines.append(f"| trim array {text}, 8 model-bench samples | " + " | ".join(cells) + " |")
+    for key, text in (("sigma_k", "current gain, 8 model-bench samples"),
+                      ("sigma_blocks", "untrimmed Zt from the branches and the gain"),
                       ("sigma_zt", "untrimmed Zt, function_mismatch's 8 samples"),
-                      ("sigma_rest", "rest drawn beside R_d and the gain")):
+                      ("sigma_rest", "rest drawn beside them")):
         cells = [f"{100 * pop['corners'][c]['sigma'][key]:.3f} %" for c in CORNERS]
         sigma_lines.append(f"| {text} | " + " | ".join(cells) + " |")
+    cells = [f"{pop['corners'][c]['sigma']['corr_base_k']:+.2f}" for c in CORNERS]
+    sigma_lines.append("| correlation of the base branch with the current gain | " + " | ".join(cells) + " |")
     return "\n".join(lines + spread_lines + sigma_lines + ["", MODEL_END])
 
 

@@ -35,15 +35,16 @@ XMPC VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd
 
 * VBN1 AND VBN1C
 * 3.75 uA from a 15 um VBP copy into a self-cascoded diode. The bottom, one finger of the sinks'
-* bottom device (15 um / 2 um, gate at VBN1), has its drain at VBN1C; the top (90 um / 0.5 um, gate
-* and drain at VBN1) is 24 times its W/L and holds that drain near 80 mV (70 to 94 mV over the
-* corners), where the bottom carries 0.85 of its saturated current. Each sink's bottom is 8 such
+* bottom device (15 um / 2 um, gate at VBN1), has its drain at VBN1C; the top (135 um / 0.5 um, gate
+* and drain at VBN1) is 36 times its W/L and holds that drain near 92 mV (80 to 108 mV over the
+* corners). 24 times held it lower, where the bottom's r_o fell and the sinks lost their output
+* resistance at 36 uA (IREF 12 uA). Each sink's bottom is 8 such
 * fingers at VBN1 with its drain held at VBN1C by its boost amplifier, so it copies this finger at
 * the same V_GS and V_DS: 30 uA at every corner. VBN1C is a ratio of two devices, not a current
 * forced into the knee of one, and moves about 1 mV under mismatch. The 2 pF MIM keeps each boost
 * amplifier's tail, which reaches VBN1C through its reference input, off the other side.
 XMP3 VBN1 VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMN1T VBN1 VBN1 VBN1C VSS sky130_fd_pr__nfet_01v8 L=0.5 W=90 nf=6 ad=13.05 as=17.4 pd=46.74 ps=62.32
+XMN1T VBN1 VBN1 VBN1C VSS sky130_fd_pr__nfet_01v8 L=0.5 W=135 nf=9 ad=21.75 as=21.75 pd=77.9 ps=77.9
 XMN1R VBN1C VBN1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XCN1C VBN1C VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

@@ -7,9 +7,10 @@
 XMT   TAIL VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 L=1 W=320 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2
 
 * INPUT PAIR
-* L 0.4: V_T and offset; 41 um2 a device, body at TAIL
-XMIP  FN   INP  TAIL TAIL sky130_fd_pr__pfet_01v8 L=0.4 W=102 nf=6 ad=14.79 as=19.72 pd=103.74 ps=138.32
-XMIN  FP   INN  TAIL TAIL sky130_fd_pr__pfet_01v8 L=0.4 W=102 nf=6 ad=14.79 as=19.72 pd=103.74 ps=138.32
+* L 0.4: V_T and offset; body at TAIL. Ten fingers of 17 um (68 um2 a device) lower V_SG so that the
+* tail stays 70 mV out of triode at sf, 1.62 V, -20 C with IREF at 12 uA; six left it 46 mV.
+XMIP  FN   INP  TAIL TAIL sky130_fd_pr__pfet_01v8 L=0.4 W=170 nf=10 ad=24.65 as=29.58 pd=172.9 ps=207.48
+XMIN  FP   INN  TAIL TAIL sky130_fd_pr__pfet_01v8 L=0.4 W=170 nf=10 ad=24.65 as=29.58 pd=172.9 ps=207.48
 
 * FOLDING SINKS
 * 6 x the 10 uA VBN unit a side; L 4 keeps gm low for noise
@@ -37,11 +38,12 @@ XMPCP OUTP VBPC TP   VDD  sky130_fd_pr__pfet_01v8 L=0.5 W=30 nf=2 ad=4.35 as=8.7
 XMPCN OUTN VBPC TN   VDD  sky130_fd_pr__pfet_01v8 L=0.5 W=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 
 * TOP SOURCES
-* fixed half on VBP, steered half on CMC, same size
+* Fixed half on VBP, steered half on CMC. The steered half is 0.5 um long, so CMC sits higher and
+* the CMFB pair that pulls it keeps its drain out of triode at sf, 1.62 V, -20 C.
 XMPFP TP   VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 L=1 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 XMPFN TN   VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 L=1 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XMPSP TP   CMC  VDD  VDD  sky130_fd_pr__pfet_01v8 L=1 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XMPSN TN   CMC  VDD  VDD  sky130_fd_pr__pfet_01v8 L=1 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XMPSP TP   CMC  VDD  VDD  sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XMPSN TN   CMC  VDD  VDD  sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * COMPENSATION
 * 430 fF a side: 175 fF left the main loop at 54 deg and Zt peaking 1.9 dB at code 0

@@ -25,12 +25,13 @@ XM1_12 D G S S sky130_fd_pr__nfet_01v8 L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 
 
 * SINK
 * The bottom is 8 fingers of the bias bank's VBN1 finger (15 um / 2 um) with its drain held at
-* VBN1C, about 80 mV, by the boost amplifier: the same V_GS and V_DS as that finger, so 8 x 3.75 =
-* 30 uA at every corner, at 0.85 of the saturated current. A low drain leaves the cascode room when S
-* is at the bottom of its swing (0.23 V at ff, 1.62 V, 85 C, cap low). The cascode is short and
-* narrow (40 um / 0.5 um) so that its gate loads the boost amplifier little.
+* VBN1C, about 92 mV, by the boost amplifier: the same V_GS and V_DS as that finger, so 8 x 3.75 =
+* 30 uA at every corner. A low drain leaves the cascode room when S
+* is at the bottom of its swing (0.23 V at ff, 1.62 V, 85 C, cap low). The cascode is short
+* (60 um / 0.5 um) so that its gate loads the boost amplifier little; 40 um left 29 MOhm at 36 uA
+* (IREF 12 uA) and S = 0.22 V.
 XMB B VBN1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=120 nf=8 ad=17.4 as=21.75 pd=62.32 ps=77.9
-XMC S CAS B VSS sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=21.16 ps=31.74
+XMC S CAS B VSS sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=6 ad=8.7 as=11.6 pd=31.74 ps=42.32
 
 * BOOST AMPLIFIER
 * PMOS pair because its inputs sit near 80 mV. The long pair and loads give 45 to 49 dB of loop gain.

@@ -17,6 +17,9 @@ XMNB5 NB NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58
 XMNB6 NB NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB7 NB NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB8 NB NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each pair's deep n-well, around its p-wells T and B, hangs on W, which follows T at about
+* 0.1 uA. Tied to A the well's junction slowed the 6 nA driver, and tied to VDD it loaded T
+* and B; either put a 1.5 dB bump in Zt near 100 kHz.
 * SIDE P PAIR 1
 * back-to-back pair, body at its tap T in an isolated p-well
 XMAP1 XP GP1 TP1 TP1 sky130_fd_pr__nfet_01v8 L=5.0 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -35,6 +38,9 @@ XMPAP12 AP1 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=
 XMPCP1 GP1 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSP11 BP1 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSP12 BP1 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* deep n-well follower
+XMWP1 VSS TP1 WP1 WP1 sky130_fd_pr__pfet_01v8 L=1.0 W=8.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSWP1 WP1 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=1.0 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * SIDE P PAIR 2
 * back-to-back pair, body at its tap T in an isolated p-well
 XMAP2 YP1 GP2 TP2 TP2 sky130_fd_pr__nfet_01v8 L=5.0 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -53,6 +59,9 @@ XMPAP22 AP2 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=
 XMPCP2 GP2 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSP21 BP2 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSP22 BP2 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* deep n-well follower
+XMWP2 VSS TP2 WP2 WP2 sky130_fd_pr__pfet_01v8 L=1.0 W=8.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSWP2 WP2 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=1.0 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * SIDE P PAIR 3
 * back-to-back pair, body at its tap T in an isolated p-well
 XMAP3 YP2 GP3 TP3 TP3 sky130_fd_pr__nfet_01v8 L=5.0 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -71,6 +80,9 @@ XMPAP32 AP3 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=
 XMPCP3 GP3 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSP31 BP3 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSP32 BP3 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* deep n-well follower
+XMWP3 VSS TP3 WP3 WP3 sky130_fd_pr__pfet_01v8 L=1.0 W=8.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSWP3 WP3 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=1.0 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * SIDE P PAIR 4
 * back-to-back pair, body at its tap T in an isolated p-well
 XMAP4 YP3 GP4 TP4 TP4 sky130_fd_pr__nfet_01v8 L=5.0 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -89,6 +101,9 @@ XMPAP42 AP4 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=
 XMPCP4 GP4 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSP41 BP4 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSP42 BP4 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* deep n-well follower
+XMWP4 VSS TP4 WP4 WP4 sky130_fd_pr__pfet_01v8 L=1.0 W=8.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSWP4 WP4 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=1.0 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * SIDE N PAIR 1
 * back-to-back pair, body at its tap T in an isolated p-well
 XMAN1 XN GN1 TN1 TN1 sky130_fd_pr__nfet_01v8 L=5.0 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -107,6 +122,9 @@ XMPAN12 AN1 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=
 XMPCN1 GN1 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSN11 BN1 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSN12 BN1 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* deep n-well follower
+XMWN1 VSS TN1 WN1 WN1 sky130_fd_pr__pfet_01v8 L=1.0 W=8.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSWN1 WN1 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=1.0 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * SIDE N PAIR 2
 * back-to-back pair, body at its tap T in an isolated p-well
 XMAN2 YN1 GN2 TN2 TN2 sky130_fd_pr__nfet_01v8 L=5.0 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -125,6 +143,9 @@ XMPAN22 AN2 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=
 XMPCN2 GN2 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSN21 BN2 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSN22 BN2 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* deep n-well follower
+XMWN2 VSS TN2 WN2 WN2 sky130_fd_pr__pfet_01v8 L=1.0 W=8.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSWN2 WN2 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=1.0 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * SIDE N PAIR 3
 * back-to-back pair, body at its tap T in an isolated p-well
 XMAN3 YN2 GN3 TN3 TN3 sky130_fd_pr__nfet_01v8 L=5.0 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -143,6 +164,9 @@ XMPAN32 AN3 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=
 XMPCN3 GN3 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSN31 BN3 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSN32 BN3 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* deep n-well follower
+XMWN3 VSS TN3 WN3 WN3 sky130_fd_pr__pfet_01v8 L=1.0 W=8.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSWN3 WN3 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=1.0 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * SIDE N PAIR 4
 * back-to-back pair, body at its tap T in an isolated p-well
 XMAN4 YN3 GN4 TN4 TN4 sky130_fd_pr__nfet_01v8 L=5.0 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -161,4 +185,7 @@ XMPAN42 AN4 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=
 XMPCN4 GN4 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSN41 BN4 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSN42 BN4 NB VSS VSS sky130_fd_pr__nfet_01v8 L=10.0 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* deep n-well follower
+XMWN4 VSS TN4 WN4 WN4 sky130_fd_pr__pfet_01v8 L=1.0 W=8.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSWN4 WN4 VPR VDD VDD sky130_fd_pr__pfet_01v8 L=1.0 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ctia_pseudores

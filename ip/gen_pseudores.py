@@ -10,6 +10,8 @@ STACK = (0.5, 5.0)  # stack and replica unit, inversion coefficient about 0.04 a
 SHIFT = (4.0, 2.0)  # PMOS follower and its matched diode, V_SG about 0.85 V at 6.25 nA
 PSRC = (1.0, 10.0)  # PMOS unit source on VPR, I0 = 6.25 nA, the VPR diode's unit in the bias bank
 NSNK = (1.0, 10.0)  # NMOS unit sink on NB, I0
+WELL = (8.0, 1.0)   # PMOS follower of T that carries the pair's deep n-well
+WSRC = (2.0, 1.0)   # its source on VPR, about 0.1 uA; the value is not critical
 
 
 def junc(w):
@@ -33,12 +35,15 @@ def main():
     out.append("* NB LINE")
     out += [pfet(f"MPB{k}", "NB", "VPR", "VDD", "VDD", PSRC) for k in range(1, N_NB + 1)]
     out += [nfet(f"MNB{k}", "NB", "NB", "VSS", "VSS", NSNK) for k in range(1, N_NB + 1)]
+    out.append("* Each pair's deep n-well, around its p-wells T and B, hangs on W, which follows T at about")
+    out.append("* 0.1 uA. Tied to A the well's junction slowed the 6 nA driver, and tied to VDD it loaded T")
+    out.append("* and B; either put a 1.5 dB bump in Zt near 100 kHz.")
     for side in "PN":
         x, s = f"X{side}", f"S{side}"
         for j in range(1, N_PAIRS + 1):
             left = x if j == 1 else f"Y{side}{j - 1}"
             right = s if j == N_PAIRS else f"Y{side}{j}"
-            t, g, a, b = f"T{side}{j}", f"G{side}{j}", f"A{side}{j}", f"B{side}{j}"
+            t, g, a, b, w = f"T{side}{j}", f"G{side}{j}", f"A{side}{j}", f"B{side}{j}", f"W{side}{j}"
             out.append(f"* SIDE {side} PAIR {j}")
             out.append("* back-to-back pair, body at its tap T in an isolated p-well")
             out.append(nfet(f"MA{side}{j}", left, g, t, t, STACK))
@@ -54,6 +59,9 @@ def main():
             out.append(pfet(f"MPC{side}{j}", g, "VPR", "VDD", "VDD", PSRC))
             out.append(nfet(f"MNS{side}{j}1", b, "NB", "VSS", "VSS", NSNK))
             out.append(nfet(f"MNS{side}{j}2", b, "NB", "VSS", "VSS", NSNK))
+            out.append("* deep n-well follower")
+            out.append(pfet(f"MW{side}{j}", "VSS", t, w, w, WELL))
+            out.append(pfet(f"MSW{side}{j}", w, "VPR", "VDD", "VDD", WSRC))
     out.append(".ends ctia_pseudores")
     print("\n".join(out))
 

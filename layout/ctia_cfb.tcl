@@ -9,8 +9,10 @@ set unit 3.39
 set px 6.5
 set py 7.5
 set columns "DPNPNPNNPNPNPD"
-# C2 units at the centre, in rows 5 and 6 over columns 5 to 8
-set c2rows {5 "PNNP" 6 "PN.."}
+# C2 units in rows 5 and 6 over columns 4 to 9, P at columns 5, 5, 8 and N at 4, 7, 7, so that
+# both sides' C2 share one centroid (column 6.0, row 5.33)
+set c2rows {5 "NP.NP." 6 ".P.N.."}
+set c2col 4
 set ncol [string length $columns]
 set nrow 12
 
@@ -38,9 +40,9 @@ for {set c 0} {$c < $ncol} {incr c} {
     }
 }
 foreach {r pattern} $c2rows {
-    for {set k 0} {$k < 4} {incr k} {
+    for {set k 0} {$k < [string length $pattern]} {incr k} {
         set ch [string index $pattern $k]
-        if {$ch ne "."} { set role([expr {5 + $k}],$r) [string tolower $ch] }
+        if {$ch ne "."} { set role([expr {$c2col + $k}],$r) [string tolower $ch] }
     }
 }
 

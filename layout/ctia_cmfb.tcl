@@ -71,11 +71,13 @@ proc ring {name side yt} {
 
 # DIVIDER
 # Each 500.6 um resistor is a five-strip snake 4.8 um wide; their rings abut. Strings interleaved
-# P N P N ..., RP1 and RN1 on the left; a string's links alternate bottom and top. P links on met1,
-# N links on met2 over them.
+# P N P N ..., RP1 and RN1 on the left; a string's links alternate bottom and top, and the two
+# strings meet at M on top of the last pair. P links on met1, N links on met2 over them.
+set n_div 10
+set n_res [expr {2 * $n_div}]
 set rl 100.85
 set rcy [expr {$rl / 2.0 + 0.565}]
-for {set k 0} {$k < 12} {incr k} {
+for {set k 0} {$k < $n_res} {incr k} {
     box [expr {4.8 * $k}]um 0um [expr {4.8 * $k}]um 0um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 r$k w 0.35 l $rl nx 5 snake 1 guard 1
     set rx($k) [expr {4.8 * $k + 2.4}]
@@ -85,24 +87,31 @@ for {set k 0} {$k < 12} {incr k} {
     mcon [expr {$bot($k) - 0.175}] 0.8 [expr {$bot($k) + 0.175}] 1.8
 }
 set ytl [expr {2 * $rcy - 1.3}]
-foreach {a b} {0 2 4 6 8 10} {
+set last [expr {$n_res - 1}]
+for {set a 0} {$a < $n_res} {incr a 4} {
+    set b [expr {$a + 2}]
     rect m1 [expr {$bot($a) - 0.175}] -1.3 [expr {$bot($a) + 0.175}] 1.8
     rect m1 [expr {$bot($b) - 0.175}] -1.3 [expr {$bot($b) + 0.175}] 1.8
     rect m1 [expr {$bot($a) - 0.175}] -1.3 [expr {$bot($b) + 0.175}] -0.8
 }
-foreach {a b} {1 3 5 7 9 11} {
+for {set a 1} {$a < $n_res} {incr a 4} {
+    set b [expr {$a + 2}]
     foreach k [list $a $b] {
         via1 $bot($k) 1.3
         rect m2 [expr {$bot($k) - 0.13}] -2.55 [expr {$bot($k) + 0.13}] 1.3
     }
     rect m2 [expr {$bot($a) - 0.13}] -2.55 [expr {$bot($b) + 0.13}] -2.05
 }
-foreach {a b} {2 4 6 8 10 11} {
+set pairs {}
+for {set a 2} {$a < $n_res - 2} {incr a 4} { lappend pairs $a [expr {$a + 2}] }
+lappend pairs [expr {$last - 1}] $last
+foreach {a b} $pairs {
     rect m1 [expr {$top($a) - 0.175}] $ytl [expr {$top($a) + 0.175}] [expr {2 * $rcy + 1.3}]
     rect m1 [expr {$top($b) - 0.175}] $ytl [expr {$top($b) + 0.175}] [expr {2 * $rcy + 1.3}]
     rect m1 [expr {$top($a) - 0.175}] [expr {2 * $rcy + 0.8}] [expr {$top($b) + 0.175}] [expr {2 * $rcy + 1.3}]
 }
-foreach {a b} {3 5 7 9} {
+for {set a 3} {$a < $n_res - 2} {incr a 4} {
+    set b [expr {$a + 2}]
     foreach k [list $a $b] {
         via1 $top($k) $ytl
         rect m2 [expr {$top($k) - 0.13}] $ytl [expr {$top($k) + 0.13}] [expr {2 * $rcy + 2.55}]
@@ -122,7 +131,7 @@ set yvdd 154.75
 rect m1 -1.0 [expr {$yvss - 0.25}] 58.0 [expr {$yvss + 0.25}]
 rect m3 11.0 [expr {$ytl_n - 0.25}] 39.0 [expr {$ytl_n + 0.25}]
 foreach {net y} $tracks {
-    set xe [expr {$net eq "M" ? 57.5 : 52.0}]
+    set xe [expr {$net eq "M" ? $top($last) + 0.5 : 52.0}]
     rect m3 11.0 [expr {$y - 0.25}] $xe [expr {$y + 0.25}]
 }
 rect m1 39.0 [expr {$yvdd - 0.25}] 52.5 [expr {$yvdd + 0.25}]
@@ -156,7 +165,7 @@ foreach name {mta ma1 mb1 mb2 ma2 mtb} { ring $name bottom $yvss }
 # LOADS
 # PMOS row: load A, cascode A, cascode B, load B
 set x 40.0
-foreach {name w l nf} {mla 20 1 2  mlac 15 0.5 1  mlbc 15 0.5 1  mlb 20 1 2} {
+foreach {name w l nf} {mla 20 0.5 2  mlac 15 0.5 1  mlbc 15 0.5 1  mlb 20 0.5 2} {
     set hh [expr {$w / 2.0 + 0.83}]
     mos $name p $w $l $nf $x [expr {$yp0 + 10.83 - $hh}]
     set x [expr {$x + 2 * [lindex $dev($name) 2]}]
@@ -188,7 +197,7 @@ rect m4 [expr {$capx(cn) + 2.59}] [expr {$yt(M) - 0.25}] [expr {$capx(cn) + 3.07
 via3 [expr {$capx(cn) + 2.83}] $yt(M)
 
 # DIVIDER ENDS
-# GP and GN up from RP1 and RN1 on met2 to the capacitors' top plates on met4; M from RP6 and RN6
+# GP and GN up from RP1 and RN1 on met2 to the capacitors' top plates on met4; M from the last pair
 via1 $top(0) $ytl
 rect m2 [expr {$top(0) - 0.13}] $ytl [expr {$top(0) + 0.13}] $capy
 via2 $top(0) $capy
@@ -203,9 +212,9 @@ via3 $top(1) $ygn
 rect m3 [expr {$top(1) - 0.35}] [expr {$ygn - 0.35}] [expr {$top(1) + 0.35}] [expr {$ygn + 0.35}]
 rect m4 [expr {$top(1) - 0.3}] [expr {$ygn - 0.35}] [expr {$capx(cn) - 1.0}] [expr {$ygn + 0.35}]
 rect m4 [expr {$capx(cn) - 1.7}] [expr {$capy + 1.0}] [expr {$capx(cn) - 1.0}] [expr {$ygn + 0.35}]
-via1 $top(11) [expr {2 * $rcy + 1.05}]
-rect m2 [expr {$top(11) - 0.13}] [expr {2 * $rcy + 1.05}] [expr {$top(11) + 0.13}] $yt(M)
-via2 $top(11) $yt(M)
+via1 $top($last) [expr {2 * $rcy + 1.05}]
+rect m2 [expr {$top($last) - 0.13}] [expr {2 * $rcy + 1.05}] [expr {$top($last) + 0.13}] $yt(M)
+via2 $top($last) $yt(M)
 
 # PORTS
 pin VDD m1 51.5 [expr {$yvdd - 0.25}] 52.5 [expr {$yvdd + 0.25}]

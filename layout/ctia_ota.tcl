@@ -58,6 +58,7 @@ proc ring {kind x0 y0 x1 y1} {
 set pair  [device sky130_fd_pr__pfet_01v8 w 17 l 0.4 nf 1 guard 0 topc 1 botc 0]
 set tail  [device sky130_fd_pr__pfet_01v8 w 20 l 1 nf 16 guard 0 topc 0 botc 1]
 set top   [device sky130_fd_pr__pfet_01v8 w 20 l 1 nf 1 guard 0 topc 1 botc 0]
+set steer [device sky130_fd_pr__pfet_01v8 w 20 l 0.5 nf 1 guard 0 topc 1 botc 0]
 set pcas  [device sky130_fd_pr__pfet_01v8 w 15 l 0.5 nf 2 guard 0 topc 1 botc 0]
 set ncas  [device sky130_fd_pr__nfet_01v8 w 10 l 1 nf 2 guard 0 topc 1 botc 0]
 set sinkt [device sky130_fd_pr__nfet_01v8 w 2 l 4 nf 1 guard 0 topc 1 botc 0]
@@ -84,7 +85,7 @@ set x_out 17.5  ;# OUTP and OUTN trunks
 set x_fold 4.0  ;# FP, FN, TP and TN trunks and cascode centres
 
 ring well -11.6 $ring_vdd_bot 11.6 $ring_vdd_top
-ring well -10.8 $ring_tail_bot 10.8 $ring_tail_top
+ring well -16.4 $ring_tail_bot 16.4 $ring_tail_top
 ring sub -16.0 $ring_sub_bot 16.0 $ring_sub_top
 
 # TAIL SOURCE
@@ -112,9 +113,15 @@ set pattern_top "ABCDDCBA"
 for {set i 0} {$i < 8} {incr i} {
     set x [expr {($i - 3.5) * 2.0}]
     set kind [string index $pattern_top $i]
-    place $top $x [expr {$y_top + 0.18}]
-    via1 [expr {$x + 0.645}] [expr {$y_top + 6}]
-    if {$kind in {A C}} { via1 [expr {$x - 0.645}] $y_top } else { via1 [expr {$x - 0.645}] [expr {$y_top - 6}] }
+    if {$kind in {A B}} {
+        place $top $x [expr {$y_top + 0.18}]
+        set dx 0.645
+    } else {
+        place $steer $x [expr {$y_top + 0.18}]
+        set dx 0.395
+    }
+    via1 [expr {$x + $dx}] [expr {$y_top + 6}]
+    if {$kind in {A C}} { via1 [expr {$x - $dx}] $y_top } else { via1 [expr {$x - $dx}] [expr {$y_top - 6}] }
     set y_pad [expr {$y_top + 10.32 - 0.115}]
     if {$kind in {A B}} {
         rect m1 [expr {$x - 0.48}] $y_pad [expr {$x + 0.48}] $y_vbp
@@ -151,7 +158,7 @@ rect m3 [expr {$x_fold - 0.3}] [expr {$y_tpn - 0.3}] [expr {$x_fold + 0.3}] [exp
 
 # INPUT PAIR
 # A MIP, B MIN, D dummy on TAIL
-set pattern_pair "DABBAABBAABBAD"
+set pattern_pair "DABBAABBAABBAABBAABBAD"
 set n_pair [string length $pattern_pair]
 for {set i 0} {$i < $n_pair} {incr i} {
     set x [expr {($i - ($n_pair - 1) / 2.0) * 1.4}]
@@ -177,13 +184,13 @@ for {set i 0} {$i < $n_pair} {incr i} {
         }
     }
 }
-rect m2 -10.95 [expr {$y_pair + 3.6}] 10.95 [expr {$y_pair + 4.4}]
-via1 -10.8 [expr {$y_pair + 4}]
-via1 10.8 [expr {$y_pair + 4}]
-rect m2 -6.9 [expr {$y_pair - 0.4}] 6.2 [expr {$y_pair + 0.4}]
-rect m2 -8.3 [expr {$y_pair - 4.4}] 7.6 [expr {$y_pair - 3.6}]
-rect m2 -8.2 [expr {$y_pair + 9.4}] 8.2 [expr {$y_pair + 9.8}]
-rect m2 -6.8 [expr {$y_pair + 10.1}] 6.8 [expr {$y_pair + 10.5}]
+rect m2 -16.55 [expr {$y_pair + 3.6}] 16.55 [expr {$y_pair + 4.4}]
+via1 -16.4 [expr {$y_pair + 4}]
+via1 16.4 [expr {$y_pair + 4}]
+rect m2 -12.5 [expr {$y_pair - 0.4}] 11.8 [expr {$y_pair + 0.4}]
+rect m2 -13.9 [expr {$y_pair - 4.4}] 13.2 [expr {$y_pair - 3.6}]
+rect m2 -13.8 [expr {$y_pair + 9.4}] 13.8 [expr {$y_pair + 9.8}]
+rect m2 -12.4 [expr {$y_pair + 10.1}] 12.4 [expr {$y_pair + 10.5}]
 
 # NMOS CASCODES
 set y_fpn [expr {$y_ncas - 2}]
@@ -265,8 +272,8 @@ foreach side {-1 1} {
 # PORTS
 pin VDD m1 -1.0 [expr {$ring_vdd_top - 0.145}] 1.0 [expr {$ring_vdd_top + 0.145}]
 pin VSS m1 -1.0 [expr {$ring_sub_bot - 0.145}] 1.0 [expr {$ring_sub_bot + 0.145}]
-pin INP m2 -8.2 [expr {$y_pair + 9.4}] -7.9 [expr {$y_pair + 9.8}]
-pin INN m2 -6.8 [expr {$y_pair + 10.1}] -6.5 [expr {$y_pair + 10.5}]
+pin INP m2 -13.8 [expr {$y_pair + 9.4}] -13.5 [expr {$y_pair + 9.8}]
+pin INN m2 -12.4 [expr {$y_pair + 10.1}] -12.1 [expr {$y_pair + 10.5}]
 pin OUTP m3 -17.8 30.0 -17.2 31.0
 pin OUTN m3 17.2 30.0 17.8 31.0
 pin CMC m2 -3.6 [expr {$y_top + 10.7}] -3.3 [expr {$y_top + 11.1}]

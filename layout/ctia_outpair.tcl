@@ -147,16 +147,16 @@ proc side {side s} {
     cut via2 $t_b $yb($side)
 
     # cascode
-    set xs [mos nfet mc_$n 10 0.5 4 4.0 $y_cas]
+    set xs [mos nfet mc_$n 10 0.5 6 3.2 $y_cas]
     set y_cas_gate [gatebar mc_$n]
-    cut via1 4.0 $y_cas_gate
-    rect m2 3.8 [expr {$y_cas_gate - 0.2}] [expr {$t_amp + 0.2}] [expr {$y_cas_gate + 0.2}]
+    cut via1 3.2 $y_cas_gate
+    rect m2 3.0 [expr {$y_cas_gate - 0.2}] [expr {$t_amp + 0.2}] [expr {$y_cas_gate + 0.2}]
     cut via2 $t_amp $y_cas_gate
-    foreach i {0 2 4} { cut via1 [lindex $xs $i] 12.45 }
-    rect m2 2.3 12.25 [expr {$t_b + 0.2}] 12.65
+    foreach i {0 2 4 6} { cut via1 [lindex $xs $i] 12.45 }
+    rect m2 0.7 12.25 [expr {$t_b + 0.2}] 12.65
     cut via2 $t_b 12.45
-    foreach i {1 3} { cut via1 [lindex $xs $i] 16.7 }
-    rect m2 3.0 16.5 [expr {$t_s + 0.2}] 16.9
+    foreach i {1 3 5} { cut via1 [lindex $xs $i] 16.7 }
+    rect m2 1.4 16.5 [expr {$t_s + 0.2}] 16.9
     cut via2 $t_s 16.7
 
     # boost loads, MLP below MLR

@@ -9,10 +9,13 @@ from ctia import tester, trim
 VDD = 1.8
 
 
+ZIN = -2.07e3j     # a capacitive input impedance: 0.65 % of the source current stays in the sensor
+
+
 class FakeSession:
-    def __init__(self, workdir, zt=300e3, phase=0.05, pins=None, write=True, columns=14):
+    def __init__(self, workdir, zt=300e3, phase=0.05, pins=None, write=True, columns=18, zin=ZIN):
         self.workdir, self.zt, self.phase = workdir, zt, phase
-        self.pins, self.write, self.columns = pins, write, columns
+        self.pins, self.write, self.columns, self.zin = pins, write, columns, zin
         self.commands = []
 
     def command(self, cmds, tag):
@@ -24,8 +27,11 @@ class FakeSession:
         w = 2 * math.pi * tester.F_TEST
         i_d = tester.I_TEST * np.sin(w * t)
         v = self.zt * tester.I_TEST * np.sin(w * t + self.phase)
+        v_x = abs(self.zin) * tester.I_TEST * np.sin(w * t + np.angle(self.zin))
+        k = 1 + self.zin * (1j * w * tester.C_SENSOR + 1 / tester.R_SENSOR)
+        i_src = abs(k) * tester.I_TEST * np.sin(w * t + np.angle(k))
         pins = self.pins if self.pins is not None else [1, 0, 0, 0, 0]
-        cols = [t, v, t, i_d] + sum(([t, np.full_like(t, p * VDD)] for p in pins), [])
+        cols = [t, v, t, i_d, t, v_x, t, i_src] + sum(([t, np.full_like(t, p * VDD)] for p in pins), [])
         data = np.column_stack(cols[: self.columns])
         np.savetxt(os.path.join(self.workdir, name), data)
         return ""
@@ -44,6 +50,15 @@ def test_known_record_gives_zt_and_code(tmp_path):
     assert reading.zt_ohm == pytest.approx(287.5e3, rel=2e-3)     # a factor of 2 is far outside
     assert reading.code == 16
     assert reading.noiseless and reading.seq == 1
+
+
+def test_known_record_gives_input_impedance_and_source_referred_zt(tmp_path):
+    tst = make_tester(tmp_path, zt=300e3)
+    reading = tst.measure(16, 1)
+    assert reading.zin_ohm.real == pytest.approx(0, abs=20)
+    assert reading.zin_ohm.imag == pytest.approx(-2.07e3, rel=2e-3)
+    assert reading.loss == pytest.approx(1 / 1.0065, rel=1e-4)
+    assert reading.zt_source_ohm == pytest.approx(300e3 / 1.0065, rel=2e-3)
 
 
 def test_code_is_set_one_parameter_a_command(tmp_path):
@@ -80,7 +95,7 @@ def test_stale_record_is_removed_before_the_run(tmp_path):
 
 
 def test_garbled_record_fails(tmp_path):
-    tst = make_tester(tmp_path, columns=6)
+    tst = make_tester(tmp_path, columns=14)
     with pytest.raises(tester.TesterError):
         tst.measure(16, 1)
 
@@ -117,3 +132,5 @@ def test_passing_part_prints_its_trimmed_zt(tmp_path, monkeypatch, capsys):
     assert status == 0
     assert "code = 16" in out
     assert "zt_kohm = 300.0" in out
+    assert "zt_src_kohm = 298.0" in out         # 300 / 1.0065
+    assert "loss_pct = 0.6" in out

@@ -6,6 +6,8 @@ import pytest
 from ctia import trim
 from ctia.trim import Reading
 
+ZIN = -2.07e3j     # capacitive input impedance: 0.65 % of the source current stays in the sensor
+
 
 class Part:
     """A part whose Zt follows 1/G(code) from its untrimmed Zt at code 16.
@@ -14,11 +16,13 @@ class Part:
     stale:  from the given request on, the instrument repeats the previous reading.
     garble: the reading at this request is not a number.
     noise:  relative rms error of each reading (tester noise), drawn from `rng`.
+    zin:    the input impedance that each reading carries.
     """
 
     def __init__(self, zt16, swap=False, stale=None, garble=None, noise=0.0, rng=None,
-                 integration_s=2e-3, noiseless=False, missing=None):
+                 integration_s=2e-3, noiseless=False, missing=None, zin=ZIN):
         self.zt16 = zt16
+        self.zin = zin
         self.swap = swap
         self.stale = stale
         self.garble = garble
@@ -43,7 +47,7 @@ class Part:
         zt = self.zt(code) * (1.0 + self.rng.gauss(0.0, self.noise))
         if self.garble == seq:
             zt = float("nan")
-        self.last = Reading(seq, code, zt, self.integration_s, self.noiseless)
+        self.last = Reading(seq, code, zt, self.integration_s, self.noiseless, self.zin)
         return self.last
 
 
@@ -51,7 +55,7 @@ def test_gain_3pct_high_selects_lower_code():
     result = trim.trim(Part(309e3))
     assert result.passed, result.reason
     assert result.code < 16
-    assert result.code == 14            # 80 (1.2 - 1.03) = 13.6
+    assert result.code == 14            # 80 (1.2 - 309 x 0.99677/300) = 13.86
     assert abs(result.zt_ohm / 300e3 - 1) < 0.01
 
 
@@ -59,7 +63,7 @@ def test_gain_3pct_low_selects_higher_code():
     result = trim.trim(Part(291e3))
     assert result.passed, result.reason
     assert result.code > 16
-    assert result.code == 18            # 80 (1.2 - 0.97) = 18.4
+    assert result.code == 19            # 80 (1.2 - 291 x 0.99677/300) = 18.65
     assert abs(result.zt_ohm / 300e3 - 1) < 0.01
 
 
@@ -70,10 +74,10 @@ def test_usual_part_takes_two_measurements():
 
 
 def test_near_half_step_measures_the_neighbour():
-    part = Part(309e3)                  # 13.6: 13 and 14 are both measured, the closer kept
+    part = Part(310.4e3)                # 13.495: 13 and 14 are both measured, the closer kept
     result = trim.trim(part)
-    assert part.codes == [16, 14, 13]
-    assert result.code == 14
+    assert part.codes == [16, 13, 14]
+    assert result.code == 13
 
 
 def test_garbled_reading_fails_the_part():
@@ -134,9 +138,49 @@ def test_pin_readback_mismatch_fails_the_part():
     class WrongPins(Part):
         def measure(self, code, seq):
             r = super().measure(code, seq)
-            return Reading(r.seq, code ^ 1, r.zt_ohm, r.integration_s)
+            return Reading(r.seq, code ^ 1, r.zt_ohm, r.integration_s, zin_ohm=r.zin_ohm)
     result = trim.trim(WrongPins(300e3))
     assert not result.passed and "read back" in result.reason
+
+
+def test_source_loss_known_answer():
+    # Y_s at 1 MHz is 1e-7 + j 3.1416e-6 S; -2.07 kOhm j gives 1 + 0.006503 - j 0.000207
+    assert trim.source_loss(ZIN) == pytest.approx(1 / 1.006503, rel=1e-5)
+    assert trim.source_loss(0) == 1.0
+
+
+def test_trim_centres_pin_and_source_referred_zt():
+    # 2 % of the source current lost: the pin figure ends about 1 % high and the source figure 1 % low
+    zin = -6.5e3j
+    loss = trim.source_loss(zin)
+    assert loss == pytest.approx(0.980, abs=1e-3)
+    result = trim.trim(Part(300e3, zin=zin))
+    assert result.passed, result.reason
+    assert result.code == 17            # 80 (1.2 - sqrt(0.98)) = 16.8
+    assert result.zt_ohm * math.sqrt(loss) == pytest.approx(300e3, rel=0.008)
+    assert result.zt_ohm > 300e3 > result.zt_ohm * loss
+
+
+def test_loss_too_large_for_both_bands_fails_the_part():
+    # 6 % lost: the pin and source figures can't both lie within 2.5 %
+    result = trim.trim(Part(300e3, zin=-19.7e3j))
+    assert not result.passed and "verification" in result.reason
+
+
+def test_missing_input_impedance_fails_the_part():
+    result = trim.trim(Part(309e3, zin=None))
+    assert not result.passed and "missing input-impedance" in result.reason
+
+
+def test_garbled_input_impedance_fails_the_part():
+    result = trim.trim(Part(309e3, zin=complex("nan")))
+    assert not result.passed and "garbled input-impedance" in result.reason
+
+
+def test_input_impedance_of_the_wrong_sign_fails_the_part():
+    # an inductive reading would gain current from the sensor: a sign slip, not a part
+    result = trim.trim(Part(309e3, zin=2.07e3j))
+    assert not result.passed and "implausible input impedance" in result.reason
 
 
 def test_implausible_reading_fails_the_part():

@@ -9,10 +9,9 @@ carries that current times (C1 + C2)/C2 = 20 into a trimmed drain resistor Rd, s
 holds the DC level of the input.
 
 The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po.
-The five core blocks (OTA, CMFB, output pair, trim array and C1/C2) are drawn in Magic from the kit's
-device generators, and every row of the sign-off simulates their extracted netlists. The bias bank,
-the common-mode servo and the pseudo-resistor are not drawn yet and are simulated from the schematic,
-and the routes between blocks are estimated wire loads in ip/ctia.sp.
+All eight blocks are drawn in Magic from the kit's device generators, and every row of the sign-off
+simulates their extracted netlists. The routes between blocks are still estimated wire loads in
+ip/ctia.sp, because the macro has no top cell yet.
 
 ## Block diagram
 
@@ -39,14 +38,19 @@ bottom copies a self-cascoded finger in the bias bank.
 | block | file | what it is |
 |---|---|---|
 | OTA | ip/ctia_ota.sp | PMOS-input folded cascode, 80 uA tail, 430 fF compensation a side |
-| CMFB | ip/ctia_cmfb.sp | 3 MOhm divider on G_p and G_n, NMOS pair against VREF, drives the OTA's CMC |
-| servo | ip/ctia_cmservo.sp | two PMOS pairs compare S_p and S_n with VCM, 3 pF integrator on VREF |
+| CMFB | ip/ctia_cmfb.sp | 5 MOhm divider on G_p and G_n, NMOS pair against VREF, drives the OTA's CMC |
+| servo | ip/ctia_cmservo.sp | two PMOS pairs compare S_p and S_n with VCM, 3 pF integrator on VREF, 0.25 uA tails |
 | output pair | ip/ctia_outpair.sp | M1 (12 x 5/0.35 um, body at S) and a 30 uA regulated-cascode sink a side |
 | trim array | ip/ctia_trim.sp | Rd a side: base branch and five binary branches of 0.7 um res_high_po, PMOS switches at VDD |
 | C1/C2 | ip/ctia_cfb.sp | 25 fF MIM units: C1 = 57, C2 = 3 a side |
-| pseudo-resistor | ip/ctia_pseudores.sp | 8 NMOS in series a side, a gate driver for each pair |
+| pseudo-resistor | ip/ctia_pseudores.sp | 8 NMOS in series a side, a gate driver for each pair, a follower of each pair's tap that carries its deep n-well |
 | bias bank | ip/ctia_bias.sp | mirrors from IREF, VCM divider, VPR branch |
 | top | ip/ctia.sp | the blocks joined, with estimated loads for the routes between them |
+
+The bias-critical devices (the OTA's tail and top sources, the CMFB pair and tails, the servo's tails)
+stay at least 50 mV out of triode at every corner with IREF anywhere from 8 to 12 uA
+(saturation_margin, benches/sat.sp). Each is copied by a bench replica whose terminals follow the
+macro's nodes, because the extracted blocks' devices are renumbered.
 
 ip/ctia_cfb.sp, ip/ctia_trim.sp and ip/ctia_pseudores.sp are written by the scripts beside them
 (ip/gen_*.py) and say so in their first line. `make netlists` writes them again, and a pytest case
@@ -81,7 +85,16 @@ The tester procedure (ctia/trim.py, run through ngspice by ctia/tester.py) is:
 3. Set that code and read |Zt| again. The ratio to the first reading must match the trim law within
    1 %, or a bit is stuck or swapped. When the prediction lies near a half step, the neighbouring code
    is read too and the closer one kept.
-4. Accept the part if the last reading is within 300 kOhm +-2.5 %.
+4. Accept the part if the last reading is within 300 kOhm +-2.5 %, both against the pin current and
+   as the sensor sees it.
+
+Part of the sensor's current stays in its own 0.5 pF, because X is not a perfect virtual ground:
+0.64 % at 1 MHz at tt (trim bench, extracted). Each reading therefore also takes the differential
+input voltage by lock-in. The input impedance Z_in = v(INP - INN)/i_d gives the share that reaches
+the pin, 1/|1 + Z_in Y_s| with Y_s the specified sensor's admittance (0.5 pF and 10 MOhm), and the
+procedure centres the geometric mean of the two figures on 300 kOhm. The trim bench also prints the
+source-referred Zt from an ammeter on the source itself, which the procedure never reads, and the
+rows zt_trimmed_source and zt_trimmed_source_mismatch hold it.
 
 A reading that is missing, garbled, stale, implausible or echoes the wrong code fails the part. A
 production reading must integrate for at least 1 ms, because device noise makes a 10-cycle reading
@@ -92,7 +105,7 @@ figure.
 
 ## Layout
 
-Each core block is drawn by a short Magic Tcl script in layout/ from the kit's device generators
+Each block is drawn by a short Magic Tcl script in layout/ from the kit's device generators
 (`make layout` writes build/layout/BLOCK.gds, which is never committed). Each has its own sign-off
 configuration, signoff/BLOCK.toml, of kind analog at the specification's three corners, with zero DRC
 errors in Magic's and KLayout's rules, an LVS match in netgen, a capacitance-only extraction and one
@@ -101,14 +114,18 @@ macro simulates the extracted netlist.
 
 | block | matching | area (um2) | wiring (fF) | block row | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
-| ctia_ota | input pair DABBAABBAABBAD in its own n-well on TAIL; folding sinks PNPNPN over NPNPNP; top sources ABCDDCBA | 4289 | 559 | gain with a 3 MOhm and 60 fF stand-in load, >= 60 dB | 63.0 | 63.4 | 62.2 |
-| ctia_cmfb | divider snakes interleaved P N P N; pair A B B A between the two tails | 9296 | 201 | offset under mismatch, 8 samples, +-10 mV | -1.9 to 3.1 | -1.9 to 3.1 | -1.9 to 3.1 |
-| ctia_outpair | M1p and M1n each in its own deep n-well, body at S, mirrored; sink bottoms PNNPPNNP | 3741 | 381 | sinks' least output resistance, >= 32 MOhm | 126.6 | 111.6 | 118.7 |
+| ctia_ota | input pair DABBAABBAABBAABBAABBAD in its own n-well on TAIL; folding sinks PNPNPN over NPNPNP; top sources ABCDDCBA | 4289 | 632 | gain with a 3 MOhm and 60 fF stand-in load, >= 60 dB | 63.3 | 63.8 | 62.5 |
+| ctia_cmfb | divider snakes interleaved P N P N, 10 a side; pair A B B A between the two tails | 15315 | 219 | offset under mismatch, 8 samples, +-10 mV | -3.2 to 3.2 | -3.3 to 3.3 | -3.2 to 3.2 |
+| ctia_outpair | M1p and M1n each in its own deep n-well, body at S, mirrored; sink bottoms PNNPPNNP | 3741 | 389 | sinks' least output resistance, >= 32 MOhm | 203.7 | 174.2 | 196.5 |
 | ctia_trim | one row of poly columns in groups PNNP, two dummy columns at each end, switches and buffers at the VDD end | 12318 | 316 | largest switch resistance, <= 677 Ohm | 419 | 532 | 365 |
-| ctia_cfb | 14 x 12 units with a ring of dummies, columns mirrored, C2 units at the centre | 8601 | 495 | current gain (C1 + C2 + C_S)/C2, 19 to 21 | 20.75 | 20.64 | 20.88 |
+| ctia_cfb | 14 x 12 units with a ring of dummies, columns mirrored, both sides' C2 units on one centroid (column 6.0, row 5.33) | 8601 | 497 | current gain (C1 + C2 + C_S)/C2, 19 to 21 | 20.75 | 20.64 | 20.88 |
+| ctia_bias | each reference beside or among the fingers that copy it; VCM units AAABABAAA with two dummies at each end | 10003 | 485 | VBN1C under mismatch, 8 samples, 60 to 140 mV | 92.0 to 93.4 | 79.5 to 80.9 | 107.9 to 109.3 |
+| ctia_cmservo | each pair A B B A in its own n-well on its tail, the pairs mirrored; the two 20-finger tails side by side; the integrator's MIMs either side | 4501 | 536 | input offset under mismatch, 8 samples, +-10 mV | -5.6 to 2.7 | -5.1 to 3.0 | -6.1 to 2.1 |
+| ctia_pseudores | the two sides mirrored; each pair's stack and replicas in their own deep n-well tile on its follower W, the pair's MIM over it, its driver in an n-well island at A below | 6197 | 1126 | the worse side's Rp, 100 to 250 MOhm | 131.6 | 121.9 | 144.2 |
 
-The figures come from `signoff run signoff/ctia_BLOCK.toml` on 2026-12-24, extracted. The wiring
-column is Magic's extracted capacitance (pex), all nets together. The pictures are in doc/layout/
+The figures come from `signoff run signoff/ctia_BLOCK.toml` on 2026-12-24, extracted; ctia_trim's
+come from the run of 2026-12-23, since neither its netlist nor its script changed. The wiring column
+is Magic's extracted capacitance (pex), all nets together. The pictures are in doc/layout/
 (`make layout-png`).
 
 Notes on the extraction:
@@ -120,60 +137,99 @@ Notes on the extraction:
 - The sinks' boost loops (sink_loop_pm) are judged on the output pair's schematic. benches/stab_sink.sp
   opens each loop between the amplifier's output and the cascode's gate, which are one net in the
   extracted block.
+- Each pseudo-resistor pair's deep n-well hangs on W, a follower of the pair's tap, so the isolated
+  p-wells' junctions move with the tap and the well's own junction to the substrate loads a strong
+  node (doc/failures.md, F30).
+- The servo's pairs are drawn as two 4 um fingers a device, so the extraction simulates eight 4 um
+  devices with their own mismatch draws where the netlist has four of 8 um.
+- The pseudo-resistor's Rp under mismatch is wider than its row allows: 30 samples of its block
+  bench gave 85 to 179 MOhm (slow 85.4 to 166.3, tt 97.3 to 171.9). The row holds Rp at the nominal
+  corners only; f_low, which the specification holds, is not judged under mismatch either. This
+  stands in signoff/pending.
 
 ## Results
 
-From `signoff run signoff/ctia.toml` on 2026-12-24, with the five drawn blocks extracted and the bias
-bank, servo and pseudo-resistor from the schematic (signoff's table calls such a mixed run "met on the
-schematic"). Besides the specification's tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high)
-and fast (ff, 1.98 V, 85 C, res and cap low), every row without its own corner list also holds at six
-crossings kept as corners: tt at 1.62 V; ss at 1.62 V and -20 C with res and cap low; ss at 1.62 V and
-85 C; ff at 1.62 V and 85 C with res and cap low and high; sf at 1.62 V and -20 C. The last column is
-the worst over all nine. `make crossings` ran the benches at four more crossings before the blocks were
-drawn (doc/crossings.md, schematic, with the limits of that day).
+From `signoff run signoff/ctia.toml` on 2026-12-24, with all eight blocks extracted from their
+layouts and the routes between them as estimated wire loads. Besides the specification's tt (1.8 V,
+27 C), slow (ss, 1.62 V, -20 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low), every
+row without its own corner list also holds at six crossings kept as corners: tt at 1.62 V; ss at
+1.62 V and -20 C with res and cap low; ss at 1.62 V and 85 C; ff at 1.62 V and 85 C with res and cap
+low and high; sf at 1.62 V and -20 C. The last column is the worst over all nine. `make crossings`
+ran the benches at four more crossings before the blocks were drawn (doc/crossings.md, schematic,
+with the limits of that day).
 
 | row | limit | tt | slow | fast | worst of nine |
 |---|---|---|---|---|---|
-| Zt at 1 MHz after trim, 27 C (kOhm; code) | 291 to 309 | 298.6 (16) | 301.0 (8) | 299.0 (26) | 298.6 |
-| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | 298.6 to 301.4 | 300.0 to 302.2 | 298.0 to 301.6 | |
-| band flatness 100 kHz to 10 MHz, codes 0/16/31 (dB) | <= 3 | 1.21 | 1.45 | 0.95 | 1.45 |
-| peaking (dB) | <= 1 | 0.17 | 0.19 | 0.15 | 0.21 |
-| f_low (kHz) | <= 30 at fast | | | 16.2 | |
-| input noise at 10 MHz (pA/rtHz) | <= 1.5 (stretch 1.0) | 0.68 | 0.64 | 0.72 | 0.75 |
-| power (mW) | <= 1.0 at tt | 0.465 | | | |
-| CMFB loop phase margin (deg) | >= 55 | 79.8 | 84.7 | 72.7 | 69.9 |
-| differential loop phase margin (deg) | >= 45 | 69.0 | 66.3 | 71.6 | 66.3 |
-| start-up (us) | <= 200 | 69.5 | 91.9 | 46.7 | 91.9 |
-| untrimmed Zt, mid code (kOhm) | 285 to 315 at tt; 244 to 360 | 298.6 | 324.7 | 269.9 | 250.4 and 351.8 |
-| trimmed Zt over -20 to 85 C, 27 C code (%) | <= 5 (stretch) | 2.58 | 3.45 | 2.56 | 3.50 |
-| model against transistors, trimmed Zt at 1 MHz (%; model) | <= 2 | 0.39 | 0.59 | 0.49 | 0.71 |
+| Zt at 1 MHz after trim, 27 C (kOhm; code) | 291 to 309 | 301.5 (16) | 298.5 (7) | 302.2 (26) | 298.5 and 303.6 |
+| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | 301.0 to 302.5 | 297.9 to 303.3 | 299.0 to 302.8 |  |
+| band flatness 100 kHz to 10 MHz, codes 0/16/31 (dB) | <= 3 | 1.13 | 1.34 | 0.91 | 1.34 |
+| peaking (dB) | <= 1 | 0.83 | 0.76 | 0.91 | 0.94 |
+| f_low (kHz) | <= 30 at fast |  |  | 15.3 |  |
+| input noise at 10 MHz (pA/rtHz) | <= 1.5 (stretch 1.0) | 0.67 | 0.63 | 0.71 | 0.74 |
+| power (mW) | <= 1.0 at tt | 0.465 |  |  |  |
+| CMFB loop phase margin (deg) | >= 55 | 88.6 | 91.1 | 89.9 | 88.6 |
+| differential loop phase margin (deg) | >= 45 | 69.9 | 67.1 | 72.4 | 67.1 |
+| start-up (us) | <= 200 | 85.9 | 116.6 | 55.5 | 116.6 |
+| untrimmed Zt, mid code (kOhm) | 285 to 315 at tt; 244 to 360 | 301.5 | 327.5 | 272.7 | 253.5 and 354.2 |
+| trimmed Zt over -20 to 85 C, 27 C code (%) | <= 5 (stretch) | 3.56 | 2.51 | 3.63 | 4.22 |
+| model against transistors, trimmed Zt at 1 MHz (%; model) | <= 2 | 1.13 | 0.86 | 1.11 | 1.34 |
 
 The project's own rows (doc/design_review.rst says which case each answers):
 
 | row | limit | tt | slow | fast | worst of nine |
 |---|---|---|---|---|---|
-| untrimmed Zt under mismatch, 8 samples (kOhm) | 244 to 360 | 297.6 to 299.9 | 323.6 to 326.2 | 269.0 to 271.1 | |
-| start-up under mismatch, 4 samples (us) | <= 200 | | 82.4 to 135.3 | | |
-| S's common mode against VCM, 8 samples (mV) | -15 to 15 | -8.3 to 1.5 | -7.9 to 1.6 | -8.6 to 1.3 | -8.6 |
-| G's spare headroom (mV) | >= 150 | 435 | 242 | 634 | 240 |
-| OTA gain with its load (dB) | >= 60 | 63.0 | 63.9 | 61.3 | 60.4 |
-| pseudo-resistor Rp (MOhm) | 100 to 250 | 131.6 | 121.9 | 144.3 | 121.9 |
-| pseudo-resistor current at +-290 mV (nA) | >= 1 | 1.33 | 1.25 | 1.37 | 1.21 |
-| largest trim switch (Ohm) | <= 677 | 419 | 532 | 365 | 533 |
-| sinks' least output resistance over S's swing (MOhm) | >= 32 | 126.6 | 111.6 | 118.7 | 45.6 |
-| the same under mismatch, 4 samples (MOhm) | >= 32 | | 108.4 to 119.0 | | |
-| harmonics at 10 nA, 100 kHz (%) | <= 1 | 0.15 | 0.17 | 0.16 | 0.44 |
-| Zt change, 10 nA against 1 nA at 100 kHz (%) | <= 1 | 0.09 | 0.07 | 0.13 | 0.28 |
-| the two above under mismatch, 4 samples (%) | <= 1 | | 0.36 and 0.16 | | |
-| CMFB phase margin under mismatch, 4 samples (deg) | >= 55 | | 84.2 | | |
-| servo phase margin (deg) | >= 55 | 80.4 | 73.8 | 101.4 | 73.8 |
-| sinks' loop phase margin, output pair's schematic (deg) | >= 45 | 58.6 | 60.6 | 56.7 | 55.7 |
+| untrimmed Zt under mismatch, 8 samples (kOhm) | 244 to 360 | 300.9 to 302.5 | 326.9 to 328.7 | 272.1 to 273.7 |  |
+| start-up under mismatch, 4 samples (us) | <= 200 |  | 139.4 to 171.6 |  |  |
+| S's common mode against VCM, 8 samples (mV) | -15 to 15 | -6.1 to 1.7 | -5.6 to 1.9 | -6.4 to 1.3 | -6.4 |
+| f_low under mismatch at fast, 8 samples (kHz) | <= 30 |  |  | 13.9 to 17.0 |  |
+| G's spare headroom (mV) | >= 150 | 435 | 242 | 635 | 240 |
+| OTA gain with its load (dB) | >= 60 | 66.3 | 67.2 | 64.6 | 63.4 |
+| pseudo-resistor Rp, the worse side (MOhm) | 100 to 250 | 131.6 | 121.7 | 144.4 | 121.7 and 154.6 |
+| pseudo-resistor current at +-290 mV, the lesser side (nA) | >= 1 | 1.33 | 1.25 | 1.37 | 1.22 |
+| largest trim switch, both sides (Ohm) | <= 677 | 419 | 532 | 365 | 533 |
+| sinks' least output resistance over S's swing, both sides (MOhm) | >= 32 | 203.7 | 172.5 | 198.3 | 68.2 |
+| the same under mismatch, 4 samples (MOhm) | >= 32 |  | 162.6 to 183.2 |  |  |
+| harmonics at 10 nA, 100 kHz (%) | <= 1 | 0.24 | 0.22 | 0.27 | 0.54 |
+| Zt change, 10 nA against 1 nA at 100 kHz (%) | <= 1 | 0.15 | 0.12 | 0.19 | 0.19 |
+| harmonics under mismatch, 4 samples (%) | <= 1 |  | 0.23 to 0.58 |  |  |
+| Zt change under mismatch, 4 samples (%) | <= 1 |  | 0.05 to 0.62 |  |  |
+| CMFB phase margin under mismatch, 4 samples (deg) | >= 55 |  | 89.0 to 92.1 |  |  |
+| servo phase margin (deg) | >= 55 | 67.2 | 60.4 | 84.0 | 60.4 |
+| sinks' loop phase margin, output pair's schematic (deg) | >= 45 | 58.6 | 60.4 | 56.9 | 55.7 |
+| Zt after trim against the source current, 27 C (kOhm) | 291 to 309 | 299.5 | 296.7 | 300.0 | 296.7 and 301.2 |
+| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | 299.1 to 300.5 | 296.2 to 301.5 | 296.8 to 300.7 |  |
+| band flatness against the source current (dB) | <= 3 | 1.95 | 1.89 | 2.04 | 2.23 |
+| peaking against the source current (dB) | <= 1 | 0.85 | 0.78 | 0.93 | 0.96 |
+| input noise at 10 MHz against the source current (pA/rtHz) | <= 1.5 | 0.75 | 0.68 | 0.83 | 0.85 |
+| model against transistors, |Zt| at 10 MHz (%; model) | <= 5 | 5.09 | 4.63 | 5.99 | 6.31 |
+| model against transistors, low corner (%; model) | <= 10 | 4.55 | 5.43 | 4.11 | 5.94 |
+| model against transistors, noise at 10 MHz (%; model) | <= 10 | 8.08 | 5.30 | 12.11 | 13.27 |
 
-At tt with IREF at 8 and 12 uA: peaking 0.19 dB, S's common mode -1.87 mV, CMFB margin 78.8 degrees,
-differential loop 68.8 degrees, servo 75.7 degrees, sinks' loops 58.3 degrees (worst of the two ends).
+With IREF at 8 and 12 uA, at all nine corners (each row's worst over both ends):
 
-The OTA's gain has 0.4 dB to spare at ff, 1.62 V, 85 C with res and cap low. Every row is met, so
-signoff/pending, which CI prints, holds no item, and signoff/ctia.toml ends SIGNOFF PASS.
+| row | limit | worst |
+|---|---|---|
+| peaking (dB) | <= 1 | 0.94 (ss_1v62_cold_plow iref=8u) |
+| band flatness (dB) | <= 3 | 1.42 (slow iref=12u) |
+| S's common mode against VCM (mV) | -15 to 15 | -2.9 (fast iref=8u) |
+| input noise at 10 MHz (pA/rtHz) | <= 1.5 | 0.74 (ss_1v62_hot iref=8u) |
+| G's spare headroom (mV) | >= 150 | 232 (ss_1v62_cold_plow iref=12u) |
+| OTA gain (dB) | >= 60 | 62.8 (ff_1v62_hot_plow iref=8u) |
+| sinks' least output resistance (MOhm) | >= 32 | 43.1 (ss_1v62_hot iref=12u) |
+| harmonics at 10 nA, 100 kHz (%) | <= 1 | 0.65 (ss_1v62_cold_plow iref=12u) |
+| Zt change, 10 nA against 1 nA (%) | <= 1 | 0.72 (ss_1v62_cold_plow iref=8u) |
+| CMFB phase margin (deg) | >= 55 | 87.3 (tt iref=12u) |
+| differential loop phase margin (deg) | >= 45 | 66.8 (slow iref=12u) |
+| servo phase margin (deg) | >= 55 | 57.9 (slow iref=12u) |
+| sinks' loop phase margin (deg) | >= 45 | 55.3 (ss_1v62_cold_plow iref=12u) |
+| least V_DS - V_DSAT of the bias-critical devices, IREF 8, 10 and 12 uA (mV) | >= 50 | 63.8 (sf_1v62_cold iref=8u) |
+
+
+Two rows are not met and stand in signoff/pending, so signoff/ctia.toml ends SIGNOFF OPEN: the model's
+|Zt| at 10 MHz and its noise at 10 MHz against the transistors (doc/failures.md, F31). Every row of
+the specification is met. Peaking is now 0.75 to 0.94 dB at every corner, against 0.14 to 0.21 dB
+with the pseudo-resistor on its schematic: the drawn stack's well junctions still cost most of the
+margin (doc/failures.md, F30).
 
 ## Model
 
@@ -182,12 +238,19 @@ of the circuit, with the pseudo-resistor's low corner, the capacitance at S besi
 and the output pole added, and a noise model beside it. The model bench (ctia/model_bench.py, bench
 `model` in signoff/ctia.toml) takes every parameter from block simulations at the corner, trims the
 part on transistors with the tester's procedure and prints err_pct, the model's departure from the
-tester's trimmed Zt at 1 MHz. doc/datasheet.md lists the parameters, the departures from the paper
-and the Monte Carlo of the trim.
+tester's trimmed Zt at 1 MHz. C_S, the capacitance at S besides the MIM units, comes from the S
+node's admittance with M1 carrying no current, so no parameter is read from the drain current that
+sets the transistors' Zt. The same bench then runs an .ac and a .noise of the whole macro and
+compares the model on three figures that no parameter is taken from: |Zt| at 10 MHz, the low corner
+and the input noise at 10 MHz (rows model_zt_10m, model_f_low and model_noise_10m).
+doc/datasheet.md lists the parameters, the departures from the paper and the Monte Carlo of the trim,
+which draws the trim array's branches and the current gain with the covariance of the mismatch
+samples.
 
 ## Commands
 
-    make sim        every bench at the typical corner, with its time (doc/bench-times.md)
+    make sim        the layouts, then every bench at the typical corner with its time
+                    (doc/bench-times.md); exits 1 when a bench fails
     make test       what CI runs: pytest, the layouts, then signoff run on each configuration in
                     signoff/, then the pending list
     make layout     every drawn block from its script into build/layout/ (Magic, needs PDK_ROOT)
@@ -201,13 +264,16 @@ and the Monte Carlo of the trim.
                     into build/plot-venv)
 
 `signoff` is a tool this project needs (`signoff help`). Only a run whose last line reads SIGNOFF
-PASS is signed off. signoff/ctia.toml plants two circuit slips. tests/faults/bias_vpr_width.patch sets
-the pseudo-resistors' bias at five times its current and is caught by pseudo_resistance. It moves the
-model's figures too: on a patched copy the model bench at tt reads Rp 22.6 MOhm and a low corner of
-88.7 kHz, against 131.5 MOhm and 15.0 kHz. tests/faults/ota_outputs_uncrossed.patch leaves the OTA's
-outputs uncrossed and is caught by g_headroom.
-signoff/ctia_cfb.toml plants a layout slip (tests/faults/cfb_extra_c2.patch, a third C2 unit on side
-N) that its LVS catches. CI is `.ci/run`, which installs what it uses and calls `make test`.
+PASS is signed off. `make sim` builds the layouts first and exits 1 when a bench fails; on a fresh
+clone run it before `make test`. signoff/ctia.toml plants two circuit slips.
+tests/faults/bias_vpr_width.patch sizes and draws the VPR branch's output unit five times too wide, so
+the pseudo-resistors' bias is five times its current; `make layout` rebuilds the bias bank from the
+patched script, and pseudo_resistance catches it. It moves the model's figures too: on a patched copy the model bench at tt reads Rp 22.6 MOhm and a
+low corner of 93.5 kHz, against 131.4 MOhm and 15.0 kHz (`signoff sim signoff/ctia.toml model
+--corner tt`, all blocks extracted).
+tests/faults/ota_outputs_uncrossed.patch leaves the OTA's outputs uncrossed and is caught by
+g_headroom. signoff/ctia_cfb.toml plants a layout slip (tests/faults/cfb_extra_c2.patch, a fourth C2
+unit on side N) that its LVS catches. CI is `.ci/run`, which installs what it uses and calls `make test`.
 
 Files: ip/ (one block a file), layout/ (one Magic script a drawn block, and png.py), benches/ (plain
 ngspice decks), ctia/ (the trim procedure, its lock-in, the ngspice-backed tester, the model, its

@@ -14,15 +14,17 @@ buffers, and nothing in the macro is clocked, so there is no logic, no logic fau
 flow.
 
 Features:
-- 300 kOhm +-3 % at 1 MHz after trim, at every process, supply and temperature corner checked
-- flat within 1.5 dB from 100 kHz to 10 MHz, at most 0.21 dB of peaking
-- 0.68 pA/rtHz input-referred at 10 MHz (tt), at most 0.75 over the corners
+- 300 kOhm +-3 % at 1 MHz after trim at 27 C, at every process and supply corner checked, against
+  the pin current and against the sensor's source current
+- with the 27 C code, within 4.2 % of 300 kOhm from -20 to 85 C (trim_tempco, worst of nine corners)
+- flat within 1.4 dB from 100 kHz to 10 MHz, at most 0.94 dB of peaking
+- 0.67 pA/rtHz input-referred at 10 MHz (tt), at most 0.74 over the corners
 - 0.47 mW at 1.8 V
-- 1.62 to 1.98 V, -20 to 85 C, 8 to 12 uA reference current
+- 1.62 to 1.98 V, -20 to 85 C, 8 to 12 uA reference current at every corner
 - a tester procedure in Python that sets the trim, and a model of gain and noise built on the
   C-TIA transfer function
 
-The figures in this list come from `signoff run signoff/ctia.toml` on 2026-12-24, with the five core
+The figures in this list come from `signoff run signoff/ctia.toml` on 2026-12-24, with all eight
 blocks extracted from their layouts, as in the table of electrical characteristics below.
 
 ## Pins
@@ -45,7 +47,7 @@ blocks extracted from their layouts, as in the table of electrical characteristi
 | INP, INN | analog | input | sensor current, up to 10 nA peak differential from 100 kHz to 10 MHz; DC at VCM |
 | OUTP, OUTN | analog | output | about VDD - 0.42 V at DC at tt (power bench, extracted), 200 fF load each |
 | VCM | analog | output | 2/9 VDD (0.40 V at 1.8 V), the return for the sensors' bias |
-| IREF | current | input | 8 to 12 uA sunk by the macro |
+| IREF | current | input | 8 to 12 uA sunk by the macro; every bias-dependent row holds at both ends |
 | TRIM4..TRIM0 | digital | input | static trim code at CMOS levels, TRIM4 the MSB; 16 is the centre |
 
 ## Default conditions
@@ -88,21 +90,20 @@ bench, extracted, and the model).
 | block | netlist | contents |
 |---|---|---|
 | OTA | ip/ctia_ota.sp | PMOS-input folded cascode, 80 uA tail, 430 fF compensation a side |
-| CMFB | ip/ctia_cmfb.sp | 3 MOhm divider on G_p and G_n, NMOS pair against VREF |
-| servo | ip/ctia_cmservo.sp | two PMOS pairs compare S_p and S_n with VCM, 3 pF integrator |
+| CMFB | ip/ctia_cmfb.sp | 5 MOhm divider on G_p and G_n, NMOS pair against VREF |
+| servo | ip/ctia_cmservo.sp | two PMOS pairs compare S_p and S_n with VCM, 3 pF integrator, 0.25 uA tails |
 | output pair | ip/ctia_outpair.sp | M1, 12 x 5/0.35 um with its body at S; a 30 uA regulated-cascode sink a side |
 | trim array | ip/ctia_trim.sp | Rd a side: a base branch and five binary branches of res_high_po, PMOS switches at VDD |
 | C1/C2 | ip/ctia_cfb.sp | 25 fF MIM units, C1 = 57 and C2 = 3 a side |
-| pseudo-resistor | ip/ctia_pseudores.sp | 8 NMOS in series a side with a gate driver for each pair |
+| pseudo-resistor | ip/ctia_pseudores.sp | 8 NMOS in series a side with a gate driver for each pair and a follower that carries each pair's deep n-well |
 | bias bank | ip/ctia_bias.sp | mirrors from IREF, the VCM divider, the VPR branch |
 
 ## Layout
 
-The OTA, CMFB, output pair, trim array and C1/C2 are drawn in Magic from the kit's device
-generators. Each has zero DRC errors and an LVS match (`signoff run signoff/ctia_BLOCK.toml`). The
-bias bank, servo and pseudo-resistor are not drawn yet, and the routes between blocks are estimated
-wire loads (10 fF at X, 15 fF at G, S and each output), so the macro has no top-level layout and no
-area yet.
+Every block is drawn in Magic from the kit's device generators. Each has zero DRC errors and an
+LVS match (`signoff run signoff/ctia_BLOCK.toml`). The routes between blocks are estimated wire
+loads (10 fF at X, 15 fF at G, S and each output), so the macro has no top-level layout and no area
+yet.
 
 The areas come from `signoff run signoff/ctia_BLOCK.toml` on 2026-12-24 (the drawn cell's bounding
 box), and the pictures from `make layout-png`.
@@ -110,10 +111,13 @@ box), and the pictures from `make layout-png`.
 | block | area (um2) | picture |
 |---|---|---|
 | ctia_ota | 4289 | ![OTA](layout/ctia_ota.png) |
-| ctia_cmfb | 9296 | ![CMFB](layout/ctia_cmfb.png) |
+| ctia_cmfb | 15315 | ![CMFB](layout/ctia_cmfb.png) |
 | ctia_outpair | 3741 | ![output pair](layout/ctia_outpair.png) |
 | ctia_trim | 12318 | ![trim array](layout/ctia_trim.png) |
 | ctia_cfb | 8601 | ![C1/C2](layout/ctia_cfb.png) |
+| ctia_bias | 10003 | ![bias bank](layout/ctia_bias.png) |
+| ctia_cmservo | 4501 | ![servo](layout/ctia_cmservo.png) |
+| ctia_pseudores | 6197 | ![pseudo-resistor](layout/ctia_pseudores.png) |
 
 ## Electrical characteristics
 
@@ -123,35 +127,47 @@ cap low; ss at 1.62 V, 85 C; ff at 1.62 V, 85 C, res and cap low and high; sf at
 
 <!-- results: written by doc/plots.py (make datasheet); edit the script, not this table -->
 
-From signoff run signoff/ctia.toml at 44f3a1f, 2026-12-24. Extracted: the five core blocks from their layouts, the bias bank, servo and
-pseudo-resistor from the schematic. Typ is the tt corner without mismatch where the row runs
-there, else the tt samples' mean.
+From signoff run signoff/ctia.toml on 2026-12-24. Extracted: the eight blocks from their layouts; the routes between blocks are
+estimated wire loads. Typ is the tt corner without mismatch at IREF 10 uA where the row runs
+there, else the tt values' mean.
 
 | parameter | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|
-| Zt at 1 MHz after trim, 27 C | 298.6 | 298.6 | 301.2 | kOhm | min 291, max 309 | extracted |
-| Zt after trim, mismatch (8 samples) | 298 | 299.8 | 302.2 | kOhm | min 291, max 309 | extracted |
-| Zt at 1 MHz before trim, code 16 | 250.4 | 298.6 | 351.8 | kOhm | 244 to 360 | extracted |
-| Zt before trim, mismatch (8 samples) | 269 | 298.7 | 326.2 | kOhm | 244 to 360 | extracted |
-| flatness 100 kHz to 10 MHz, codes 0/16/31 | 0.9222 | 1.212 | 1.449 | dB | max 3 | extracted |
-| peaking, codes 0/16/31 | 0.1493 | 0.1651 | 0.2141 | dB | max 1 | extracted |
-| low corner, 85 C | 16.18 | - | 16.18 | kHz | max 30 | extracted |
-| input noise at 10 MHz | 0.6269 | 0.6825 | 0.7466 | pA/rtHz | max 1.5 | extracted |
-| power | 0.4652 | 0.4652 | 0.4652 | mW | max 1.0 | extracted |
-| CMFB phase margin | 69.94 | 79.78 | 86.12 | deg | min 55 | extracted |
-| signal loop phase margin | 66.3 | 69.02 | 71.87 | deg | min 45 | extracted |
-| servo phase margin | 73.81 | 80.37 | 102.8 | deg | min 55 | extracted |
-| sink loop phase margin | 55.68 | 58.57 | 61.14 | deg | min 45 | schematic |
-| start-up | 46.69 | 69.48 | 91.93 | us | max 200 | extracted |
-| S common mode against VCM, mismatch | -8.624 | -2.869 | 1.62 | mV | -15 to 15 | extracted |
-| G headroom at 1 MHz | 239.6 | 434.7 | 634.1 | mV | min 150 | extracted |
-| HD at 10 nA peak, 100 kHz | 0.05628 | 0.1534 | 0.4358 | % | max 1 | extracted |
-| compression at 10 nA peak | 0.06509 | 0.08737 | 0.2799 | % | max 1 | extracted |
-| pseudo-resistor Rp | 121.9 | 131.6 | 154.8 | MOhm | 100 to 250 | schematic |
+| Zt at 1 MHz after trim, 27 C | 298.5 | 301.5 | 303.6 | kOhm | min 291, max 309 | extracted |
+| Zt after trim, mismatch (8 samples) | 297.9 | 301.5 | 303.3 | kOhm | min 291, max 309 | extracted |
+| the same against the sensor's source current | 296.7 | 299.5 | 301.2 | kOhm | min 291, max 309 | extracted |
+| the same, mismatch (8 samples) | 296.2 | 299.6 | 301.5 | kOhm | min 291, max 309 | extracted |
+| Zt at 1 MHz before trim, code 16 | 253.5 | 301.5 | 354.2 | kOhm | 244 to 360 | extracted |
+| Zt before trim, mismatch (8 samples) | 272.1 | 301.5 | 328.7 | kOhm | 244 to 360 | extracted |
+| flatness 100 kHz to 10 MHz, codes 0/16/31 | 0.9099 | 1.128 | 1.341 | dB | max 3 | extracted |
+| peaking, codes 0/16/31 | 0.7525 | 0.8258 | 0.9394 | dB | max 1 | extracted |
+| flatness against the source current | 1.682 | 1.949 | 2.23 | dB | max 3 | extracted |
+| peaking against the source current | 0.7738 | 0.846 | 0.9567 | dB | max 1 | extracted |
+| low corner, 85 C | 15.28 | - | 15.28 | kHz | max 30 | extracted |
+| input noise at 10 MHz | 0.6054 | 0.6666 | 0.7409 | pA/rtHz | max 1.5 | extracted |
+| the same against the source current | 0.6732 | 0.7456 | 0.8452 | pA/rtHz | max 1.5 | extracted |
+| power | 0.4653 | 0.4653 | 0.4653 | mW | max 1.0 | extracted |
+| CMFB phase margin | 88.58 | 88.58 | 93.69 | deg | min 55 | extracted |
+| signal loop phase margin | 67.05 | 69.88 | 72.73 | deg | min 45 | extracted |
+| servo phase margin | 60.42 | 67.19 | 84.41 | deg | min 55 | extracted |
+| sink loop phase margin | 55.75 | 58.59 | 61.12 | deg | min 45 | schematic |
+| start-up | 55.53 | 85.93 | 116.6 | us | max 200 | extracted |
+| S common mode against VCM, mismatch | -6.356 | -2.163 | 1.927 | mV | -15 to 15 | extracted |
+| G headroom at 1 MHz | 240.2 | 435.5 | 635.1 | mV | min 150 | extracted |
+| HD at 10 nA peak, 100 kHz | 0.01967 | 0.2415 | 0.5393 | % | max 1 | extracted |
+| compression at 10 nA peak | 0.018 | 0.1478 | 0.1934 | % | max 1 | extracted |
+| pseudo-resistor Rp | 121.7 | 131.6 | 154.6 | MOhm | 100 to 250 | extracted |
 | trim switch on-resistance | 365.2 | 418.8 | 533.2 | Ohm | max 677 | extracted |
-| OTA gain with its load | 60.42 | 63.02 | 63.93 | dB | min 60 | extracted |
-| model against transistors, trimmed Zt | 0.3864 | 0.3864 | 0.7127 | % | max 2 | model against extracted |
-| trimmed Zt over -20 to 85 C (stretch) | 2.562 | 2.584 | 3.498 | % | max 5 | extracted |
+| OTA gain with its load | 63.45 | 66.34 | 67.2 | dB | min 60 | extracted |
+| the same at IREF 8 and 12 uA | 62.84 | 65.8 | 67.94 | dB | min 60 | extracted |
+| sinks' least output resistance over S's swing | 68.25 | 203.7 | 203.7 | MOhm | min 32 | extracted |
+| the same at IREF 8 and 12 uA | 43.09 | 182.8 | 301.2 | MOhm | min 32 | extracted |
+| least V_DS - V_DSAT, bias-critical devices, IREF 8 to 12 uA | 63.82 | 92.35 | 126.8 | mV | min 50 | extracted |
+| model against transistors, trimmed Zt | 0.5774 | 1.128 | 1.344 | % | max 2 | model against extracted |
+| model against transistors, |Zt| at 10 MHz | 3.924 | 5.092 | 6.307 | % | max 5 | model against extracted |
+| model against transistors, low corner | 4.114 | 4.547 | 5.94 | % | max 10 | model against extracted |
+| model against transistors, noise at 10 MHz | 5.299 | 8.082 | 13.27 | % | max 10 | model against extracted |
+| trimmed Zt over -20 to 85 C (stretch) | 2.507 | 3.555 | 4.224 | % | max 5 | extracted |
 
 <!-- end of results -->
 
@@ -172,8 +188,10 @@ We depart from the paper in these places:
 - The pseudo-resistor across C2 adds the high-pass s/(s + 1/(Rp C2)) and its conductance beside the
   sink's in the bias zero.
 - The capacitance at S besides the MIM units, C_S, adds to C1 wherever the paper uses C1. It is read
-  from M1's drain, which also takes away the gate-drain capacitance that G's swing drives into the
-  drain. C_S raises the gain by about 6 %.
+  from the S node's admittance with M1 carrying no current, less the capacitance that M1 couples into
+  its drain when G and S move together, so no parameter comes from the drain current that sets the
+  transistors' Zt. C_S raises the gain by about 6 %. M1's drain in a follower run reads 23 fF more
+  at tt; the difference is printed by the bench and not yet explained (doc/failures.md, F29).
 - Zt is referred to the current at the pins, so the sensor's capacitance and leak, which lie outside
   the ammeter, do not enter Zt. They do enter the noise, because the OTA's voltage noise drives them.
 
@@ -183,61 +201,80 @@ From signoff sim signoff/ctia.toml model at tt, slow, fast (make model-records),
 
 | quantity | tt | slow | fast | unit |
 |---|---|---|---|---|
-| OTA gain A_0 with its load | 63.0 | 63.9 | 61.3 | dB |
-| OTA bandwidth omega_0/2 pi | 110 | 99 | 134 | kHz |
-| C_in at X (OTA, plates, wiring) | 269 | 276 | 263 | fF |
-| C_1, MIM units | 1600 | 1851 | 1375 | fF |
-| C_S, the rest at S as M1's drain sees it | 107 | 115 | 100 | fF |
-| C_2 | 80.5 | 93.7 | 68.7 | fF |
-| g_m1 | 656 | 714 | 584 | uS |
-| g_ds1 | 7.33 | 8.00 | 6.64 | uS |
-| sink's output resistance R_bias | 238 | 239 | 207 | MOhm |
+| OTA gain A_0 with its load | 66.3 | 67.2 | 64.7 | dB |
+| OTA bandwidth omega_0/2 pi | 74 | 68 | 91 | kHz |
+| C_in at X (OTA, plates, wiring) | 410 | 427 | 398 | fF |
+| C_1, MIM units | 1600 | 1851 | 1376 | fF |
+| C_S, S's admittance less M1's coupling into its drain | 109 | 115 | 103 | fF |
+| C_2 | 81.0 | 94.2 | 69.2 | fF |
+| g_m1 | 656 | 714 | 583 | uS |
+| g_ds1 | 7.33 | 8.01 | 6.63 | uS |
+| sink's output resistance R_bias | 387 | 375 | 351 | MOhm |
 | pseudo-resistor R_p | 131 | 122 | 144 | MOhm |
 | R_d at code 16 | 13.550 | 14.866 | 12.125 | kOhm |
 | C_out at code 16, with the 200 fF load | 412 | 430 | 395 | fF |
-| current gain G_0, eq. (7) | 22.13 | 21.93 | 22.38 |  |
-| pole pair omega_p2/2 pi, eq. (5) | 44.0 | 44.3 | 42.8 | MHz |
-| damping m, eq. (6) | 0.612 | 0.564 | 0.659 |  |
-| bandwidth, eq. (12) | 28.5 | 24.9 | 33.2 | MHz |
-| low corner 1/(2 pi R_p C_2) | 15.0 | 14.0 | 16.1 | kHz |
-| Zt at 1 MHz, code 16 | 299.7 | 325.8 | 271.2 | kOhm |
-| code the tester chose | 16 | 10 | 24 |  |
-| model Zt at that code | 299.75 | 303.01 | 301.18 | kOhm |
-| tester's Zt at that code, transistors | 298.59 | 301.24 | 299.72 | kOhm |
-| model against transistors (row model_agreement) | 0.39 | 0.59 | 0.49 | % |
-| input noise at 10 MHz | 0.700 | 0.647 | 0.765 | pA/rtHz |
-| OTA differential input noise at 10 MHz | 10.70 | 9.46 | 12.29 | nV/rtHz |
-| sinks' differential noise at 10 MHz | 8.84 | 8.42 | 9.12 | pA/rtHz |
+| current gain G_0, eq. (7) | 22.02 | 21.81 | 22.26 |  |
+| pole pair omega_p2/2 pi, eq. (5) | 37.0 | 37.3 | 36.0 | MHz |
+| damping m, eq. (6) | 0.724 | 0.667 | 0.777 |  |
+| bandwidth, eq. (12) | 28.5 | 24.9 | 32.5 | MHz |
+| low corner 1/(2 pi R_p C_2) | 15.0 | 13.9 | 16.0 | kHz |
+| Zt at 1 MHz, code 16 | 298.1 | 323.9 | 269.7 | kOhm |
+| code the tester chose | 16 | 9 | 24 |  |
+| model Zt at that code | 298.09 | 297.88 | 299.49 | kOhm |
+| tester's Zt at that code, transistors | 301.49 | 300.46 | 302.85 | kOhm |
+| model against transistors (row model_agreement) | 1.13 | 0.86 | 1.11 | % |
+| the same on |Zt| at 10 MHz (row model_zt_10m) | 5.09 | 4.63 | 5.99 | % |
+| the same on the low corner (row model_f_low) | 4.55 | 5.43 | 4.11 | % |
+| the same on the noise at 10 MHz (row model_noise_10m) | 8.08 | 5.30 | 12.11 | % |
+| input noise at 10 MHz | 0.721 | 0.662 | 0.793 | pA/rtHz |
+| OTA differential input noise at 10 MHz | 10.15 | 8.92 | 11.66 | nV/rtHz |
+| sinks' differential noise at 10 MHz | 7.46 | 7.11 | 7.73 | pA/rtHz |
 
 | Monte Carlo, 1000 dies | tt | slow | fast |
 |---|---|---|---|
-| mean before trim (kOhm) | 299.73 | 325.78 | 271.17 |
-| sd before trim (%) | 0.33 | 0.33 | 0.33 |
-| least after trim (kOhm) | 298.10 | 298.32 | 297.73 |
-| greatest after trim (kOhm) | 301.93 | 301.70 | 302.27 |
-| sd after trim (%) | 0.30 | 0.29 | 0.40 |
+| mean before trim (kOhm) | 298.09 | 323.88 | 269.66 |
+| sd before trim (%) | 0.19 | 0.19 | 0.19 |
+| least after trim (kOhm) | 298.82 | 298.82 | 298.97 |
+| greatest after trim (kOhm) | 302.54 | 302.20 | 302.94 |
+| sd after trim (%) | 0.31 | 0.23 | 0.41 |
 | share within 300 kOhm +-3 % | 100.0 % | 100.0 % | 100.0 % |
+| least after trim, source-referred (kOhm) | 297.47 | 297.80 | 297.07 |
+| greatest after trim, source-referred (kOhm) | 301.17 | 301.17 | 301.01 |
+| share within 300 kOhm +-3 %, source-referred | 100.0 % | 100.0 % | 100.0 % |
 | rejected by the tester | 0 | 0 | 0 |
 
 | spread drawn (relative sd) | tt | slow | fast |
 |---|---|---|---|
-| R_d at code 16, 8 model-bench samples | 0.183 % | 0.183 % | 0.185 % |
-| current gain, 8 model-bench samples | 0.270 % | 0.274 % | 0.270 % |
-| untrimmed Zt, function_mismatch's 8 samples | 0.272 % | 0.280 % | 0.267 % |
-| rest drawn beside R_d and the gain | 0.000 % | 0.000 % | 0.000 % |
+| trim array base branch, 8 model-bench samples | 0.226 % | 0.227 % | 0.226 % |
+| trim array bit 4 branch, 8 model-bench samples | 0.219 % | 0.220 % | 0.215 % |
+| trim array bit 3 branch, 8 model-bench samples | 0.170 % | 0.172 % | 0.162 % |
+| trim array bit 2 branch, 8 model-bench samples | 0.056 % | 0.057 % | 0.059 % |
+| trim array bit 1 branch, 8 model-bench samples | 0.098 % | 0.096 % | 0.163 % |
+| trim array bit 0 branch, 8 model-bench samples | 0.076 % | 0.077 % | 0.170 % |
+| current gain, 8 model-bench samples | 0.193 % | 0.180 % | 0.199 % |
+| untrimmed Zt from the branches and the gain | 0.101 % | 0.100 % | 0.104 % |
+| untrimmed Zt, function_mismatch's 8 samples | 0.190 % | 0.190 % | 0.193 % |
+| rest drawn beside them | 0.161 % | 0.162 % | 0.163 % |
+| correlation of the base branch with the current gain | +0.84 | +0.85 | +0.83 |
 
 <!-- end of model -->
 
-The model agrees with the transistors within 0.71 % at all nine corners of `signoff run
-signoff/ctia.toml`, and within 1.17 % over the 8 mismatch samples a corner of `make model-records`.
-Its noise at 10 MHz lies 0.4 to 6 % above `.noise` on the same netlists (0.70, 0.65 and 0.77 pA/rtHz
-against 0.68, 0.64 and 0.72 at tt, slow and fast). Below 3 MHz the sinks dominate the noise; their
-figure is read at 10 MHz and taken as white, so the curve leaves out their flicker noise.
+The model agrees with the transistors within 1.34 % on the trimmed Zt at 1 MHz at all nine corners
+of `signoff run signoff/ctia.toml`, and within 1.53 % over the 8 mismatch samples a corner of `make
+model-records`. On the figures that no parameter is taken from it does less well: the low corner
+within 5.9 %, but |Zt| at 10 MHz 3.9 to 6.3 % under the transistors' and the noise at 10 MHz 5.3 to
+13.3 % over them (limits 5 and 10 %, both listed as unmet). The transistors' loop peaks near 20 MHz
+where the model's pole pair sits at 44 MHz (doc/failures.md, F31). Below 3 MHz the sinks dominate the
+noise; their figure is read at 10 MHz and taken as white, so the curve leaves out their flicker noise.
 
-The Monte Carlo draws R_d and the current gain independently from the spreads of the model bench's
-mismatch samples, and the untrimmed Zt's remaining spread from function_mismatch. The branches of
-the trim array are not mismatched against one another, so every die follows its corner's trim law.
-With 8 samples a corner the drawn spreads are themselves uncertain by about a quarter.
+The Monte Carlo draws, for each die, the six branch conductances of the trim array and the current
+gain together, from the covariance of the model bench's 8 mismatch samples a corner, so the branches
+mismatch against one another and the current gain keeps the correlation that the samples show. The
+branches come from a least-squares fit of each sample's R_d at all 32 codes. The untrimmed Zt's
+remaining spread is drawn from function_mismatch. Each die reports its input impedance from the model
+(Zt with and without the sensor attached), so the tester's procedure centres the pin and
+source-referred figures as it does on silicon. With 8 samples a corner the drawn spreads are
+themselves uncertain by about a quarter.
 
 ## Typical characteristics
 
@@ -251,9 +288,11 @@ With 8 samples a corner the drawn spreads are themselves uncertain by about a qu
 
 ## Trim procedure
 
-The tester sets code 16, injects a 10 nA differential tone at 1 MHz and reads |Zt| by lock-in. It
-predicts the code as 80 (1.2 - Zt16/300 kOhm), sets it, reads again and checks the ratio of the two
-readings against the trim law within 1 %. Near a half step the neighbouring code is read too and the
-closer kept. A part whose last reading lies outside 300 kOhm +-2.5 % is rejected, as is one with a
-missing, garbled, stale or implausible reading. On silicon each reading must integrate for at least
-1 ms.
+The tester sets code 16, injects a 10 nA differential tone at 1 MHz and reads |Zt| and the input
+impedance Z_in = v(INP - INN)/i_d by lock-in. Z_in gives the share of a 0.5 pF sensor's current
+that reaches the pin, 1/|1 + Z_in Y_s|, and the procedure centres the geometric mean of the pin and
+source-referred Zt on 300 kOhm. It predicts the code as 80 (1.2 - Zt16,centre/300 kOhm), sets it,
+reads again and checks the ratio of the two readings against the trim law within 1 %. Near a half
+step the neighbouring code is read too and the closer kept. A part is rejected when either figure
+of its last reading lies outside 300 kOhm +-2.5 %, or when a reading is missing, garbled, stale or
+implausible. On silicon each reading must integrate for at least 1 ms.

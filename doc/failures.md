@@ -261,6 +261,122 @@ one block outside CI, whose deck is not in the repository; every other run named
 - Shown by: the same fault at tt gives no zt_kohm and a g_headroom of -344.5 mV; the clean circuit
   reads 298.6 kOhm at -3.4 degrees.
 
+## F24. The OTA's gain fell under 60 dB at IREF 8 uA
+- Seen: `signoff sim signoff/ctia.toml ota --corner ff_1v62_hot_plow --at iref=8u` (drawn blocks
+  extracted): 59.46 dB against the project's 60 dB. The *_iref rows ran at tt only, so no row saw it.
+- Cause: the CMFB divider (3 MOhm a side) sets most of the OTA's output resistance, and gm_in falls
+  with the reference current, so the gain falls with it.
+- Fix: the divider is 10 x 500 kOhm a side (ip/ctia_cmfb.sp, layout/ctia_cmfb.tcl); the input pair's
+  extra fingers of F27 add a little gm_in.
+- Shown by: the same crossing on the schematic, 62.76 dB with the divider alone and 62.83 dB with both
+  changes (`signoff sim ... ota --schematic`); every IREF end at the nine corners is in the README's
+  results (ota_gain_iref).
+
+## F25. The sinks fell to 29 MOhm at 36 uA
+- Seen: `signoff sim signoff/ctia.toml sink --corner ff_1v62_hot_plow --at iref=12u` (extracted):
+  29.08 MOhm at S = 0.22 V, the window's floor, against 32 MOhm.
+- Cause: at 36.5 uA and 85 C the 40 um cascode nears triode with 0.12 V across it, and the bottom,
+  held 95 mV up, has little r_o for the boost loop to multiply.
+- Attempts, each on the schematic at that crossing: the cascode at 60 um alone, 36.4 MOhm; the VBN1
+  top at 135 um alone (bottom's drain 14 mV higher, nearer saturation), 33.7 MOhm; the top at 180 um,
+  34.4 MOhm, because the higher drain then starved the cascode.
+- Fix: both, the cascode at 60 um / 0.5 um (ip/ctia_outpair.sp) and the VBN1 top at 135 um / 0.5 um
+  (ip/ctia_bias.sp): 43.6 MOhm on the schematic, 43.2 MOhm with the output pair extracted.
+- Shown by: sink_output_resistance and sink_output_resistance_iref at the nine corners (README).
+
+## F26. The servo's tails sat out of saturation
+- Seen: a bench written for this (benches/sat.sp, whose replicas read V_DSAT from the model) at
+  sf, 1.62 V, -20 C, IREF 12 uA: V_DS - V_DSAT = -28.7 mV at 0.59 uA a tail, where the comment
+  said 0.25 uA.
+- Cause: a 1 um wide PMOS does not copy the bias bank's 20 um VBP finger. Its narrow-width threshold
+  gives it twice the current and a V_DSAT of 134 mV.
+- Fix: each tail is 20 of the 20 um / 1 um fingers in series (ctia_cmservo_tail), which saturates as
+  one finger 20 times as long at the finger's own density, so it carries a twentieth of the finger's
+  5 uA. The pairs are 8 um wide, which lowers V_SG by about 20 mV.
+- Shown by: `signoff sim ... sat --corner sf_1v62_cold --at iref=12u`: 86 mV for the servo tails.
+
+## F27. The OTA's tail and the CMFB pair had under 50 mV out of triode
+- Seen: benches/sat.sp at sf, 1.62 V, -20 C, IREF 12 uA (extracted): the OTA tail 45.8 mV and the
+  CMFB pair's CMC side 17.8 mV, against the project's 50 mV.
+- Cause: the tail's V_SD is VDD - VCM - V_SG of the input pair, whose |V_T| is 1.15 V there. The CMFB
+  pair's drain is CMC, one V_SG of the steered top sources under VDD, while its source sits one V_GS
+  under VREF. At this crossing that device carries 16 uA, because the OTA's tail, near triode, gives
+  less current and the steered sources must make it up.
+- Attempt: the CMFB pair at W 10 / L 2, for a larger V_GS. It left 1.5 mV, because V_DSAT rose with
+  it in strong inversion. Undone.
+- Fix: the input pair at 10 fingers of 17 um a device (lower V_SG), and the steered top sources with
+  the CMFB's loads at L 0.5, so that CMC sits higher. Eight fingers gave 61 mV at the tail.
+- Cost: the input capacitance rises, so the noise at 10 MHz rose 4 % at tt (0.629 to 0.656 pA/rtHz,
+  schematic).
+- Shown by: saturation_margin, 64 mV or more at every corner and IREF end on the schematic, and the
+  extracted run in the README.
+
+## F28. `make sim` passed on a fresh clone
+- Seen: on a clone with no build folder every bench printed "there is no file
+  build/layout/ctia_ota.gds" and the target exited 0.
+- Cause: the loop piped signoff's output into `head`, which dropped the status, and the target did
+  not build the layouts it needs.
+- Fix: `make sim` depends on `make layout`, keeps each bench's log in build/sim/ and exits 1 naming
+  the benches that failed.
+- Shown by: a bench whose probe names a device that does not exist makes `signoff sim` exit 1, and
+  a missing layout does too; the target now passes that on.
+
+## F29. The S node's admittance and M1's drain disagree on C_S
+- Seen: `signoff sim signoff/ctia.toml model --corner tt`, once the model took C_S from the S node's
+  admittance (every block at S, M1 carrying no current) instead of M1's drain: the S node gives
+  143.7 fF, and less M1's own coupling into the drain (41.4 fF, read with G and S moving together)
+  102.2 fF, where the drain's current in the follower run reads 125.2 fF. The model's Zt at 1 MHz
+  went from 0.39 % to 0.84 % under the transistors'.
+- Cause: not isolated. M1's intrinsic charge partition and couplings from the drain to the boost
+  amplifier's nodes, which the two runs see differently, are candidates.
+- What stands: the model takes C_S from the S node, so no parameter comes from the ratio that sets
+  the transistors' Zt, and the follower's figure is printed beside it (cs_check_pct). model_agreement
+  stays within its 2 %.
+
+## F30. The drawn pseudo-resistor put a 1.6 dB bump in Zt near 84 kHz
+- Seen: `signoff run signoff/ctia.toml` with all eight blocks extracted: peaking 1.46 to 1.97 dB at
+  every corner (limit 1 dB), compression at 100 kHz 1.05 to 3.76 % (limit 1 %), where the same rows
+  on the schematic gave 0.18 dB and 0.42 % at worst. The bump sat at 84 kHz, the mechanism of F9.
+- Cause: each pair's deep n-well. Drawn with its ring on A, its 37 fF junction to the substrate
+  hung on the 6 nA follower's output, so A, and with it B and G, lagged T. Deleting those
+  capacitors from a copy of the extracted netlist gave 0.56 dB and 0.17 %.
+- Attempt 1: the ring on VDD with A's devices in an island of their own. The p-well junctions of T
+  and B (6 and 8 fF) then loaded those nodes: 1.50 dB and 3.31 %.
+- Attempt 2, on a copy of the first extraction: the driver at 4 and 16 times its current (more unit
+  sources on A, more sinks on B). 1.31 and 0.87 dB, with the harmonics rising to 1.5 %. Not taken.
+- Fix: a third node W a pair, a PMOS follower of T at about 0.3 uA (ip/gen_pseudores.py), carries
+  the deep n-well, so the p-well junctions are bootstrapped and the well's own junction lands on a
+  strong node. On a copy of the first extraction with the junctions moved onto W: 0.62 dB at tt,
+  0.70 dB at ss, 1.62 V, -20 C, res and cap low, and 0.18 % compression there. W sits 1.35 V up at
+  that crossing, 0.27 V under VDD.
+- Shown by: `signoff run signoff/ctia.toml`, all eight blocks extracted: peaking 0.75 to 0.94 dB over
+  the nine corners and both IREF ends, compression 0.72 % and harmonics 0.65 % at worst. The margin on
+  peaking is thin. Each femtofarad that A, G, B or T keeps to a fixed net still costs 0.03 to 0.06 dB
+  (a copy of the extraction with those capacitors deleted gave 0.26 dB), so the next gain lies in the
+  driver's current or its topology, not the drawing.
+- Reviewed: the well follower was put to a reviewer who had only the specification and a note of the
+  change (doc/design_review.rst); the follower's source was cut to W 2 / L 1 (about 0.1 uA) after it,
+  so that VPR starts as fast as before.
+
+## F31. The model reads |Zt| at 10 MHz and the noise there too low and too high
+- Seen: the rows that compare the model with figures no parameter is taken from, in the run of
+  F30: model_zt_10m 3.97 to 6.35 % (limit 5), model_noise_10m 5.46 to 13.42 % (limit 10), both worst
+  at ff, 1.62 V, 85 C, res and cap low.
+- Analysis: from 1 to 10 MHz the transistors' Zt falls 2.2 % at tt and the model's 6.2 %. An .ac
+  deck on the macro (tt, not in the repository) splits the transistors' figure into the output node,
+  whose v_od over j omega v_s falls 5.6 % as the model's output pole says, and the loop, whose
+  omega v_s over i_d rises 3.7 % at 10 MHz and peaks 8.7 % near 20 MHz. The model's pole pair, eq. (5)
+  and (6), sits at 44 MHz with a damping of 0.72, so it shows no such rise.
+- Attempt 1: C_S from the S node's admittance (F29): the figures above.
+- Attempt 2: the OTA block run with the C1/C2 array loading S, as the loop does: omega_0 and A_0
+  did not move (74.49 kHz, 66.35 dB at tt), nor did the errors.
+- Attempt 3: omega_0 taken from the OTA's gain at 10 MHz instead of its -3 dB point, on the
+  schematic: zt10 errors 2.06 and 2.97 % at tt and ff, 1.62 V, 85 C (2.40 and 3.36 % before), noise
+  unchanged (4.9 and 9.5 %). Too small a gain to be worth a fit at the compared frequency; undone.
+- What stands: both rows are listed in signoff/pending with their figures. model_agreement (1 MHz)
+  holds within 1.34 %, and the low corner within 5.9 %. The model needs a loop section that sees the
+  pole pair near 20 MHz; which parameter the paper's equations miss is not found yet.
+
 # Departures from the first plan
 
 Three budgets of the first plan for the blocks were not met. None is a limit of the specification;
