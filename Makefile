@@ -1,7 +1,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := func ac noise power startup stab_dm stab_cmfb stab_servo stab_sink trim tempco model ota pr sink trim_ron large sat
+BENCHES := func ac noise power startup stab_dm stab_cmfb stab_servo stab_sink trim tempco model ota pr sink trim_ron large sat cm
 
 .PHONY: sim test pytest layout layout-png signoff pending netlists crossings model-records monte-carlo datasheet
 
@@ -87,20 +87,21 @@ test: pytest layout signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The macro first, on every core; then the drawn blocks side by side, two cores each, because
-# their DRC and LVS run on one thread anyway.
+# The drawn blocks run niced in the background while the macro takes every core, because their DRC
+# and LVS run on one thread and fill the macro's idle tail.
 BLOCK_CONFIGS := $(filter-out signoff/ctia.toml,$(CONFIGS))
 
 signoff:
 	@test -f signoff/ctia.toml || { echo "no signoff/ctia.toml"; exit 1; }
-	@echo "== signoff run signoff/ctia.toml"
-	@$(SIGNOFF) run signoff/ctia.toml
-	@mkdir -p build/blocks
+	@rm -rf build/blocks; mkdir -p build/blocks
 	@for c in $(BLOCK_CONFIGS); do \
 	  n=$$(basename $$c .toml); \
-	  ( $(SIGNOFF) run -j 2 $$c > build/blocks/$$n.log 2>&1; echo $$? > build/blocks/$$n.status ) & \
-	done; wait; \
-	failed=""; \
+	  ( nice -n 10 $(SIGNOFF) run -j 2 $$c > build/blocks/$$n.log 2>&1; echo $$? > build/blocks/$$n.status ) & \
+	done; \
+	echo "== signoff run signoff/ctia.toml"; \
+	$(SIGNOFF) run signoff/ctia.toml; macro=$$?; \
+	wait; \
+	failed=""; [ $$macro -eq 0 ] || failed=" ctia"; \
 	for c in $(BLOCK_CONFIGS); do \
 	  n=$$(basename $$c .toml); \
 	  echo "== signoff run $$c"; cat build/blocks/$$n.log; \

@@ -35,7 +35,7 @@ XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
 set num_threads=1
 let w = 2*3.141592653589793*100e3
 * 10 NA
-tran 40n 80u 40u 40n
+tran 20n 80u 40u 20n
 let smin = vecmin(v(xdut.sp))
 if vecmin(v(xdut.sn)) < smin
   let smin = vecmin(v(xdut.sn))
@@ -56,7 +56,7 @@ let s_min_mv = tran1.smin*1000
 * 1 NA
 alterparam iamp=1n
 reset
-tran 40n 80u 40u 40n
+tran 20n 80u 40u 20n
 linearize v(outp) v(outn) i(vmp) i(vmn)
 let vod1 = v(outp) - v(outn)
 let idd1 = i(vmp) - i(vmn)

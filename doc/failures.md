@@ -377,6 +377,14 @@ one block outside CI, whose deck is not in the repository; every other run named
   holds within 1.34 %, and the low corner within 5.9 %. The model needs a loop section that sees the
   pole pair near 20 MHz; which parameter the paper's equations miss is not found yet.
 
+## F32. A coarser step in the large-input bench misread one mismatch sample
+- Seen: benches/large.sp with its transient step at 40 ns instead of 20 ns (to save CI time) read
+  tt and ss, 1.62 V, -20 C, res and cap low within 0.007 points of the 20 ns figures, but slow,
+  mismatch sample 1, at 1.09 % harmonics and 1.08 % compression, against 0.59 and 0.62 % at 20 ns
+  (`.ci/run` on a clone of 0c3c07c).
+- Cause: the step, not the circuit: the same sample at 20 ns is well inside its limit.
+- Fix: the step stays at 20 ns, 500 points a cycle at 100 kHz.
+
 # Departures from the first plan
 
 Three budgets of the first plan for the blocks were not met. None is a limit of the specification;
