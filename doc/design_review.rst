@@ -1,11 +1,13 @@
 Design review
 =============
 
-We keep here every fault that a review of the design showed, with its answer. Four sets of cases are
-listed. The first two come from readings of the plan and the specification in which nothing was
-simulated. The third is the review of the common-mode servo on S, made before the servo was built,
-which worked its cases through on the schematic at the worst corner. The fourth comes from runs of the
-first circuit at corners, mismatch samples and reference currents that CI did not then cover.
+We keep here every fault that a review of the design showed, with its answer. The first two sets of
+cases come from readings of the plan and the specification in which nothing was simulated. The third
+is the review of the common-mode servo on S, made before the servo was built, which worked its cases
+through on the schematic at the worst corner. The fourth comes from runs of the first circuit at
+corners, mismatch samples and reference currents that CI did not then cover. The last three come from
+the review of the finished specification, from drawing the bias bank, servo and pseudo-resistor, and
+from the review of the pseudo-resistor's well follower before it was drawn.
 
 Unless another run is named, a figure below is from ``signoff run signoff/ctia.toml`` on the schematic
 (2026-12-24), at the nine corners of that file: the specification's tt, slow and fast, and six

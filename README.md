@@ -89,7 +89,7 @@ The tester procedure (ctia/trim.py, run through ngspice by ctia/tester.py) is:
    as the sensor sees it.
 
 Part of the sensor's current stays in its own 0.5 pF, because X is not a perfect virtual ground:
-0.64 % at 1 MHz at tt (trim bench, extracted). Each reading therefore also takes the differential
+0.65 % at 1 MHz at tt (trim bench, `make sim`, extracted). Each reading therefore also takes the differential
 input voltage by lock-in. The input impedance Z_in = v(INP - INN)/i_d gives the share that reaches
 the pin, 1/|1 + Z_in Y_s| with Y_s the specified sensor's admittance (0.5 pF and 10 MOhm), and the
 procedure centres the geometric mean of the two figures on 300 kOhm. The trim bench also prints the
@@ -142,10 +142,11 @@ Notes on the extraction:
   node (doc/failures.md, F30).
 - The servo's pairs are drawn as two 4 um fingers a device, so the extraction simulates eight 4 um
   devices with their own mismatch draws where the netlist has four of 8 um.
-- The pseudo-resistor's Rp under mismatch is wider than its row allows: 30 samples of its block
-  bench gave 85 to 179 MOhm (slow 85.4 to 166.3, tt 97.3 to 171.9). The row holds Rp at the nominal
-  corners only; f_low, which the specification holds, is not judged under mismatch either. This
-  stands in signoff/pending.
+- The pseudo-resistor's Rp under mismatch is wider than its row allows: 30 fixed-seed samples of
+  benches/pseudores_block.sp on the block's first drawing (extracted) gave 85 to 179 MOhm (slow 85.4
+  to 166.3, tt 97.3 to 171.9). The row holds Rp at the nominal corners only, so this stands in
+  signoff/pending; f_low, which the specification holds, is met under mismatch at fast
+  (f_low_mismatch, 13.9 to 17.0 kHz).
 
 ## Results
 

@@ -307,7 +307,7 @@ one block outside CI, whose deck is not in the repository; every other run named
 - Fix: the input pair at 10 fingers of 17 um a device (lower V_SG), and the steered top sources with
   the CMFB's loads at L 0.5, so that CMC sits higher. Eight fingers gave 61 mV at the tail.
 - Cost: the input capacitance rises, so the noise at 10 MHz rose 4 % at tt (0.629 to 0.656 pA/rtHz,
-  schematic).
+  `signoff sim ... noise --schematic`).
 - Shown by: saturation_margin, 64 mV or more at every corner and IREF end on the schematic, and the
   extracted run in the README.
 
