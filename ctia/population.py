@@ -9,7 +9,7 @@ import numpy as np
 
 from . import model, trim
 
-F_TEST = 1e6
+F_TEST = trim.F_TEST_HZ
 DIES = 1000
 SEED = 20261224
 CORNERS = ("tt", "slow", "fast")
@@ -101,11 +101,10 @@ def sensor_attached(p):
 
 
 def input_impedance(p):
-    """Z_in = v_x / i_pin at F_TEST from the model: i_pin = i_src - v_x Y_s, so
+    """Z_in = v_x / i_pin at the test frequency from the model: i_pin = i_src - v_x Y_s, so
     Z_in = (Zt_pin / Zt_src - 1) / Y_s."""
-    y_s = 1j * 2 * math.pi * F_TEST * trim.SENSOR_C_F + 1.0 / trim.SENSOR_R_OHM
     ratio = complex(model.Z_t(F_TEST, p)) / complex(model.Z_t(F_TEST, sensor_attached(p)))
-    return (ratio - 1.0) / y_s
+    return (ratio - 1.0) / trim.sensor_admittance()
 
 
 def relative_sd(values):

@@ -38,10 +38,14 @@ def clamp(code):
     return max(CODE_MIN, min(CODE_MAX, code))
 
 
+def sensor_admittance():
+    """Y_s = j w C_s + 1/R_s of the specified sensor at the test frequency."""
+    return 1j * 2 * math.pi * F_TEST_HZ * SENSOR_C_F + 1.0 / SENSOR_R_OHM
+
+
 def source_loss(zin_ohm):
-    """|i_pin / i_source| for the specified sensor: 1 / |1 + Z_in Y_s|, Y_s = j w C_s + 1/R_s."""
-    y_s = 1j * 2 * math.pi * F_TEST_HZ * SENSOR_C_F + 1.0 / SENSOR_R_OHM
-    return 1.0 / abs(1.0 + zin_ohm * y_s)
+    """|i_pin / i_source| for the specified sensor: 1 / |1 + Z_in Y_s|."""
+    return 1.0 / abs(1.0 + zin_ohm * sensor_admittance())
 
 
 @dataclass
