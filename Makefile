@@ -1,13 +1,15 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := func ac noise power startup stab_dm stab_cmfb stab_servo stab_sink trim tempco model ota pr sink trim_ron large sat cm
+BENCHES := func ac noise power startup stab_dm stab_cmfb stab_servo stab_sink trim tempco model ota pr sink trim_ron large sat cm rej
 
 .PHONY: sim test pytest layout layout-png signoff pending netlists crossings model-records monte-carlo datasheet
 
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+# the blocks first: the macro's own script, layout/ctia.tcl, reads their GDS
+BLOCK_LAYOUTS := $(filter-out ctia,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(BLOCK_LAYOUTS) ctia
 
 netlists:
 	$(PYTHON) ip/gen_cfb.py > ip/ctia_cfb.sp
@@ -35,7 +37,8 @@ sim: layout
 crossings:
 	$(PYTHON) benches/crossings.py -j 6
 
-# every drawn block from its script into build/layout (never committed)
+# every drawn block, then the whole macro and its LEF, from their scripts into build/layout (never
+# committed)
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set"; exit 1; }
 	@mkdir -p build/layout
@@ -45,6 +48,7 @@ layout:
 	    || { tail -n 20 build/layout/$$b.log; exit 1; }; \
 	  test -s build/layout/$$b.gds || { echo "layout: no build/layout/$$b.gds"; exit 1; }; \
 	done
+	@test -s build/layout/ctia.lef || { echo "layout: no build/layout/ctia.lef"; exit 1; }
 
 # outside CI: the layout pictures for the datasheet, from the built GDS
 layout-png: layout

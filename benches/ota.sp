@@ -14,9 +14,10 @@ XOTA vdd 0 inp inn gn gp cmc vbp vbpc vbnc vbn ctia_ota
 XCMFB vdd 0 gp gn vref cmc vbn1 vbpc ctia_cmfb
 XSERVO vdd 0 sp sn vcm vref vbp ctia_cmservo
 XOUT vdd 0 gp gn sp sn vdd vdd vbn1 vbn1c vbp ctia_outpair
-* estimated wire loads, as in ip/ctia.sp
-CWGP gp 0 15f
-CWGN gn 0 15f
+* the drawn routes' loads, lumped: each net's capacitance in the macro's flat extraction less what its
+* blocks' ports carry in their own (layout/ctia.tcl, tt; the model bench's route_*_ff figures)
+CWGP gp 0 8.7f
+CWGN gn 0 11.7f
 * bench loop for the DC point only
 Edif vo 0 gn gp 1
 Rlp vo lp 1e9

@@ -1,7 +1,8 @@
 algid-ctia sat: saturation margin V_DS - V_DSAT of the bias-critical devices, whole macro at DC
 * Each device is copied by a bench replica of one of its fingers whose terminals follow the macro's
 * nodes through VCVSs, so the macro carries no extra load and the replica's V_DSAT is read from the
-* model whether the block is a schematic or an extraction (whose devices are renumbered).
+* model, although the extraction renumbers the devices. The macro is its flat extraction, in which a
+* block's inner node (the OTA's tail) is named with its instance (xota_tail).
 *   sat_min_mv     least V_DS - V_DSAT of every device below, in mV
 *   sat_<group>_mv the least of one group
 .include ip/ctia.sp
@@ -27,20 +28,20 @@ XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
 
 * REPLICAS
 * OTA tail and top sources, one 20 um finger each
-Eotd otd 0 xdut.xota.tail 0 1
+Eotd otd 0 xdut.xota_tail 0 1
 Xot otd vbpr vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Evbp vbpr 0 xdut.vbp 0 1
-Etpd tpd 0 xdut.xota.tp 0 1
-Etnd tnd 0 xdut.xota.tn 0 1
+Etpd tpd 0 xdut.xota_tp 0 1
+Etnd tnd 0 xdut.xota_tn 0 1
 Ecmc cmcr 0 xdut.cmc 0 1
 Xtfp tpd vbpr vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xtfn tnd vbpr vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xtsp tpd cmcr vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xtsn tnd cmcr vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * CMFB pair and tails
-Eda dar 0 xdut.xcmfb.da 0 1
-Em mr 0 xdut.xcmfb.m 0 1
-Etl tlr 0 xdut.xcmfb.tl 0 1
+Eda dar 0 xdut.xcmfb_da 0 1
+Em mr 0 xdut.xcmfb_m 0 1
+Etl tlr 0 xdut.xcmfb_tl 0 1
 Evref vrefr 0 xdut.vref 0 1
 Evbn1 vbn1r 0 xdut.vbn1 0 1
 Xca dar mr tlr 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -48,8 +49,8 @@ Xcb cmcr vrefr tlr 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.5
 Xct tlr vbn1r 0 0 sky130_fd_pr__nfet_01v8 L=2 W=35.7 nf=1 ad=10.353 as=10.353 pd=71.98 ps=71.98
 * servo tails: a series stack of N fingers saturates as one finger N times as long, whose V_DSAT is
 * the finger's own at the same density, so the replica is one finger across the whole stack
-Eta tar 0 xdut.xservo.ta 0 1
-Etb tbr 0 xdut.xservo.tb 0 1
+Eta tar 0 xdut.xservo_ta 0 1
+Etb tbr 0 xdut.xservo_tb 0 1
 Xsa tar vbpr vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xsb tbr vbpr vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .control

@@ -29,14 +29,16 @@ XTRIM vdd 0 outp outn trim4 trim3 trim2 trim1 trim0 ctia_trim
 XCFB 0 inp inn sp sn ctia_cfb
 XPR vdd 0 inp inn sp sn vpr ctia_pseudores
 XBIAS vdd 0 iref vcm vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
-CWXP inp 0 10f
-CWXN inn 0 10f
-CWGP gp 0 15f
-CWGN gn 0 15f
-CWSP sp 0 15f
-CWSN sn 0 15f
-CWOP outp 0 15f
-CWON outn 0 15f
+* the drawn routes' loads, lumped: each net's capacitance in the macro's flat extraction less what its
+* blocks' ports carry in their own (layout/ctia.tcl, tt; the model bench's route_*_ff figures)
+CWXP inp 0 15.0f
+CWXN inn 0 14.4f
+CWGP gp 0 8.7f
+CWGN gn 0 11.7f
+CWSP sp 0 49.0f
+CWSN sn 0 54.7f
+CWOP outp 0 32.0f
+CWON outn 0 32.4f
 * PROBE
 * v(VREF) - v(VREFD) = source; current injected into the CMFB side
 VPC vref vrefd dc 0 ac 1

@@ -32,11 +32,14 @@ def spice_number(text):
 
 
 # THE TOP NETLIST
-# The block decks take their instances and the wire loads between blocks from ip/ctia.sp, so that
-# the model sees the macro as it is wired.
+# The block decks take their instances from ip/ctia.sp, and the loads of the drawn routes between
+# blocks from the extractions (route_loads), so that the model sees the macro as it is wired.
+
+ROUTED_NETS = ("INP", "INN", "GP", "GN", "SP", "SN", "OUTP", "OUTN")
+
 
 def read_top(path=TOP):
-    instances, loads, inside = {}, [], False
+    instances, inside = {}, False
     with open(path) as f:
         for line in f:
             words = line.split()
@@ -48,14 +51,58 @@ def read_top(path=TOP):
                 inside = False
             elif inside and words[0][0] in "Xx":
                 instances[words[0].upper()] = line.strip()
-            elif inside and words[0][0] in "Cc":
-                if len(words) != 4:
-                    raise BenchError(f"{path}: unreadable load line: {line.strip()}")
-                loads.append((words[0], words[1].upper(), words[2].upper(), spice_number(words[3])))
+            elif inside and words[0][0] in "CcRrLl":
+                raise BenchError(f"{path}: an element that is no block in the macro: {line.strip()}")
     for name in ("XOTA", "XCMFB", "XSERVO", "XOUT", "XTRIM", "XCFB", "XPR", "XBIAS"):
         if name not in instances:
             raise BenchError(f"{path}: no instance {name}")
-    return instances, loads
+    return instances
+
+
+def read_subckts(netlist):
+    """Each subcircuit of the netlist: its ports and the total capacitance on each of its nets."""
+    cells, name = {}, None
+    with open(netlist) as f:
+        for line in f:
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                cells[name] = ([w.upper() for w in words[2:]], {})
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name and words[0][0] in "Cc" and len(words) >= 4:
+                value = spice_number(words[3])
+                for net in (words[1].upper(), words[2].upper()):
+                    caps = cells[name][1]
+                    caps[net] = caps.get(net, 0.0) + value
+    return cells
+
+
+def route_loads(netlist, instances):
+    """A routed net's load: its capacitance in the macro's flat extraction, less what the ports that
+    it joins carry in the blocks' own extractions. All of it is taken to VSS."""
+    cells = read_subckts(netlist)
+    if "ctia" not in cells or not cells["ctia"][1]:
+        raise BenchError("the netlist holds no extracted ctia: list the macro's layout")
+    blocks = {net: 0.0 for net in ROUTED_NETS}
+    for line in instances.values():
+        words = line.split()
+        cell, nets = words[-1], [w.upper() for w in words[1:-1]]
+        if cell not in cells:
+            raise BenchError(f"the netlist holds no {cell}")
+        ports, caps = cells[cell]
+        for port, net in zip(ports, nets):
+            if net in blocks:
+                blocks[net] += caps.get(port, 0.0)
+    loads = []
+    for net in ROUTED_NETS:
+        route = cells["ctia"][1].get(net, 0.0) - blocks[net]
+        if route < 0:
+            raise BenchError(f"route load of {net} came out negative: {route * 1e15:.2f} fF")
+        loads.append((f"CW{net}", net, "VSS", route))
+    return loads
 
 
 def load_lines(loads, nets):
@@ -125,6 +172,13 @@ def head(env):
     return f".include {env.header}\n.include {env.netlist}\n"
 
 
+def macro_head(env):
+    """The macro as the netlist gives it: extracted, or else built from ip/ctia.sp."""
+    if "ctia" in read_subckts(env.netlist):
+        return head(env)
+    return head(env) + f".include {env.top}\n"
+
+
 SUPPLY = """Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Iref VDD IREF 10u
@@ -148,7 +202,7 @@ OP_NETS = {"inp": "inp", "inn": "inn", "gp": "xdut.gp", "gn": "xdut.gn", "sp": "
 
 
 def operating_point(env):
-    deck = (f"algid-ctia model: operating point of the macro\n{head(env)}.include {env.top}\n"
+    deck = (f"algid-ctia model: operating point of the macro\n{macro_head(env)}"
             + SUPPLY + trim_pins(trim.CODE_NOMINAL)
             + f"Csp INP 0 {tester.C_SENSOR:g}\nRsp INP XCM {tester.R_SENSOR:g}\n"
             + f"Csn INN 0 {tester.C_SENSOR:g}\nRsn INN XCM {tester.R_SENSOR:g}\n"
@@ -327,7 +381,7 @@ def trim_block(env, instances, loads, op):
 
 def macro_block(env, code):
     nominal = "".join(f"alterparam b{k}={b}\n" for k, b in zip((4, 3, 2, 1, 0), tester.bits(trim.CODE_NOMINAL)))
-    deck = (f"algid-ctia model: the macro's Zt and noise on transistors\n{head(env)}.include {env.top}\n"
+    deck = (f"algid-ctia model: the macro's Zt and noise on transistors\n{macro_head(env)}"
             + SUPPLY + trim_pins(code)
             + "Isp 0 SP dc 0 ac 0.5\nIsn 0 SN dc 0 ac 0.5 180\n"
             + f"Csp SP 0 {tester.C_SENSOR:g}\nRsp SP XCM {tester.R_SENSOR:g}\nVmp SP INP 0\n"
@@ -385,7 +439,10 @@ class Env:
 
 
 def characterise(env):
-    instances, loads = read_top()
+    instances = read_top()
+    loads = route_loads(env.netlist, instances)
+    for _, net, _, value in loads:
+        print(f"route_{net.lower()}_ff = {value * 1e15:.4f}")
     op = operating_point(env)
     ota = ota_block(env, instances, loads, op)
     s = s_block(env, instances, loads, op)

@@ -24,7 +24,7 @@ COLUMNS = 18                 # wrdata: time and value of each of the nine vector
 DECK = """* algid-ctia tester deck: whole macro, sensor model, 1 MHz test tone (written by ctia/tester.py)
 .include {header}
 .include {netlist}
-.include {top}
+{top}
 .param b4={b4} b3={b3} b2={b2} b1={b1} b0={b0}
 .param iamp={iamp} ftest={ftest} tramp={tramp}
 Vdd vdd 0 {{vdd}}
@@ -188,10 +188,18 @@ def signoff_tester():
         vdd = float(env["SIGNOFF_VDD"])
     except KeyError as exc:
         raise TesterError(f"{exc.args[0]} is not set: run this through signoff") from exc
+    return NgspiceTester(workdir, header, netlist, macro_include(netlist), vdd)
+
+
+def macro_include(netlist):
+    """The macro as the netlist gives it: extracted, with its routes; else built from ip/ctia.sp."""
+    with open(netlist) as f:
+        if any(line.split()[:2] == [".subckt", "ctia"] for line in f):
+            return "* ctia: extracted, in the netlist above"
     top = os.path.abspath(os.path.join("ip", "ctia.sp"))
     if not os.path.exists(top):
         raise TesterError(f"{top} not found: run from the project's root")
-    return NgspiceTester(workdir, header, netlist, top, vdd)
+    return f".include {top}"
 
 
 def run_trim(tester):

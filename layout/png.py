@@ -17,6 +17,7 @@ LAYERS = [
     ("met3", 70, 20, "#40d0d0"),
     ("capm", 89, 44, "#ffa000"),
     ("met4", 71, 20, "#909090"),
+    ("met5", 72, 20, "#d0b060"),
 ]
 
 
@@ -34,6 +35,7 @@ def render(gds, png, width=700):
     view.max_hier()
     view.zoom_fit()
     box = view.box()
+    width = min(width, int(900 * box.width() / box.height()))   # a tall layout at most 900 high
     height = int(width * box.height() / box.width())
     view.set_config("background-color", "#ffffff")
     view.save_image(str(png), width, max(height, 100))

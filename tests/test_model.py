@@ -137,11 +137,59 @@ def test_garbled_spice_number_fails(text):
         model_bench.spice_number(text)
 
 
-def test_top_netlist_gives_blocks_and_wire_loads():
-    instances, loads = model_bench.read_top()
+def test_top_netlist_gives_blocks():
+    instances = model_bench.read_top()
     assert instances["XOTA"].split()[-1] == "ctia_ota"
-    assert model_bench.wire_load(loads, "SP") == pytest.approx(15e-15)
-    assert model_bench.wire_load(loads, "INN") == pytest.approx(10e-15)
+
+
+def test_top_with_an_estimated_load_fails(tmp_path):
+    text = open(model_bench.TOP).read().replace(".ends ctia", "CWSP SP VSS 15f\n.ends ctia")
+    broken = tmp_path / "ctia.sp"
+    broken.write_text(text)
+    with pytest.raises(model_bench.BenchError, match="CWSP"):
+        model_bench.read_top(str(broken))
+
+
+ROUTE_NETLIST = """.subckt ctia VDD VSS INP INN OUTP OUTN VCM IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+C0 INP VSS 12f
+C1 INP SP 1f
+C2 sp VSS 30f
+.ends
+.subckt ctia_cfb VSS XP XN SP SN
+C0 XP VSS 4f
+C1 SP VSS 20f
+.ends
+.subckt ctia_pseudores VDD VSS XP XN SP SN VPR
+C0 XP VSS 2f
+.ends
+"""
+
+
+def route_instances():
+    return {"XCFB": "XCFB VSS INP INN SP SN ctia_cfb", "XPR": "XPR VDD VSS INP INN SP SN VPR ctia_pseudores"}
+
+
+def test_route_load_is_the_flat_net_less_the_blocks_ports(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(ROUTE_NETLIST)
+    loads = model_bench.route_loads(str(netlist), route_instances())
+    assert model_bench.wire_load(loads, "INP") == pytest.approx(7e-15)    # 12 + 1 - 4 - 2
+    assert model_bench.wire_load(loads, "SP") == pytest.approx(11e-15)    # 30 + 1 - 20
+    assert model_bench.wire_load(loads, "INN") == pytest.approx(0.0)
+
+
+def test_route_load_without_an_extracted_macro_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(ROUTE_NETLIST.split(".ends", 1)[1].lstrip("\n"))
+    with pytest.raises(model_bench.BenchError, match="no extracted ctia"):
+        model_bench.route_loads(str(netlist), route_instances())
+
+
+def test_negative_route_load_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(ROUTE_NETLIST.replace("C0 INP VSS 12f", "C0 INP VSS 1f"))
+    with pytest.raises(model_bench.BenchError, match="INP"):
+        model_bench.route_loads(str(netlist), route_instances())
 
 
 def test_top_without_a_block_fails(tmp_path):

@@ -134,3 +134,11 @@ def test_passing_part_prints_its_trimmed_zt(tmp_path, monkeypatch, capsys):
     assert "zt_kohm = 300.0" in out
     assert "zt_src_kohm = 298.0" in out         # 300 / 1.0065
     assert "loss_pct = 0.6" in out
+
+
+def test_deck_takes_the_extracted_macro_when_the_netlist_holds_it(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ctia VDD VSS INP INN OUTP OUTN VCM IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0\n.ends\n")
+    assert not tester.macro_include(str(netlist)).startswith(".include")
+    netlist.write_text(".subckt ctia_ota VDD VSS INP INN OUTP OUTN CMC VBP VBPC VBNC VBN\n.ends\n")
+    assert tester.macro_include(str(netlist)).endswith("ip/ctia.sp")

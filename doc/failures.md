@@ -385,6 +385,44 @@ one block outside CI, whose deck is not in the repository; every other run named
 - Cause: the step, not the circuit: the same sample at 20 ns is well inside its limit.
 - Fix: the step stays at 20 ns, 500 points a cycle at 100 kHz.
 
+## F33. Two blocks' GDS named different device cells alike
+- Seen: reading the eight blocks' GDS into one Magic session for the top cell, the bias bank and the
+  pseudo-resistor both hold a cell sky130_fd_pr__pfet_01v8_RH4ARX, with different devices in it.
+- Cause: the kit's generator names each device cell with a short random suffix in each session, so
+  two blocks drawn in separate runs can repeat a name; the second read would stand in for the first.
+- Fix: layout/ctia.tcl renames every device cell of a block, as it reads that block, with the block's
+  name in front (bias_sky130_fd_pr__pfet_01v8_RH4ARX), so no two cells share a name.
+
+## F34. The first routes shorted nets where their via stacks landed
+- Seen: the first drawing of layout/ctia.tcl failed LVS (`signoff extract signoff/ctia_macro.toml
+  ctia`): VDD held 46 PMOS gates (VBP's) and lacked most PMOS bodies, VSS held a capacitor's top
+  plate, and several nets went unmatched. A connectivity trace of the drawn metal with the blocks'
+  port labels (a KLayout script outside the project) showed the VDD taps of the OTA, servo, CMFB,
+  trim array and bias bank open, and a check of each stack against the blocks' metal found the servo's
+  VSS tap on a metal3 line of the servo, VREF's exit on a metal4 contact at the servo capacitor's outer
+  edge, and the output pair's VBP stack on a metal3 line of that block.
+- Cause: the taps were placed inside the bounding box of each port's polygon, which holds other nets
+  and gaps, and the metal3 and metal4 above a port were not looked at.
+- Fix: every stack now lands where the port's own metal lies under its lowest pad and the layers above
+  it are clear of the block's metal; VREF leaves its capacitor's plate at the top edge. LVS then
+  matched, and DRC (Magic and KLayout) found four spacing errors, all at stacks beside a block's own
+  metal: a second via2 beside the CMFB's own on its GN pin (GN now lands on the CMFB's metal3 pad), a
+  metal1 notch at the servo's VDD tap (moved to the VDD ring's wide side), and metal3 and metal4 at
+  the GN stack beside the output pair's capacitor and at VBP beside the servo capacitor's contact
+  (both moved 0.4 to 0.5 um).
+
+## F35. SN ran beside VBP
+- Seen: the flat extraction of the first clean drawing coupled SN to VBP by 14.6 fF, to VPR by 2.7 fF
+  and to VCM by 3.3 fF, where SP had 1.0, 0 and 1.4 fF (capacitors of build/extracted/ctia.spice
+  between the nets, `signoff extract signoff/ctia_macro.toml ctia`).
+- Cause: SN climbed the channel between the bias bank and the OTA 1 um from VBP for 130 um and 2 um
+  from it for another 110 um, beside VPR's drop, and crossed under VCM's run to the servo. S carries
+  the full signal swing; VBP biases the OTA's tail, the servo and the sinks, VPR the pseudo-resistor.
+- Fix: grounded metal4 lines either side of SN in the channel and between SN and VBP above the bank,
+  and VCM's run to the servo moved 21 um away from SN's. SP's channel got the same shields, so the two
+  S nets load alike. The extraction then gave SN 2.4 fF to VBP, 0.15 fF to VPR and 1.2 fF to VCM, and
+  the S nets 267 and 273 fF in all.
+
 # Departures from the first plan
 
 Three budgets of the first plan for the blocks were not met. None is a limit of the specification;
