@@ -33,7 +33,7 @@ XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
 .save v(outp) v(outn) i(vmp) i(vmn) v(vcm) v(xdut.gp) v(xdut.gn) v(xdut.sp) v(xdut.sn)
 .control
 set num_threads=1
-tran 5n 15u 5u 5n
+tran 10n 15u 5u 10n
 linearize v(outp) v(outn) i(vmp) i(vmn) v(xdut.gp) v(xdut.gn) v(xdut.sp) v(xdut.sn) v(vcm)
 let w = 2*3.141592653589793*1e6
 let vod = v(outp) - v(outn)

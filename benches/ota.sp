@@ -16,7 +16,7 @@ XSERVO vdd 0 sp sn vcm vref vbp ctia_cmservo
 XOUT vdd 0 gp gn sp sn vdd vdd vbn1 vbn1c vbp ctia_outpair
 * the drawn routes' loads, lumped: each net's capacitance in the macro's flat extraction less what its
 * blocks' ports carry in their own (layout/ctia.tcl, tt; the model bench's route_*_ff figures)
-CWGP gp 0 8.7f
+CWGP gp 0 8.8f
 CWGN gn 0 11.7f
 * bench loop for the DC point only
 Edif vo 0 gn gp 1

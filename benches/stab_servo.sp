@@ -31,9 +31,9 @@ XPR vdd 0 inp inn sp sn vpr ctia_pseudores
 XBIAS vdd 0 iref vcm vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
 * the drawn routes' loads, lumped: each net's capacitance in the macro's flat extraction less what its
 * blocks' ports carry in their own (layout/ctia.tcl, tt; the model bench's route_*_ff figures)
-CWXP inp 0 15.0f
-CWXN inn 0 14.4f
-CWGP gp 0 8.7f
+CWXP inp 0 15.1f
+CWXN inn 0 15.1f
+CWGP gp 0 8.8f
 CWGN gn 0 11.7f
 CWSP sp 0 49.0f
 CWSN sn 0 54.7f

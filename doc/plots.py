@@ -2,6 +2,7 @@ import csv
 import json
 import re
 import sys
+import tomllib
 
 import matplotlib
 
@@ -86,11 +87,33 @@ ROWS = [
     ("model_f_low", "model against transistors, low corner", "max 10"),
     ("model_noise_10m", "model against transistors, noise at 10 MHz", "max 10"),
     ("trim_tempco", "trimmed Zt over -20 to 85 C (stretch)", "max 5"),
+    ("cm_rejection", "common-mode input rejection, 100 kHz", "min 50"),
+    ("cm_rejection_mismatch", "the same, mismatch (8 samples)", "min 40"),
+    ("supply_rejection", "supply rejection, 10 mV on VDD at 1 MHz", "min 50"),
 ]
 
-# stab_sink opens a loop inside the output pair, so it runs on that block's schematic
-SCHEMATIC_ONLY = {"sink_loop_pm", "sink_loop_pm_iref"}
-MODEL_ROWS_AGAINST = {"model_agreement", "model_zt_10m", "model_f_low", "model_noise_10m"}
+# The netlist that each bench simulates (README, "Layout"): the macro's flat extraction, routes
+# included; a block's own extraction; the blocks' extractions wired leaf by leaf with the routes as
+# lumped loads, where a loop is opened at a block's port; or, for stab_sink, which opens a loop
+# inside the output pair, that block's schematic.
+SOURCES = {
+    "extracted macro": {"func", "ac", "noise", "power", "startup", "large", "sat", "cm", "rej", "trim",
+                        "tempco"},
+    "extracted block": {"ota", "pr", "sink", "trim_ron"},
+    "extracted blocks, routes lumped": {"stab_dm", "stab_cmfb", "stab_servo"},
+    "output pair's schematic": {"stab_sink"},
+    "model against extracted macro": {"model"},
+}
+CONFIGS = ("signoff/ctia.limits.toml", "signoff/ctia.toml")
+
+
+def row_benches():
+    benches = {}
+    for path in CONFIGS:
+        with open(path, "rb") as f:
+            for spec in tomllib.load(f).get("spec", []):
+                benches[spec["name"]] = spec["figure"].split(".")[0]
+    return benches
 
 
 def read_values(path):
@@ -103,19 +126,19 @@ def read_values(path):
     return rows
 
 
-def source(row):
-    if row in MODEL_ROWS_AGAINST:
-        return "model against extracted"
-    if row in SCHEMATIC_ONLY:
-        return "schematic"
-    return "extracted"
+def source(row, benches):
+    for text, names in SOURCES.items():
+        if benches.get(row) in names:
+            return text
+    sys.exit(f"plots: no netlist is known for row {row}'s bench")
 
 
 def results_table(values, run):
+    benches = row_benches()
     lines = [MARK_BEGIN, "",
-             f"From {run}. Extracted: the eight blocks from their layouts; the routes between blocks are",
-             "estimated wire loads. Typ is the tt corner without mismatch at IREF 10 uA where the row runs",
-             "there, else the tt values' mean.", "",
+             f"From {run}. The source column names the netlist that the row's bench simulated (README,",
+             "Layout). Typ is the tt corner without mismatch at IREF 10 uA where the row runs there, else",
+             "the tt values' mean.", "",
              "| parameter | min | typ | max | unit | limit | source |", "|---|---|---|---|---|---|---|"]
     for row, text, limit in ROWS:
         if row not in values:
@@ -128,7 +151,7 @@ def results_table(values, run):
             typ = [float(e["value"]) for e in entries if e["where"].startswith("tt")]
         typ_text = f"{sum(typ) / len(typ):.4g}" if typ else "-"
         lines.append(f"| {text} | {min(numbers):.4g} | {typ_text} | {max(numbers):.4g} | "
-                     f"{entries[0]['unit']} | {limit} | {source(row)} |")
+                     f"{entries[0]['unit']} | {limit} | {source(row, benches)} |")
     lines += ["", MARK_END]
     return "\n".join(lines)
 

@@ -257,9 +257,13 @@ cut via3 122.0 176.1 0.16
 wire m4 122.0 176.1 122.0 232.2
 stack 122.0 232.2 4 5
 wire m5 122.0 232.2 224.0 232.2 1.6
+# down to the OTA's VBPC pin at both its ends, one drop beside each X line
 stack 142.37 232.2 4 5
 wire m4 142.37 232.2 142.37 195.9
 stack 142.37 195.9 1 4
+stack 147.63 232.2 4 5
+wire m4 147.63 232.2 147.63 195.9
+stack 147.63 195.9 1 4
 stack 224.0 232.2 4 5
 wire m4 224.0 232.2 224.0 258.5
 cut via3 224.0 258.5 0.16
@@ -367,9 +371,10 @@ foreach {x y lo} {230.02 25.9 1  156.52 207.02 1  150.0 294.5 2  172.6 406.2 1 2
     wire m5 283.5 $y $x $y 2.0
 }
 
-# PINS, in the subcircuit's order: on metal at the edge of the 290 x 532 um outline
-pin VDD m4 282.0 2.0 285.0 5.0 inout power
-pin VSS m4 286.0 2.0 289.0 5.0 inout ground
+# PINS, in the subcircuit's order: on metal at the edge of the 290 x 532 um outline; VDD and VSS are
+# the right-hand trunks
+pin VDD m4 282.0 2.0 285.0 527.0 inout power
+pin VSS m4 286.0 2.0 289.0 531.0 inout ground
 pin INP m4 145.7 0.0 146.3 1.0 input signal
 pin INN m4 143.7 0.0 144.3 1.0 input signal
 pin OUTP m3 289.0 439.75 290.0 440.25 output signal

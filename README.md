@@ -9,9 +9,9 @@ carries that current times (C1 + C2)/C2 = 20 into a trimmed drain resistor Rd, s
 holds the DC level of the input.
 
 The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po.
-All eight blocks are drawn in Magic from the kit's device generators, and every row of the sign-off
-simulates their extracted netlists. The routes between blocks are still estimated wire loads in
-ip/ctia.sp, because the macro has no top cell yet.
+All eight blocks are drawn in Magic from the kit's device generators, and the whole macro is drawn as
+one cell, 290 x 532 um, with its routes, pins and LEF abstract (layout/ctia.tcl). Every row of the
+whole macro simulates that cell's flat extraction, routes included.
 
 ## Block diagram
 
@@ -45,7 +45,7 @@ bottom copies a self-cascoded finger in the bias bank.
 | C1/C2 | ip/ctia_cfb.sp | 25 fF MIM units: C1 = 57, C2 = 3 a side |
 | pseudo-resistor | ip/ctia_pseudores.sp | 8 NMOS in series a side, a gate driver for each pair, a follower of each pair's tap that carries its deep n-well |
 | bias bank | ip/ctia_bias.sp | mirrors from IREF, VCM divider, VPR branch |
-| top | ip/ctia.sp | the blocks joined, with estimated loads for the routes between them |
+| top | ip/ctia.sp | the blocks joined; their routes are drawn in layout/ctia.tcl |
 
 The bias-critical devices (the OTA's tail and top sources, the CMFB pair and tails, the servo's tails)
 stay at least 50 mV out of triode at every corner with IREF anywhere from 8 to 12 uA
@@ -74,7 +74,7 @@ curves and the spread before and after trim, is doc/datasheet.md.
 ## Trim
 
 The code sets Rd's conductance to G0 (1.2 - code/80): code 16 is the centre, code 0 gives 0.833 and
-code 31 gives 1.231 of code 16's Zt, in steps of about 1.25 %. R0 (Rd at code 16) is 13.55 kOhm, so
+code 31 gives 1.231 of code 16's Zt, in steps of about 1.25 %. R0 (Rd at code 16) is 13.2 kOhm, so
 the untrimmed Zt at code 16 stays between 244 and 360 kOhm at every corner and the trim can bring it
 to 300 kOhm +-3 %.
 
@@ -104,6 +104,89 @@ noiseless simulator may read over 10 cycles. A rejected part makes the trim comm
 figure.
 
 ## Layout
+
+### The whole macro
+
+![the whole macro](doc/layout/ctia.png)
+
+layout/ctia.tcl reads the eight blocks' GDS from build/layout, places them about the differential axis
+at x = 145 um, and draws every route between them as straight wires and vias written in the script,
+with no router. The macro is 290 x 532 um, 0.154 mm2 (the area figure of `signoff run
+signoff/ctia_macro.toml`). `make layout` builds it after the blocks, and Magic writes its LEF
+abstract, build/layout/ctia.lef, from the same script: the pins on their metal, everything else as
+obstruction. signoff/ctia_macro.toml is the macro's own configuration (kind analog, schematic
+ip/ctia.sp with the blocks' files): DRC in Magic's and KLayout's rules, LVS, extraction and the LEF
+check, one row on the macro alone (S's common mode at DC), and a planted slip,
+tests/faults/ctia_x_crossed.patch, which crosses the two X routes over the OTA and which LVS catches.
+
+Floorplan, bottom to top on the axis: the INP and INN pins, the pseudo-resistor (mirrored, so its XP
+input sits right of XN), the C1/C2 array turned a quarter so that its X bars run up the axis, the OTA
+upside down (its input pair faces the array, its compensation capacitors face the output pair), the
+output pair, the servo, and the trim array with the TRIM pins on the top edge. The bias bank sits to
+the left of the OTA with its outputs on its right edge, and the CMFB to the right with its inputs on
+its left. The array's S bars lie one on each side of it, SN on the left and SP on the right, and the
+output pair, the servo and the pseudo-resistor are placed so that every S, G and D route stays on
+its own side; the two sides cross only where X meets the mirrored pseudo-resistor, where G_n runs
+to the CMFB, and at the servo's pads.
+
+Routing: metal3 runs across and metal4 up and down, so any two routes may cross; metal5 carries the
+supply straps and the two bias lines (VBN1, VBPC) that cross the axis above the OTA's inputs. VSS and
+VDD run up both edges on metal4 (VSS outside) and are joined across the top on metal5; a metal5 strap
+runs from a trunk to each block's tap. The X nets run on metal4 up the axis, 2.4 um apart, from the
+array's bars over the OTA's tail to its input bars (72 um a side), and down through the
+pseudo-resistor to their pins; they cross each other once, where the pseudo-resistor's inputs are
+mirrored, and no output, trim line or supply strap crosses them; below the array they pass over the
+pseudo-resistor's own metal1 rails (VSS, VPR, VDD). Over the OTA's tail VBPC drops to its pin at both
+ends, each drop 1.4 um from one X line for 20 um (1.7 fF to XP, 1.6 fF to XN). Grounded metal4 lines run either side
+of SN where it climbs beside the bias lines and of SP in the right channel (doc/failures.md, F35).
+
+What the extraction gives the routes (`signoff extract signoff/ctia_macro.toml ctia`, typical
+extraction; a route's load is the net's capacitance in the flat netlist less what its blocks' ports
+carry in their own extractions, as the model bench computes it):
+
+| net | route load, P / N side (fF) | net in all, P / N (fF) | notes |
+|---|---|---|---|
+| X (INP, INN) | 15.1 / 15.1 | 59.4 / 60.2 | XP to XN 19.5 fF, of which 13.9 inside the array and the OTA; X to any output 0.00 fF |
+| G (GP, GN) | 8.8 / 11.7 | 64.2 / 68.1 | G_n runs on to the CMFB across the axis |
+| S (SP, SN) | 49.0 / 54.7 | 267.2 / 272.9 | the longest routes, to the pseudo-resistor's ends, the output pair and the servo; S to its own X 7.1 / 6.9 fF, all inside the array |
+| D (OUTP, OUTN) | 32.0 / 32.4 | 56.7 / 59.4 | round the servo to the trim array's bars and the pins |
+
+These are larger than the estimates that ip/ctia.sp carried before the macro was drawn (10 fF at X,
+15 fF at G, S and each output), most at S; the trim takes S's share as it takes C1's and C2's
+spread.
+
+| pin | metal | where, from the lower left corner (um) |
+|---|---|---|
+| VDD | metal4 | right edge, the inner trunk: x 282 to 285, y 2 to 527 |
+| VSS | metal4 | right edge, the outer trunk: x 286 to 289, y 2 to 531 |
+| INP | metal4 | bottom edge, x 145.7 to 146.3 |
+| INN | metal4 | bottom edge, x 143.7 to 144.3 |
+| OUTP | metal3 | right edge, y 439.75 to 440.25 |
+| OUTN | metal3 | left edge, y 439.75 to 440.25 |
+| VCM | metal3 | left edge, y 269.75 to 270.25 |
+| IREF | metal3 | left edge, y 149.25 to 149.75 |
+| TRIM4, TRIM3, TRIM2, TRIM1, TRIM0 | metal2, 0.26 wide | top edge at x 150.13, 159.57, 124.18, 197.34, 86.42 |
+
+In signoff/ctia.toml the macro has its layout key beside its eight blocks. Reading the decks of one
+run of each kind of bench under build/signoff/ctia/spec/BENCH/CORNER/ (cells.spice, and the tester's
+deck) shows which netlist each one simulated:
+- the decks that instantiate ctia (func, ac, noise, power, startup, large, sat, cm, rej) and the
+  tester's benches (trim, tempco): the macro's flat extraction alone, with the routes; no block's
+  own extraction is in those decks;
+- the benches of a block (ota, pr, sink, trim_ron): that block's own extraction. A listed parent does
+  not hide its blocks' layouts;
+- the loop benches (stab_dm, stab_cmfb, stab_servo): the blocks' own extractions, wired leaf by leaf,
+  because the loop is opened at a block's port and that can't be done inside the flat extraction.
+  They hang the routes' loads of the table above on the nets as lumped capacitors; stab_sink opens a
+  loop inside the output pair and runs on that block's schematic, as before;
+- the model bench: the flat extraction for its operating point and for the macro's .ac and .noise,
+  and the blocks' own extractions for its block decks, with the route loads that it reads from the
+  two (the route_*_ff figures it prints).
+
+The flat extraction names a block's inner node with its instance, so benches/sat.sp reads the OTA's
+tail as xdut.xota_tail.
+
+### The blocks
 
 Each block is drawn by a short Magic Tcl script in layout/ from the kit's device generators
 (`make layout` writes build/layout/BLOCK.gds, which is never committed). Each has its own sign-off

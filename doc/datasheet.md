@@ -23,6 +23,8 @@ Features:
 - 1.62 to 1.98 V, -20 to 85 C, 8 to 12 uA reference current at every corner
 - a tester procedure in Python that sets the trim, and a model of gain and noise built on the
   C-TIA transfer function
+- one drawn cell, 290 x 532 um (0.154 mm2), with its LEF abstract; every figure of the macro comes
+  from its flat extraction, routes included
 
 The figures in this list come from `signoff run signoff/ctia.toml` on 2026-12-24, with all eight
 blocks extracted from their layouts, as in the table of electrical characteristics below.
@@ -100,12 +102,34 @@ bench, extracted, and the model).
 
 ## Layout
 
-Every block is drawn in Magic from the kit's device generators. Each has zero DRC errors and an
-LVS match (`signoff run signoff/ctia_BLOCK.toml`). The routes between blocks are estimated wire
-loads (10 fF at X, 15 fF at G, S and each output), so the macro has no top-level layout and no area
-yet.
+The macro is one cell, 290 x 532 um, drawn by layout/ctia.tcl from the eight blocks and the routes
+between them, with zero DRC errors in Magic's and KLayout's rules, an LVS match and a LEF abstract
+that signoff's lef check passes (`signoff run signoff/ctia_macro.toml`). The LEF
+(build/layout/ctia.lef, written by Magic from the same script) gives the pins below on their metal
+and the rest of the cell as obstruction, on every layer up to metal5.
 
-The areas come from `signoff run signoff/ctia_BLOCK.toml` on 2026-12-24 (the drawn cell's bounding
+![the whole macro](layout/ctia.png)
+
+| pin | metal | where, from the lower left corner (um) |
+|---|---|---|
+| VDD | metal4 | right edge, x 282 to 285, y 2 to 527 |
+| VSS | metal4 | right edge, x 286 to 289, y 2 to 531 |
+| INP | metal4 | bottom edge, x 145.7 to 146.3 |
+| INN | metal4 | bottom edge, x 143.7 to 144.3 |
+| OUTP | metal3 | right edge, y 439.75 to 440.25 |
+| OUTN | metal3 | left edge, y 439.75 to 440.25 |
+| VCM | metal3 | left edge, y 269.75 to 270.25 |
+| IREF | metal3 | left edge, y 149.25 to 149.75 |
+| TRIM4..TRIM0 | metal2, 0.26 wide | top edge at x 150.13, 159.57, 124.18, 197.34, 86.42 |
+
+The sensor connects at the bottom edge, below the array and the pseudo-resistor; the X nets run up
+the macro's axis on metal4 and no output, trim line or supply strap crosses them. The routes add
+15.1 fF at each X, 8.8 and 11.7 fF at G_p and G_n, 49.0 and 54.7 fF at S_p and S_n and 32 fF at each
+output (`signoff extract signoff/ctia_macro.toml ctia`: each net's capacitance in the flat
+extraction less what its blocks carry in their own).
+
+Every block is drawn in Magic from the kit's device generators, and each has zero DRC errors and an
+LVS match in its own configuration (`signoff run signoff/ctia_BLOCK.toml`). The areas come from `signoff run signoff/ctia_BLOCK.toml` on 2026-12-24 (the drawn cell's bounding
 box), and the pictures from `make layout-png`.
 
 | block | area (um2) | picture |

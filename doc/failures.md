@@ -423,6 +423,17 @@ one block outside CI, whose deck is not in the repository; every other run named
   S nets load alike. The extraction then gave SN 2.4 fF to VBP, 0.15 fF to VPR and 1.2 fF to VCM, and
   the S nets 267 and 273 fF in all.
 
+## F36. The drawn routes took the untrimmed Zt past 360 kOhm at one crossing
+- Seen: with every bench on the macro's flat extraction, function_corners read 360.4 kOhm at ff, 1.62 V,
+  85 C, res and cap high, against its limit of 360; the nine corners spanned 259.3 to 360.4 kOhm
+  (`.ci/run` on a clone of 363d76b).
+- Cause: the routes load S with 49 and 55 fF, where the estimate had 15 fF, and the grounded shields
+  beside SN and SP add to that. S's capacitance sits in the current gain (C1 + C2 + C_S)/C2, so Zt rose
+  by about 1.7 % at every corner and the range was no longer centred in 244 to 360 kOhm.
+- Fix: R0, Rd at code 16, from 13.55 to 13.2 kOhm (ip/gen_trim.py; the trim array's script reads the
+  new lengths from its netlist, and only its resistors shorten). The nine corners then span 252.5 to
+  351.0 kOhm, tt 299.5 (`signoff sim signoff/ctia.toml func` at each corner, the macro extracted).
+
 # Departures from the first plan
 
 Three budgets of the first plan for the blocks were not met. None is a limit of the specification;
