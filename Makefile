@@ -38,17 +38,23 @@ crossings:
 	$(PYTHON) benches/crossings.py -j 6
 
 # every drawn block, then the whole macro and its LEF, from their scripts into build/layout (never
-# committed)
+# committed); the blocks side by side, and a GDS only when its script (or the netlist it reads) is newer
+BLOCK_GDS  := $(addprefix build/layout/,$(addsuffix .gds,$(BLOCK_LAYOUTS)))
+
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set"; exit 1; }
 	@mkdir -p build/layout
-	@for b in $(LAYOUTS); do \
-	  echo "== magic layout/$$b.tcl"; \
-	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$b.tcl > build/layout/$$b.log 2>&1 \
-	    || { tail -n 20 build/layout/$$b.log; exit 1; }; \
-	  test -s build/layout/$$b.gds || { echo "layout: no build/layout/$$b.gds"; exit 1; }; \
-	done
+	@$(MAKE) --no-print-directory -j 8 build/layout/ctia.gds
 	@test -s build/layout/ctia.lef || { echo "layout: no build/layout/ctia.lef"; exit 1; }
+
+build/layout/%.gds: layout/%.tcl
+	@echo "== magic layout/$*.tcl"
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 \
+	  || { tail -n 20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout: no $@"; exit 1; }
+
+build/layout/ctia_trim.gds: ip/ctia_trim.sp
+build/layout/ctia.gds: $(BLOCK_GDS)
 
 # outside CI: the layout pictures for the datasheet, from the built GDS
 layout-png: layout

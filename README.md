@@ -152,8 +152,8 @@ carry in their own extractions, as the model bench computes it):
 | D (OUTP, OUTN) | 32.0 / 32.4 | 56.7 / 59.4 | round the servo to the trim array's bars and the pins |
 
 These are larger than the estimates that ip/ctia.sp carried before the macro was drawn (10 fF at X,
-15 fF at G, S and each output), most at S; the trim takes S's share as it takes C1's and C2's
-spread.
+15 fF at G, S and each output), most at S, where they raised the untrimmed Zt by about 1.7 %; R0
+was centred again for them (doc/failures.md, F36).
 
 | pin | metal | where, from the lower left corner (um) |
 |---|---|---|
@@ -200,14 +200,14 @@ macro simulates the extracted netlist.
 | ctia_ota | input pair DABBAABBAABBAABBAABBAD in its own n-well on TAIL; folding sinks PNPNPN over NPNPNP; top sources ABCDDCBA | 4289 | 632 | gain with a 3 MOhm and 60 fF stand-in load, >= 60 dB | 63.3 | 63.8 | 62.5 |
 | ctia_cmfb | divider snakes interleaved P N P N, 10 a side; pair A B B A between the two tails | 15315 | 219 | offset under mismatch, 8 samples, +-10 mV | -3.2 to 3.2 | -3.3 to 3.3 | -3.2 to 3.2 |
 | ctia_outpair | M1p and M1n each in its own deep n-well, body at S, mirrored; sink bottoms PNNPPNNP | 3741 | 389 | sinks' least output resistance, >= 32 MOhm | 203.7 | 174.2 | 196.5 |
-| ctia_trim | one row of poly columns in groups PNNP, two dummy columns at each end, switches and buffers at the VDD end | 12318 | 316 | largest switch resistance, <= 677 Ohm | 419 | 532 | 365 |
+| ctia_trim | one row of poly columns in groups PNNP, two dummy columns at each end, switches and buffers at the VDD end | 12318 | 326 | largest switch resistance, <= 677 Ohm | 419 | 532 | 365 |
 | ctia_cfb | 14 x 12 units with a ring of dummies, columns mirrored, both sides' C2 units on one centroid (column 6.0, row 5.33) | 8601 | 497 | current gain (C1 + C2 + C_S)/C2, 19 to 21 | 20.75 | 20.64 | 20.88 |
 | ctia_bias | each reference beside or among the fingers that copy it; VCM units AAABABAAA with two dummies at each end | 10003 | 485 | VBN1C under mismatch, 8 samples, 60 to 140 mV | 92.0 to 93.4 | 79.5 to 80.9 | 107.9 to 109.3 |
 | ctia_cmservo | each pair A B B A in its own n-well on its tail, the pairs mirrored; the two 20-finger tails side by side; the integrator's MIMs either side | 4501 | 536 | input offset under mismatch, 8 samples, +-10 mV | -5.6 to 2.7 | -5.1 to 3.0 | -6.1 to 2.1 |
 | ctia_pseudores | the two sides mirrored; each pair's stack and replicas in their own deep n-well tile on its follower W, the pair's MIM over it, its driver in an n-well island at A below | 6197 | 1126 | the worse side's Rp, 100 to 250 MOhm | 131.6 | 121.9 | 144.2 |
 
 The figures come from `signoff run signoff/ctia_BLOCK.toml` on 2026-12-24, extracted; ctia_trim's
-come from the run of 2026-12-23, since neither its netlist nor its script changed. The wiring column
+from its run in `.ci/run` on a clone of e7a3e53, with R0 at 13.2 kOhm. The wiring column
 is Magic's extracted capacitance (pex), all nets together. The pictures are in doc/layout/
 (`make layout-png`).
 
@@ -216,7 +216,8 @@ Notes on the extraction:
   compensation MIM, beside the kit's MIM model, which carries its own perimeter term. Part of this
   may be counted twice (about 5 %). It scales C1 and C2 alike, and it is kept.
 - The extracted C1/C2 array adds about 150 fF a side at S, so the current gain is 20.6 to 20.9
-  against 20.0 on the schematic. R0 is centred on the extracted circuit (doc/failures.md, F19 and F21).
+  against 20.0 on the schematic. R0 is centred on the extracted circuit, and since the routes were drawn on the whole macro's
+  extraction (doc/failures.md, F19, F21 and F36).
 - The sinks' boost loops (sink_loop_pm) are judged on the output pair's schematic. benches/stab_sink.sp
   opens each loop between the amplifier's output and the cascode's gate, which are one net in the
   extracted block.
@@ -233,87 +234,104 @@ Notes on the extraction:
 
 ## Results
 
-From `signoff run signoff/ctia.toml` on 2026-12-24, with all eight blocks extracted from their
-layouts and the routes between them as estimated wire loads. Besides the specification's tt (1.8 V,
-27 C), slow (ss, 1.62 V, -20 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low), every
-row without its own corner list also holds at six crossings kept as corners: tt at 1.62 V; ss at
-1.62 V and -20 C with res and cap low; ss at 1.62 V and 85 C; ff at 1.62 V and 85 C with res and cap
-low and high; sf at 1.62 V and -20 C. The last column is the worst over all nine. `make crossings`
-ran the benches at four more crossings before the blocks were drawn (doc/crossings.md, schematic,
-with the limits of that day).
+From `signoff run signoff/ctia.toml` in `.ci/run` on a clone of e7a3e53 (2026-12-24), on the whole
+macro's flat extraction, routes included (the source of each row's figures is in doc/datasheet.md's
+table, and which netlist each bench simulated in "Layout" above). Besides the specification's tt
+(1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap
+low), every row without its own corner list also holds at six crossings kept as corners: tt at
+1.62 V; ss at 1.62 V and -20 C with res and cap low; ss at 1.62 V and 85 C; ff at 1.62 V and 85 C
+with res and cap low and high; sf at 1.62 V and -20 C. The last column is the worst over all nine.
+`make crossings` ran the benches at four more crossings before the blocks were drawn
+(doc/crossings.md, schematic, with the limits of that day). doc/datasheet.md lists the figures that
+moved when the routes were drawn, against the run on the estimated routes.
 
 | row | limit | tt | slow | fast | worst of nine |
 |---|---|---|---|---|---|
-| Zt at 1 MHz after trim, 27 C (kOhm; code) | 291 to 309 | 301.5 (16) | 298.5 (7) | 302.2 (26) | 298.5 and 303.6 |
-| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | 301.0 to 302.5 | 297.9 to 303.3 | 299.0 to 302.8 |  |
-| band flatness 100 kHz to 10 MHz, codes 0/16/31 (dB) | <= 3 | 1.13 | 1.34 | 0.91 | 1.34 |
-| peaking (dB) | <= 1 | 0.83 | 0.76 | 0.91 | 0.94 |
+| Zt at 1 MHz after trim, 27 C (kOhm; code) | 291 to 309 | 299.5 (16) | 300.9 (8) | 301.1 (26) | 299.5 and 302.5 |
+| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | 299.4 to 302.4 | 300.6 to 301.3 | 300.7 to 301.7 |  |
+| band flatness 100 kHz to 10 MHz, codes 0/16/31 (dB) | <= 3 | 1.13 | 1.34 | 0.90 | 1.34 |
+| peaking (dB) | <= 1 | 0.82 | 0.75 | 0.90 | 0.93 |
 | f_low (kHz) | <= 30 at fast |  |  | 15.3 |  |
 | input noise at 10 MHz (pA/rtHz) | <= 1.5 (stretch 1.0) | 0.67 | 0.63 | 0.71 | 0.74 |
 | power (mW) | <= 1.0 at tt | 0.465 |  |  |  |
-| CMFB loop phase margin (deg) | >= 55 | 88.6 | 91.1 | 89.9 | 88.6 |
-| differential loop phase margin (deg) | >= 45 | 69.9 | 67.1 | 72.4 | 67.1 |
-| start-up (us) | <= 200 | 85.9 | 116.6 | 55.5 | 116.6 |
-| untrimmed Zt, mid code (kOhm) | 285 to 315 at tt; 244 to 360 | 301.5 | 327.5 | 272.7 | 253.5 and 354.2 |
-| trimmed Zt over -20 to 85 C, 27 C code (%) | <= 5 (stretch) | 3.56 | 2.51 | 3.63 | 4.22 |
-| model against transistors, trimmed Zt at 1 MHz (%; model) | <= 2 | 1.13 | 0.86 | 1.11 | 1.34 |
+| CMFB loop phase margin (deg) | >= 55 | 88.5 | 91.0 | 89.7 | 88.5 |
+| differential loop phase margin (deg) | >= 45 | 69.6 | 66.8 | 72.1 | 66.8 |
+| start-up (us) | <= 200 | 85.8 | 116.5 | 55.3 | 116.5 |
+| untrimmed Zt, mid code (kOhm) | 285 to 315 at tt; 244 to 360 | 299.5 | 324.6 | 271.8 | 252.5 and 351.0 |
+| trimmed Zt over -20 to 85 C, 27 C code (%) | <= 5 (stretch) | 2.88 | 3.38 | 3.28 | 3.83 |
+| model against transistors, trimmed Zt at 1 MHz (%; model) | <= 2 | 1.22 | 0.94 | 1.21 | 1.44 |
+
+The whole macro's own rows (the specification's "The whole macro"), on its extraction:
+
+| row | limit | tt | slow | fast | worst of nine |
+|---|---|---|---|---|---|
+| common-mode input rejection, 10 nA in phase at 100 kHz, referred to the differential input (dB) | >= 50 | 59.9 | 60.0 | 59.8 | 59.7 |
+| the same under mismatch, 8 samples a corner (dB) | >= 40 | 46.8 to 54.8 | 45.1 to 53.0 | 47.7 to 58.8 |  |
+| the same at IREF 8 and 12 uA (dB) | >= 50 |  |  |  | 59.5 (ss_1v62_cold_plow iref=12u) |
+| supply rejection, 10 mV on VDD at 1 MHz (dB) | >= 50 | 83.8 | 65.4 | 82.8 | 63.4 |
+| the same at IREF 8 and 12 uA (dB) | >= 50 |  |  |  | 60.6 (sf_1v62_cold iref=12u) |
+
+Without mismatch the rejection is set by what differs between the two sides of the drawn macro: S's
+routes (49 and 55 fF), G's (8.8 and 11.7 fF) and the CMFB, bias bank and servo, which lie on one
+side each. Under mismatch the common-mode rejection falls to 45 dB at worst (benches/rej.sp).
 
 The project's own rows (doc/design_review.rst says which case each answers):
 
 | row | limit | tt | slow | fast | worst of nine |
 |---|---|---|---|---|---|
-| untrimmed Zt under mismatch, 8 samples (kOhm) | 244 to 360 | 300.9 to 302.5 | 326.9 to 328.7 | 272.1 to 273.7 |  |
-| start-up under mismatch, 4 samples (us) | <= 200 |  | 139.4 to 171.6 |  |  |
-| S's common mode against VCM, 8 samples (mV) | -15 to 15 | -6.1 to 1.7 | -5.6 to 1.9 | -6.4 to 1.3 | -6.4 |
-| f_low under mismatch at fast, 8 samples (kHz) | <= 30 |  |  | 13.9 to 17.0 |  |
-| G's spare headroom (mV) | >= 150 | 435 | 242 | 635 | 240 |
+| untrimmed Zt under mismatch, 8 samples (kOhm) | 244 to 360 | 299.2 to 300.1 | 324.2 to 325.2 | 271.5 to 272.2 |  |
+| start-up under mismatch, 4 samples (us) | <= 200 |  | 124.3 to 148.1 |  |  |
+| S's common mode against VCM, 8 samples (mV) | -15 to 15 | -7.6 to 1.2 | -7.3 to 1.4 | -7.9 to 0.9 | -7.9 |
+| f_low under mismatch at fast, 8 samples (kHz) | <= 30 |  |  | 15.1 to 16.7 |  |
+| G's spare headroom (mV) | >= 150 | 436 | 242 | 635 | 240 |
 | OTA gain with its load (dB) | >= 60 | 66.3 | 67.2 | 64.6 | 63.4 |
 | pseudo-resistor Rp, the worse side (MOhm) | 100 to 250 | 131.6 | 121.7 | 144.4 | 121.7 and 154.6 |
 | pseudo-resistor current at +-290 mV, the lesser side (nA) | >= 1 | 1.33 | 1.25 | 1.37 | 1.22 |
 | largest trim switch, both sides (Ohm) | <= 677 | 419 | 532 | 365 | 533 |
 | sinks' least output resistance over S's swing, both sides (MOhm) | >= 32 | 203.7 | 172.5 | 198.3 | 68.2 |
 | the same under mismatch, 4 samples (MOhm) | >= 32 |  | 162.6 to 183.2 |  |  |
-| harmonics at 10 nA, 100 kHz (%) | <= 1 | 0.24 | 0.22 | 0.27 | 0.54 |
-| Zt change, 10 nA against 1 nA at 100 kHz (%) | <= 1 | 0.15 | 0.12 | 0.19 | 0.19 |
-| harmonics under mismatch, 4 samples (%) | <= 1 |  | 0.23 to 0.58 |  |  |
-| Zt change under mismatch, 4 samples (%) | <= 1 |  | 0.05 to 0.62 |  |  |
-| CMFB phase margin under mismatch, 4 samples (deg) | >= 55 |  | 89.0 to 92.1 |  |  |
-| servo phase margin (deg) | >= 55 | 67.2 | 60.4 | 84.0 | 60.4 |
+| harmonics at 10 nA, 100 kHz (%) | <= 1 | 0.24 | 0.22 | 0.27 | 0.53 |
+| Zt change, 10 nA against 1 nA at 100 kHz (%) | <= 1 | 0.15 | 0.13 | 0.20 | 0.20 |
+| harmonics under mismatch, 4 samples (%) | <= 1 |  | 0.25 to 0.37 |  |  |
+| Zt change under mismatch, 4 samples (%) | <= 1 |  | 0.02 to 0.18 |  |  |
+| CMFB phase margin under mismatch, 4 samples (deg) | >= 55 |  | 88.9 to 92.0 |  |  |
+| servo phase margin (deg) | >= 55 | 67.3 | 60.5 | 84.1 | 60.5 |
 | sinks' loop phase margin, output pair's schematic (deg) | >= 45 | 58.6 | 60.4 | 56.9 | 55.7 |
-| Zt after trim against the source current, 27 C (kOhm) | 291 to 309 | 299.5 | 296.7 | 300.0 | 296.7 and 301.2 |
-| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | 299.1 to 300.5 | 296.2 to 301.5 | 296.8 to 300.7 |  |
-| band flatness against the source current (dB) | <= 3 | 1.95 | 1.89 | 2.04 | 2.23 |
-| peaking against the source current (dB) | <= 1 | 0.85 | 0.78 | 0.93 | 0.96 |
+| Zt after trim against the source current, 27 C (kOhm) | 291 to 309 | 297.6 | 299.1 | 298.9 | 297.6 and 300.1 |
+| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | 297.5 to 300.4 | 298.8 to 299.5 | 298.6 to 299.5 |  |
+| band flatness against the source current (dB) | <= 3 | 1.95 | 1.89 | 2.04 | 2.24 |
+| peaking against the source current (dB) | <= 1 | 0.84 | 0.77 | 0.92 | 0.95 |
 | input noise at 10 MHz against the source current (pA/rtHz) | <= 1.5 | 0.75 | 0.68 | 0.83 | 0.85 |
-| model against transistors, |Zt| at 10 MHz (%; model) | <= 5 | 5.09 | 4.63 | 5.99 | 6.31 |
-| model against transistors, low corner (%; model) | <= 10 | 4.55 | 5.43 | 4.11 | 5.94 |
-| model against transistors, noise at 10 MHz (%; model) | <= 10 | 8.08 | 5.30 | 12.11 | 13.27 |
+| model against transistors, |Zt| at 10 MHz (%; model) | <= 5 | 5.23 | 4.40 | 6.11 | 7.02 |
+| model against transistors, low corner (%; model) | <= 10 | 4.37 | 5.28 | 3.91 | 5.73 |
+| model against transistors, noise at 10 MHz (%; model) | <= 10 | 7.79 | 5.00 | 11.82 | 12.98 |
 
 With IREF at 8 and 12 uA, at all nine corners (each row's worst over both ends):
 
 | row | limit | worst |
 |---|---|---|
-| peaking (dB) | <= 1 | 0.94 (ss_1v62_cold_plow iref=8u) |
+| peaking (dB) | <= 1 | 0.93 (ss_1v62_cold_plow iref=8u) |
 | band flatness (dB) | <= 3 | 1.42 (slow iref=12u) |
 | S's common mode against VCM (mV) | -15 to 15 | -2.9 (fast iref=8u) |
-| input noise at 10 MHz (pA/rtHz) | <= 1.5 | 0.74 (ss_1v62_hot iref=8u) |
+| input noise at 10 MHz (pA/rtHz) | <= 1.5 | 0.75 (ss_1v62_hot iref=8u) |
 | G's spare headroom (mV) | >= 150 | 232 (ss_1v62_cold_plow iref=12u) |
 | OTA gain (dB) | >= 60 | 62.8 (ff_1v62_hot_plow iref=8u) |
 | sinks' least output resistance (MOhm) | >= 32 | 43.1 (ss_1v62_hot iref=12u) |
-| harmonics at 10 nA, 100 kHz (%) | <= 1 | 0.65 (ss_1v62_cold_plow iref=12u) |
+| harmonics at 10 nA, 100 kHz (%) | <= 1 | 0.64 (ss_1v62_cold_plow iref=12u) |
 | Zt change, 10 nA against 1 nA (%) | <= 1 | 0.72 (ss_1v62_cold_plow iref=8u) |
-| CMFB phase margin (deg) | >= 55 | 87.3 (tt iref=12u) |
-| differential loop phase margin (deg) | >= 45 | 66.8 (slow iref=12u) |
+| CMFB phase margin (deg) | >= 55 | 87.2 (tt iref=12u) |
+| differential loop phase margin (deg) | >= 45 | 66.6 (slow iref=12u) |
 | servo phase margin (deg) | >= 55 | 57.9 (slow iref=12u) |
 | sinks' loop phase margin (deg) | >= 45 | 55.3 (ss_1v62_cold_plow iref=12u) |
 | least V_DS - V_DSAT of the bias-critical devices, IREF 8, 10 and 12 uA (mV) | >= 50 | 63.8 (sf_1v62_cold iref=8u) |
 
-
 Two rows are not met and stand in signoff/pending, so signoff/ctia.toml ends SIGNOFF OPEN: the model's
 |Zt| at 10 MHz and its noise at 10 MHz against the transistors (doc/failures.md, F31). Every row of
-the specification is met. Peaking is now 0.75 to 0.94 dB at every corner, against 0.14 to 0.21 dB
-with the pseudo-resistor on its schematic: the drawn stack's well junctions still cost most of the
-margin (doc/failures.md, F30).
+the specification that is built is met; the second gain range and the multi-channel column are not
+built yet and stand in signoff/pending. The whole macro's configuration, signoff/ctia_macro.toml, and
+each block's end SIGNOFF PASS in the same run. Peaking is 0.74 to 0.93 dB at every corner, against
+0.14 to 0.21 dB with the pseudo-resistor on its schematic: the drawn stack's well junctions still cost
+most of the margin (doc/failures.md, F30).
 
 ## Model
 
@@ -329,7 +347,9 @@ compares the model on three figures that no parameter is taken from: |Zt| at 10 
 and the input noise at 10 MHz (rows model_zt_10m, model_f_low and model_noise_10m).
 doc/datasheet.md lists the parameters, the departures from the paper and the Monte Carlo of the trim,
 which draws the trim array's branches and the current gain with the covariance of the mismatch
-samples.
+samples. The model bench's block decks carry the drawn routes' loads, read from the macro's flat
+extraction less the blocks' own (the route_*_ff figures it prints), where they carried the estimated
+wire loads before the macro was drawn.
 
 ## Commands
 
@@ -337,7 +357,8 @@ samples.
                     (doc/bench-times.md); exits 1 when a bench fails
     make test       what CI runs: pytest, the layouts, then signoff run on each configuration in
                     signoff/, then the pending list
-    make layout     every drawn block from its script into build/layout/ (Magic, needs PDK_ROOT)
+    make layout     every drawn block, then the whole macro and its LEF, from their scripts into
+                    build/layout/ (Magic, needs PDK_ROOT)
     make layout-png the layout pictures in doc/layout/, from the built GDS
     make netlists   write the generated netlists again
     make crossings  the benches at the crossings outside CI, into doc/crossings.md
@@ -349,17 +370,21 @@ samples.
 
 `signoff` is a tool this project needs (`signoff help`). Only a run whose last line reads SIGNOFF
 PASS is signed off. `make sim` builds the layouts first and exits 1 when a bench fails; on a fresh
-clone run it before `make test`. signoff/ctia.toml plants two circuit slips.
+clone run it before `make test`. signoff/ctia.toml plants two circuit slips, each drawn in the
+layout as well as written in the netlist, so that the two views still match and a row must catch it.
 tests/faults/bias_vpr_width.patch sizes and draws the VPR branch's output unit five times too wide, so
 the pseudo-resistors' bias is five times its current; `make layout` rebuilds the bias bank from the
 patched script, and pseudo_resistance catches it. It moves the model's figures too: on a patched copy the model bench at tt reads Rp 22.6 MOhm and a
 low corner of 93.5 kHz, against 131.4 MOhm and 15.0 kHz (`signoff sim signoff/ctia.toml model
 --corner tt`, all blocks extracted).
-tests/faults/ota_outputs_uncrossed.patch leaves the OTA's outputs uncrossed and is caught by
-g_headroom. signoff/ctia_cfb.toml plants a layout slip (tests/faults/cfb_extra_c2.patch, a fourth C2
-unit on side N) that its LVS catches. CI is `.ci/run`, which installs what it uses and calls `make test`.
+tests/faults/ota_outputs_uncrossed.patch leaves the OTA's outputs uncrossed, in ip/ctia.sp and in the
+top cell's G routes, and is caught by g_headroom. signoff/ctia_cfb.toml plants a layout slip
+(tests/faults/cfb_extra_c2.patch, a fourth C2 unit on side N) that its LVS catches, and
+signoff/ctia_macro.toml another (tests/faults/ctia_x_crossed.patch, the two X routes crossed over the
+OTA's tail) that the macro's LVS catches. CI is `.ci/run`, which installs what it uses and calls `make test`.
 
-Files: ip/ (one block a file), layout/ (one Magic script a drawn block, and png.py), benches/ (plain
+Files: ip/ (one block a file), layout/ (one Magic script a drawn block, ctia.tcl for the whole
+macro, and png.py), benches/ (plain
 ngspice decks), ctia/ (the trim procedure, its lock-in, the ngspice-backed tester, the model, its
 bench and the Monte Carlo of the trim), tests/ (pytest, test inputs in tests/cases/, the planted
 faults in tests/faults/), signoff/ (the sign-off configurations, the project's copy of the locked

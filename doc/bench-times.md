@@ -1,37 +1,40 @@
 # Bench times
 
-Wall time of each bench at the typical corner from `make sim` on a fresh clone of 0c3c07c
-(signoff sim, every block extracted) on 2026-12-24 on an 8-core build machine, one ngspice thread a
-run. A bench with rows at the ends of the reference current runs three times there (IREF 8, 10 and
-12 uA), side by side. A `.ci/run` of the same commit ran on the other cores at the same time, so
-these times overstate a quiet machine's, by up to about half. The whole `signoff run
-signoff/ctia.toml` of the same day, alone on the machine, took 821 s in its spec check and 56 s in its
-faults check (14 min 38 s in all); the eight drawn blocks' configurations took 470 s side by side on
-one core each. Two changes came after this run: the cm bench, 13.4 s for one run at tt during
-another CI run, and the large bench back at a 20 ns step, which took 72 s for one run at tt alone
-against 42 s at the 40 ns step timed here (doc/failures.md, F32).
+Wall time of each bench at the typical corner from `make sim` in the working tree of e7a3e53 (signoff
+sim, the whole macro and every block extracted from the layouts) on 2026-12-24, on an 8-core build
+machine with nothing else running, one ngspice thread a run. A bench with rows at the ends of the
+reference current runs three times there (IREF 8, 10 and 12 uA), side by side. The netlist column
+says what the bench simulates (README, "Layout"). `make sim` took 9 min 28 s in all.
 
-| bench | kind | runs at tt | seconds |
-|---|---|---|---|
-| func | deck | 3 | 55.8 |
-| ac | deck | 3 | 33.5 |
-| noise | deck | 3 | 27.6 |
-| power | deck | 1 | 36.3 |
-| startup | deck | 1 | 40.1 |
-| stab_dm | deck | 3 | 26.8 |
-| stab_cmfb | deck | 3 | 25.3 |
-| stab_servo | deck | 3 | 24.9 |
-| stab_sink | deck | 3 | 38.0 |
-| trim | command (ctia/tester.py) | 1 | 43.1 |
-| tempco | command (ctia/tester.py) | 1 | 87.4 |
-| model | command (ctia/model_bench.py) | 1 | 70.6 |
-| ota | deck | 3 | 10.8 |
-| pr | deck | 1 | 15.6 |
-| sink | deck | 3 | 13.1 |
-| trim_ron | deck | 1 | 3.2 |
-| large | deck | 3 | 61.4 |
-| sat | deck | 3 | 25.8 |
+| bench | kind | netlist | runs at tt | seconds |
+|---|---|---|---|---|
+| func | deck | macro | 3 | 30.7 |
+| ac | deck | macro | 3 | 24.4 |
+| noise | deck | macro | 3 | 19.2 |
+| power | deck | macro | 1 | 32.2 |
+| startup | deck | macro | 1 | 26.3 |
+| stab_dm | deck | blocks, routes lumped | 3 | 19.5 |
+| stab_cmfb | deck | blocks, routes lumped | 3 | 23.2 |
+| stab_servo | deck | blocks, routes lumped | 3 | 22.8 |
+| stab_sink | deck | blocks, output pair schematic | 3 | 38.1 |
+| trim | command (ctia/tester.py) | macro | 1 | 35.7 |
+| tempco | command (ctia/tester.py) | macro | 1 | 48.7 |
+| model | command (ctia/model_bench.py) | macro and blocks | 1 | 78.7 |
+| ota | deck | blocks | 3 | 8.6 |
+| pr | deck | blocks | 1 | 13.5 |
+| sink | deck | blocks | 3 | 8.8 |
+| trim_ron | deck | block | 1 | 2.6 |
+| large | deck | macro | 3 | 69.8 |
+| sat | deck | macro | 3 | 17.7 |
+| cm | deck | macro | 3 | 18.5 |
+| rej | deck | macro | 3 | 28.7 |
 
-`.ci/run` on a fresh clone of 4b069d9 with an empty HOME took 16 min 1 s on the same machine: the
-macro's spec check 875 s and faults check 67 s, with the eight drawn blocks' configurations running
-niced beside it (their spec checks 4 to 518 s, the servo's and the CMFB's mismatch runs the longest).
+`.ci/run` on a fresh clone of e7a3e53 with an empty HOME took 19 min 39 s: the macro's spec check
+1080 s and faults check 75 s, with the whole macro's configuration and the eight blocks' running
+niced beside it (their spec checks 5 to 627 s, the servo's and the CMFB's mismatch runs the longest;
+all of them had ended 11 min in). The spec check's runs took 8871 s in all, the large bench's 31 runs
+the most (1781 s). The same run of 363d76b, before the transient step of the tester and of the func
+bench went from 5 to 10 ns, took 21 min 47 s; at tt the 10 ns step moved the func bench's Zt by
+0.003 % (306.502 against 306.493 kOhm) and the tester's trimmed Zt by 0.003 % (299.21 against 299.22
+kOhm), and halved each transient's time. The large bench keeps its 20 ns step at 100 kHz
+(doc/failures.md, F32).

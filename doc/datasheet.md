@@ -16,8 +16,10 @@ flow.
 Features:
 - 300 kOhm +-3 % at 1 MHz after trim at 27 C, at every process and supply corner checked, against
   the pin current and against the sensor's source current
-- with the 27 C code, within 4.2 % of 300 kOhm from -20 to 85 C (trim_tempco, worst of nine corners)
-- flat within 1.4 dB from 100 kHz to 10 MHz, at most 0.94 dB of peaking
+- with the 27 C code, within 3.9 % of 300 kOhm from -20 to 85 C (trim_tempco, worst of nine corners)
+- flat within 1.4 dB from 100 kHz to 10 MHz, at most 0.93 dB of peaking
+- at least 59.5 dB of common-mode input rejection at 100 kHz (45 dB under mismatch) and 60 dB of
+  supply rejection at 1 MHz
 - 0.67 pA/rtHz input-referred at 10 MHz (tt), at most 0.74 over the corners
 - 0.47 mW at 1.8 V
 - 1.62 to 1.98 V, -20 to 85 C, 8 to 12 uA reference current at every corner
@@ -26,8 +28,9 @@ Features:
 - one drawn cell, 290 x 532 um (0.154 mm2), with its LEF abstract; every figure of the macro comes
   from its flat extraction, routes included
 
-The figures in this list come from `signoff run signoff/ctia.toml` on 2026-12-24, with all eight
-blocks extracted from their layouts, as in the table of electrical characteristics below.
+The figures in this list come from `signoff run signoff/ctia.toml` in `.ci/run` on a clone of
+e7a3e53 (2026-12-24), on the whole macro's extraction, as in the table of electrical characteristics
+below.
 
 ## Pins
 
@@ -151,49 +154,82 @@ cap low; ss at 1.62 V, 85 C; ff at 1.62 V, 85 C, res and cap low and high; sf at
 
 <!-- results: written by doc/plots.py (make datasheet); edit the script, not this table -->
 
-From signoff run signoff/ctia.toml on 2026-12-24. Extracted: the eight blocks from their layouts; the routes between blocks are
-estimated wire loads. Typ is the tt corner without mismatch at IREF 10 uA where the row runs
-there, else the tt values' mean.
+From signoff run signoff/ctia.toml in .ci/run on a clone of e7a3e53, 2026-12-24. The source column names the netlist that the row's bench simulated (README,
+Layout). Typ is the tt corner without mismatch at IREF 10 uA where the row runs there, else
+the tt values' mean.
 
 | parameter | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|
-| Zt at 1 MHz after trim, 27 C | 298.5 | 301.5 | 303.6 | kOhm | min 291, max 309 | extracted |
-| Zt after trim, mismatch (8 samples) | 297.9 | 301.5 | 303.3 | kOhm | min 291, max 309 | extracted |
-| the same against the sensor's source current | 296.7 | 299.5 | 301.2 | kOhm | min 291, max 309 | extracted |
-| the same, mismatch (8 samples) | 296.2 | 299.6 | 301.5 | kOhm | min 291, max 309 | extracted |
-| Zt at 1 MHz before trim, code 16 | 253.5 | 301.5 | 354.2 | kOhm | 244 to 360 | extracted |
-| Zt before trim, mismatch (8 samples) | 272.1 | 301.5 | 328.7 | kOhm | 244 to 360 | extracted |
-| flatness 100 kHz to 10 MHz, codes 0/16/31 | 0.9099 | 1.128 | 1.341 | dB | max 3 | extracted |
-| peaking, codes 0/16/31 | 0.7525 | 0.8258 | 0.9394 | dB | max 1 | extracted |
-| flatness against the source current | 1.682 | 1.949 | 2.23 | dB | max 3 | extracted |
-| peaking against the source current | 0.7738 | 0.846 | 0.9567 | dB | max 1 | extracted |
-| low corner, 85 C | 15.28 | - | 15.28 | kHz | max 30 | extracted |
-| input noise at 10 MHz | 0.6054 | 0.6666 | 0.7409 | pA/rtHz | max 1.5 | extracted |
-| the same against the source current | 0.6732 | 0.7456 | 0.8452 | pA/rtHz | max 1.5 | extracted |
-| power | 0.4653 | 0.4653 | 0.4653 | mW | max 1.0 | extracted |
-| CMFB phase margin | 88.58 | 88.58 | 93.69 | deg | min 55 | extracted |
-| signal loop phase margin | 67.05 | 69.88 | 72.73 | deg | min 45 | extracted |
-| servo phase margin | 60.42 | 67.19 | 84.41 | deg | min 55 | extracted |
-| sink loop phase margin | 55.75 | 58.59 | 61.12 | deg | min 45 | schematic |
-| start-up | 55.53 | 85.93 | 116.6 | us | max 200 | extracted |
-| S common mode against VCM, mismatch | -6.356 | -2.163 | 1.927 | mV | -15 to 15 | extracted |
-| G headroom at 1 MHz | 240.2 | 435.5 | 635.1 | mV | min 150 | extracted |
-| HD at 10 nA peak, 100 kHz | 0.01967 | 0.2415 | 0.5393 | % | max 1 | extracted |
-| compression at 10 nA peak | 0.018 | 0.1478 | 0.1934 | % | max 1 | extracted |
-| pseudo-resistor Rp | 121.7 | 131.6 | 154.6 | MOhm | 100 to 250 | extracted |
-| trim switch on-resistance | 365.2 | 418.8 | 533.2 | Ohm | max 677 | extracted |
-| OTA gain with its load | 63.45 | 66.34 | 67.2 | dB | min 60 | extracted |
-| the same at IREF 8 and 12 uA | 62.84 | 65.8 | 67.94 | dB | min 60 | extracted |
-| sinks' least output resistance over S's swing | 68.25 | 203.7 | 203.7 | MOhm | min 32 | extracted |
-| the same at IREF 8 and 12 uA | 43.09 | 182.8 | 301.2 | MOhm | min 32 | extracted |
-| least V_DS - V_DSAT, bias-critical devices, IREF 8 to 12 uA | 63.82 | 92.35 | 126.8 | mV | min 50 | extracted |
-| model against transistors, trimmed Zt | 0.5774 | 1.128 | 1.344 | % | max 2 | model against extracted |
-| model against transistors, |Zt| at 10 MHz | 3.924 | 5.092 | 6.307 | % | max 5 | model against extracted |
-| model against transistors, low corner | 4.114 | 4.547 | 5.94 | % | max 10 | model against extracted |
-| model against transistors, noise at 10 MHz | 5.299 | 8.082 | 13.27 | % | max 10 | model against extracted |
-| trimmed Zt over -20 to 85 C (stretch) | 2.507 | 3.555 | 4.224 | % | max 5 | extracted |
+| Zt at 1 MHz after trim, 27 C | 299.5 | 299.5 | 302.5 | kOhm | min 291, max 309 | extracted macro |
+| Zt after trim, mismatch (8 samples) | 299.4 | 300.4 | 302.4 | kOhm | min 291, max 309 | extracted macro |
+| the same against the sensor's source current | 297.6 | 297.6 | 300.1 | kOhm | min 291, max 309 | extracted macro |
+| the same, mismatch (8 samples) | 297.5 | 298.4 | 300.4 | kOhm | min 291, max 309 | extracted macro |
+| Zt at 1 MHz before trim, code 16 | 252.5 | 299.5 | 351 | kOhm | 244 to 360 | extracted macro |
+| Zt before trim, mismatch (8 samples) | 271.5 | 299.6 | 325.2 | kOhm | 244 to 360 | extracted macro |
+| flatness 100 kHz to 10 MHz, codes 0/16/31 | 0.9002 | 1.132 | 1.343 | dB | max 3 | extracted macro |
+| peaking, codes 0/16/31 | 0.7449 | 0.8173 | 0.9298 | dB | max 1 | extracted macro |
+| flatness against the source current | 1.683 | 1.951 | 2.236 | dB | max 3 | extracted macro |
+| peaking against the source current | 0.7663 | 0.8377 | 0.947 | dB | max 1 | extracted macro |
+| low corner, 85 C | 15.32 | - | 15.32 | kHz | max 30 | extracted macro |
+| input noise at 10 MHz | 0.6059 | 0.6682 | 0.7438 | pA/rtHz | max 1.5 | extracted macro |
+| the same against the source current | 0.6734 | 0.7472 | 0.8489 | pA/rtHz | max 1.5 | extracted macro |
+| power | 0.4653 | 0.4653 | 0.4653 | mW | max 1.0 | extracted macro |
+| CMFB phase margin | 88.47 | 88.47 | 93.55 | deg | min 55 | extracted blocks, routes lumped |
+| signal loop phase margin | 66.84 | 69.63 | 72.43 | deg | min 45 | extracted blocks, routes lumped |
+| servo phase margin | 60.46 | 67.26 | 84.56 | deg | min 55 | extracted blocks, routes lumped |
+| sink loop phase margin | 55.74 | 58.59 | 61.12 | deg | min 45 | output pair's schematic |
+| start-up | 55.34 | 85.81 | 116.5 | us | max 200 | extracted macro |
+| S common mode against VCM, mismatch | -7.897 | -2.019 | 1.446 | mV | -15 to 15 | extracted macro |
+| G headroom at 1 MHz | 240.3 | 435.6 | 635.1 | mV | min 150 | extracted macro |
+| HD at 10 nA peak, 100 kHz | 0.02695 | 0.2397 | 0.5323 | % | max 1 | extracted macro |
+| compression at 10 nA peak | 0.02569 | 0.15 | 0.1953 | % | max 1 | extracted macro |
+| pseudo-resistor Rp | 121.7 | 131.6 | 154.6 | MOhm | 100 to 250 | extracted block |
+| trim switch on-resistance | 365 | 418.8 | 533.2 | Ohm | max 677 | extracted block |
+| OTA gain with its load | 63.45 | 66.34 | 67.2 | dB | min 60 | extracted block |
+| the same at IREF 8 and 12 uA | 62.84 | 65.8 | 67.94 | dB | min 60 | extracted block |
+| sinks' least output resistance over S's swing | 68.25 | 203.7 | 203.7 | MOhm | min 32 | extracted block |
+| the same at IREF 8 and 12 uA | 43.09 | 182.8 | 301.2 | MOhm | min 32 | extracted block |
+| least V_DS - V_DSAT, bias-critical devices, IREF 8 to 12 uA | 63.82 | 92.35 | 126.9 | mV | min 50 | extracted macro |
+| model against transistors, trimmed Zt | 0.4218 | 1.215 | 1.44 | % | max 2 | model against extracted macro |
+| model against transistors, |Zt| at 10 MHz | 4.05 | 5.228 | 7.016 | % | max 5 | model against extracted macro |
+| model against transistors, low corner | 3.915 | 4.374 | 5.733 | % | max 10 | model against extracted macro |
+| model against transistors, noise at 10 MHz | 5.001 | 7.785 | 12.98 | % | max 10 | model against extracted macro |
+| trimmed Zt over -20 to 85 C (stretch) | 2.882 | 2.882 | 3.833 | % | max 5 | extracted macro |
+| common-mode input rejection, 100 kHz | 59.7 | 59.87 | 60.29 | dB | min 50 | extracted macro |
+| the same, mismatch (8 samples) | 45.12 | 49.89 | 58.79 | dB | min 40 | extracted macro |
+| supply rejection, 10 mV on VDD at 1 MHz | 63.36 | 83.8 | 83.8 | dB | min 50 | extracted macro |
 
 <!-- end of results -->
+
+### What moved when the routes were drawn
+
+Before the macro was drawn, its rows simulated the eight blocks' extractions joined by estimated wire
+loads (10 fF at X, 15 fF at G, S and each output): `signoff run signoff/ctia.toml` in `.ci/run` on a
+clone of 9078b7d. The table above comes from the drawn macro's flat extraction, in the same way on a
+clone of e7a3e53, with R0 moved from 13.55 to 13.2 kOhm, because the drawn routes load S with 49 and
+55 fF and raised the untrimmed Zt by about 1.7 % (doc/failures.md, F36). Rows of a block alone did
+not move. The rows that moved by more than a hundredth of their own spread (min, typ, max):
+
+| parameter | estimated routes | drawn routes | unit |
+|---|---|---|---|
+| Zt at 1 MHz before trim, code 16 | 253.5, 301.5, 354.2 | 252.5, 299.5, 351.0 | kOhm |
+| Zt before trim, mismatch | 272.1 to 328.7 | 271.5 to 325.2 | kOhm |
+| Zt at 1 MHz after trim, 27 C | 298.5, 301.5, 303.6 | 299.5, 299.5, 302.5 | kOhm |
+| the same against the source current | 296.7, 299.5, 301.2 | 297.6, 297.6, 300.1 | kOhm |
+| trimmed Zt over -20 to 85 C | 2.51, 3.56, 4.22 | 2.88, 2.88, 3.83 | % |
+| peaking | 0.75, 0.83, 0.94 | 0.74, 0.82, 0.93 | dB |
+| input noise at 10 MHz | 0.605, 0.667, 0.741 | 0.606, 0.668, 0.744 | pA/rtHz |
+| start-up under mismatch | 139.4 to 171.6 | 124.3 to 148.1 | us |
+| S common mode against VCM, mismatch | -6.4 to 1.9 | -7.9 to 1.4 | mV |
+| HD at 10 nA, mismatch | 0.23 to 0.59 | 0.25 to 0.37 | % |
+| compression at 10 nA, mismatch | 0.05 to 0.62 | 0.02 to 0.18 | % |
+| signal loop phase margin | 67.1, 69.9, 72.7 | 66.8, 69.6, 72.4 | deg |
+| model against transistors, trimmed Zt | 0.58, 1.13, 1.34 | 0.42, 1.22, 1.44 | % |
+| model against transistors, |Zt| at 10 MHz | 3.92, 5.09, 6.31 | 4.05, 5.23, 7.02 | % |
+
+The common-mode and supply rejection rows are new with the drawn macro; the estimated routes were
+alike on both sides, so the schematic could not have shown what the layout's differences between the
+sides cost.
 
 ## Model
 
@@ -226,60 +262,60 @@ From signoff sim signoff/ctia.toml model at tt, slow, fast (make model-records),
 | quantity | tt | slow | fast | unit |
 |---|---|---|---|---|
 | OTA gain A_0 with its load | 66.3 | 67.2 | 64.7 | dB |
-| OTA bandwidth omega_0/2 pi | 74 | 68 | 91 | kHz |
-| C_in at X (OTA, plates, wiring) | 410 | 427 | 398 | fF |
+| OTA bandwidth omega_0/2 pi | 75 | 68 | 92 | kHz |
+| C_in at X (OTA, plates, wiring) | 415 | 431 | 403 | fF |
 | C_1, MIM units | 1600 | 1851 | 1376 | fF |
-| C_S, S's admittance less M1's coupling into its drain | 109 | 115 | 103 | fF |
+| C_S, S's admittance less M1's coupling into its drain | 143 | 149 | 137 | fF |
 | C_2 | 81.0 | 94.2 | 69.2 | fF |
 | g_m1 | 656 | 714 | 583 | uS |
-| g_ds1 | 7.33 | 8.01 | 6.63 | uS |
+| g_ds1 | 7.31 | 7.98 | 6.61 | uS |
 | sink's output resistance R_bias | 387 | 375 | 351 | MOhm |
 | pseudo-resistor R_p | 131 | 122 | 144 | MOhm |
-| R_d at code 16 | 13.550 | 14.866 | 12.125 | kOhm |
-| C_out at code 16, with the 200 fF load | 412 | 430 | 395 | fF |
-| current gain G_0, eq. (7) | 22.02 | 21.81 | 22.26 |  |
-| pole pair omega_p2/2 pi, eq. (5) | 37.0 | 37.3 | 36.0 | MHz |
-| damping m, eq. (6) | 0.724 | 0.667 | 0.777 |  |
-| bandwidth, eq. (12) | 28.5 | 24.9 | 32.5 | MHz |
+| R_d at code 16 | 13.200 | 14.482 | 11.811 | kOhm |
+| C_out at code 16, with the 200 fF load | 431 | 449 | 415 | fF |
+| current gain G_0, eq. (7) | 22.43 | 22.17 | 22.75 |  |
+| pole pair omega_p2/2 pi, eq. (5) | 36.6 | 37.0 | 35.6 | MHz |
+| damping m, eq. (6) | 0.719 | 0.663 | 0.770 |  |
+| bandwidth, eq. (12) | 28.0 | 24.5 | 32.5 | MHz |
 | low corner 1/(2 pi R_p C_2) | 15.0 | 13.9 | 16.0 | kHz |
-| Zt at 1 MHz, code 16 | 298.1 | 323.9 | 269.7 | kOhm |
-| code the tester chose | 16 | 9 | 24 |  |
-| model Zt at that code | 298.09 | 297.88 | 299.49 | kOhm |
-| tester's Zt at that code, transistors | 301.49 | 300.46 | 302.85 | kOhm |
-| model against transistors (row model_agreement) | 1.13 | 0.86 | 1.11 | % |
-| the same on |Zt| at 10 MHz (row model_zt_10m) | 5.09 | 4.63 | 5.99 | % |
-| the same on the low corner (row model_f_low) | 4.55 | 5.43 | 4.11 | % |
-| the same on the noise at 10 MHz (row model_noise_10m) | 8.08 | 5.30 | 12.11 | % |
-| input noise at 10 MHz | 0.721 | 0.662 | 0.793 | pA/rtHz |
+| Zt at 1 MHz, code 16 | 295.9 | 320.7 | 268.5 | kOhm |
+| code the tester chose | 16 | 10 | 24 |  |
+| model Zt at that code | 295.89 | 298.30 | 298.14 | kOhm |
+| tester's Zt at that code, transistors | 299.53 | 301.12 | 301.81 | kOhm |
+| model against transistors (row model_agreement) | 1.22 | 0.94 | 1.21 | % |
+| the same on |Zt| at 10 MHz (row model_zt_10m) | 5.23 | 4.40 | 6.11 | % |
+| the same on the low corner (row model_f_low) | 4.37 | 5.28 | 3.91 | % |
+| the same on the noise at 10 MHz (row model_noise_10m) | 7.79 | 5.00 | 11.82 | % |
+| input noise at 10 MHz | 0.720 | 0.661 | 0.793 | pA/rtHz |
 | OTA differential input noise at 10 MHz | 10.15 | 8.92 | 11.66 | nV/rtHz |
 | sinks' differential noise at 10 MHz | 7.46 | 7.11 | 7.73 | pA/rtHz |
 
 | Monte Carlo, 1000 dies | tt | slow | fast |
 |---|---|---|---|
-| mean before trim (kOhm) | 298.09 | 323.88 | 269.66 |
+| mean before trim (kOhm) | 295.91 | 320.75 | 268.45 |
 | sd before trim (%) | 0.19 | 0.19 | 0.19 |
-| least after trim (kOhm) | 298.82 | 298.82 | 298.97 |
-| greatest after trim (kOhm) | 302.54 | 302.20 | 302.94 |
-| sd after trim (%) | 0.31 | 0.23 | 0.41 |
+| least after trim (kOhm) | 298.78 | 298.77 | 298.97 |
+| greatest after trim (kOhm) | 302.58 | 302.25 | 302.94 |
+| sd after trim (%) | 0.29 | 0.36 | 0.30 |
 | share within 300 kOhm +-3 % | 100.0 % | 100.0 % | 100.0 % |
-| least after trim, source-referred (kOhm) | 297.47 | 297.80 | 297.07 |
-| greatest after trim, source-referred (kOhm) | 301.17 | 301.17 | 301.01 |
+| least after trim, source-referred (kOhm) | 297.43 | 297.75 | 297.08 |
+| greatest after trim, source-referred (kOhm) | 301.21 | 301.22 | 301.03 |
 | share within 300 kOhm +-3 %, source-referred | 100.0 % | 100.0 % | 100.0 % |
 | rejected by the tester | 0 | 0 | 0 |
 
 | spread drawn (relative sd) | tt | slow | fast |
 |---|---|---|---|
-| trim array base branch, 8 model-bench samples | 0.226 % | 0.227 % | 0.226 % |
-| trim array bit 4 branch, 8 model-bench samples | 0.219 % | 0.220 % | 0.215 % |
-| trim array bit 3 branch, 8 model-bench samples | 0.170 % | 0.172 % | 0.162 % |
-| trim array bit 2 branch, 8 model-bench samples | 0.056 % | 0.057 % | 0.059 % |
-| trim array bit 1 branch, 8 model-bench samples | 0.098 % | 0.096 % | 0.163 % |
-| trim array bit 0 branch, 8 model-bench samples | 0.076 % | 0.077 % | 0.170 % |
-| current gain, 8 model-bench samples | 0.193 % | 0.180 % | 0.199 % |
-| untrimmed Zt from the branches and the gain | 0.101 % | 0.100 % | 0.104 % |
-| untrimmed Zt, function_mismatch's 8 samples | 0.190 % | 0.190 % | 0.193 % |
-| rest drawn beside them | 0.161 % | 0.162 % | 0.163 % |
-| correlation of the base branch with the current gain | +0.84 | +0.85 | +0.83 |
+| trim array base branch, 8 model-bench samples | 0.117 % | 0.117 % | 0.114 % |
+| trim array bit 4 branch, 8 model-bench samples | 0.174 % | 0.173 % | 0.179 % |
+| trim array bit 3 branch, 8 model-bench samples | 0.166 % | 0.166 % | 0.179 % |
+| trim array bit 2 branch, 8 model-bench samples | 0.118 % | 0.118 % | 0.147 % |
+| trim array bit 1 branch, 8 model-bench samples | 0.081 % | 0.082 % | 0.101 % |
+| trim array bit 0 branch, 8 model-bench samples | 0.133 % | 0.132 % | 0.212 % |
+| current gain, 8 model-bench samples | 0.159 % | 0.144 % | 0.163 % |
+| untrimmed Zt from the branches and the gain | 0.189 % | 0.188 % | 0.190 % |
+| untrimmed Zt, function_mismatch's 8 samples | 0.103 % | 0.109 % | 0.094 % |
+| rest drawn beside them | 0.000 % | 0.000 % | 0.000 % |
+| correlation of the base branch with the current gain | -0.01 | -0.15 | +0.02 |
 
 <!-- end of model -->
 
