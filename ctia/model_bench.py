@@ -60,7 +60,7 @@ def read_top(path=TOP):
 
 
 def read_subckts(netlist):
-    """Each subcircuit of the netlist: its ports and the total capacitance on each of its nets."""
+    """Each subcircuit of the netlist: its ports and its capacitors as (net, net, value)."""
     cells, name = {}, None
     with open(netlist) as f:
         for line in f:
@@ -69,15 +69,16 @@ def read_subckts(netlist):
                 continue
             if words[0].lower() == ".subckt":
                 name = words[1]
-                cells[name] = ([w.upper() for w in words[2:]], {})
+                cells[name] = ([w.upper() for w in words[2:]], [])
             elif words[0].lower() == ".ends":
                 name = None
             elif name and words[0][0] in "Cc" and len(words) >= 4:
-                value = spice_number(words[3])
-                for net in (words[1].upper(), words[2].upper()):
-                    caps = cells[name][1]
-                    caps[net] = caps.get(net, 0.0) + value
+                cells[name][1].append((words[1].upper(), words[2].upper(), spice_number(words[3])))
     return cells
+
+
+def net_capacitance(caps, net):
+    return sum(value for a, b, value in caps if net in (a, b))
 
 
 def route_loads(netlist, instances):
@@ -95,10 +96,10 @@ def route_loads(netlist, instances):
         ports, caps = cells[cell]
         for port, net in zip(ports, nets):
             if net in blocks:
-                blocks[net] += caps.get(port, 0.0)
+                blocks[net] += net_capacitance(caps, port)
     loads = []
     for net in ROUTED_NETS:
-        route = cells["ctia"][1].get(net, 0.0) - blocks[net]
+        route = net_capacitance(cells["ctia"][1], net) - blocks[net]
         if route < 0:
             raise BenchError(f"route load of {net} came out negative: {route * 1e15:.2f} fF")
         loads.append((f"CW{net}", net, "VSS", route))
@@ -115,20 +116,8 @@ def wire_load(loads, net):
 
 def coupling(netlist, cell, a, b):
     """Sum of the capacitors between ports a and b inside cell in the netlist that signoff supplies."""
-    total, inside = 0.0, False
-    with open(netlist) as f:
-        for line in f:
-            words = line.split()
-            if not words:
-                continue
-            if words[0].lower() == ".subckt":
-                inside = words[1] == cell
-            elif words[0].lower() == ".ends":
-                inside = False
-            elif inside and words[0][0] in "Cc" and len(words) >= 4:
-                if {words[1].upper(), words[2].upper()} == {a, b}:
-                    total += spice_number(words[3])
-    return total
+    caps = read_subckts(netlist).get(cell, ([], []))[1]
+    return sum(value for x, y, value in caps if {x, y} == {a, b})
 
 
 # NGSPICE
@@ -173,10 +162,7 @@ def head(env):
 
 
 def macro_head(env):
-    """The macro as the netlist gives it: extracted, or else built from ip/ctia.sp."""
-    if "ctia" in read_subckts(env.netlist):
-        return head(env)
-    return head(env) + f".include {env.top}\n"
+    return head(env) + tester.macro_include(env.netlist) + "\n"
 
 
 SUPPLY = """Vdd VDD 0 {vdd}
@@ -433,9 +419,6 @@ class Env:
             self.corner = os.environ.get("SIGNOFF_CORNER", "")
         except KeyError as exc:
             raise BenchError(f"{exc.args[0]} is not set: run this through signoff") from None
-        self.top = os.path.abspath(TOP)
-        if not os.path.exists(self.top):
-            raise BenchError(f"{self.top} not found: run from the project's root")
 
 
 def characterise(env):

@@ -65,9 +65,10 @@ First plan
      - met, thin
    * - DR7. The gain centre ignored the capacitance at S and the loop loss.
      - serious
-     - R0 centred on the simulated untrimmed Zt, now 13.55 kOhm with the drawn blocks extracted
-       (F3, F16, F21); the prediction is clamped to 0..31 and judged by its measurement.
-     - function_typical 298.3 kOhm; function_corners 249.4 to 352.3 kOhm (250.4 to 351.8 extracted);
+     - R0 centred on the simulated untrimmed Zt, now 13.2 kOhm on the whole macro extracted
+       (F3, F16, F21, F36); the prediction is clamped to 0..31 and judged by its measurement.
+     - function_typical 298.3 kOhm; function_corners 249.4 to 352.3 kOhm (250.4 to 351.8 with the
+       blocks extracted; 252.5 to 351.0 on the drawn macro, ``.ci/run`` of e7a3e53);
        pytest
        ``test_prediction_beyond_31_is_clamped_and_judged_by_measurement``.
      - met

@@ -1,5 +1,3 @@
-* algid-ctia: the eight blocks joined. The routes between them are drawn in layout/ctia.tcl, and every
-* bench of the whole macro simulates that layout's flat extraction.
 .subckt ctia VDD VSS INP INN OUTP OUTN VCM IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 * The OTA's output that falls when X_p rises is its OUTN, so the outputs cross over to G_p and G_n.
 XOTA VDD VSS INP INN GN GP CMC VBP VBPC VBNC VBN ctia_ota

@@ -56,6 +56,14 @@ proc stack {x y lo hi} {
     }
 }
 
+# A supply tap: a stack from the block's metal up to metal5 at (x, y), and a metal5 strap from the
+# trunk at xt.
+proc tap {xt x y lo} {
+    stack $x $y $lo 5
+    stack $xt $y 4 5
+    wire m5 $xt $y $x $y 2.0
+}
+
 proc pin {name layer x0 y0 x1 y1 class use} {
     rect $layer $x0 $y0 $x1 $y1
     box [um $x0] [um $y0] [um $x1] [um $y1]
@@ -351,24 +359,16 @@ foreach x {6.5 283.5} { stack $x 526.0 4 5 }
 # VSS taps: pseudo-resistor, array, bank, OTA, output pair, servo, trim array (from the left trunk);
 # CMFB (from the right)
 foreach {x y lo} {60.02 13.16 1  96.0 60.0 3  29.98 152.5 1  158.95 250.78 1  161.54 349.95 1  145.02 372.25 1  84.91 470.0 1} {
-    stack $x $y $lo 5
-    stack 2.5 $y 4 5
-    wire m5 2.5 $y $x $y 2.0
+    tap 2.5 $x $y $lo
 }
 wire m5 161.54 349.95 174.0 349.95 2.0
 wire m3 99.45 60.0 96.0 60.0
-stack 230.0 235.94 1 5
-stack 287.5 235.94 4 5
-wire m5 287.5 235.94 230.0 235.94 2.0
+tap 287.5 230.0 235.94 1
 # VDD taps: bank (from the left trunk); pseudo-resistor, OTA, output pair, servo, trim array, CMFB
 # (from the right)
-stack 15.99 202.53 1 5
-stack 6.5 202.53 4 5
-wire m5 6.5 202.53 15.99 202.53 2.0
-foreach {x y lo} {230.02 25.9 1  156.52 207.02 1  150.0 294.5 2  172.6 406.2 1 204.95 470.0 2  226.3 283.05 1} {
-    stack $x $y $lo 5
-    stack 283.5 $y 4 5
-    wire m5 283.5 $y $x $y 2.0
+tap 6.5 15.99 202.53 1
+foreach {x y lo} {230.02 25.9 1  156.52 207.02 1  150.0 294.5 2  172.6 406.2 1  204.95 470.0 2  226.3 283.05 1} {
+    tap 283.5 $x $y $lo
 }
 
 # PINS, in the subcircuit's order: on metal at the edge of the 290 x 532 um outline; VDD and VSS are
