@@ -1,7 +1,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := func ac noise power startup stab_dm stab_cmfb stab_servo stab_sink trim tempco model ota pr sink trim_ron large sat cm rej
+BENCHES := func ac noise power startup stab_dm stab_cmfb stab_servo stab_sink trim tempco model ota pr sink trim_ron large sat cm rej rchange
 
 .PHONY: sim test pytest layout layout-png signoff pending netlists crossings model-records monte-carlo datasheet
 
@@ -54,6 +54,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "layout: no $@"; exit 1; }
 
 build/layout/ctia_trim.gds: ip/ctia_trim.sp
+build/layout/ctia_rcomp.gds: ip/ctia_rcomp.sp
 build/layout/ctia.gds: $(BLOCK_GDS)
 
 # outside CI: the layout pictures for the datasheet, from the built GDS

@@ -5,11 +5,15 @@ algid-ctia ac: |Zt(f)| at trim codes 0, 16 and 31; band flatness, peaking, f_low
 * f_low_khz:   the highest of the three codes' low -3 dB corners (the frequency below 1 MHz where
 *              |Zt| is 3 dB under its 1 MHz value).
 * delta_mv:    DC offset of S's common mode from VCM, (v(SP) + v(SN))/2 - v(VCM).
+* The codes are set by altering the pins' sources, not by alterparam and reset, so that each .ac's
+* operating point starts from the last one: the macro's first operating point takes about 9 s.
 * band_dev_src_db and peak_src_db: the same two referred to the sensors' source current, whose
 *              differential AC value is 1 A, so that the share lost into the sensors' own 0.5 pF counts.
 .include ip/ctia.sp
 .param b4=0 b3=0 b2=0 b1=0 b0=0
+.csparam vsup={vdd}
 .param iref=10u
+.param range=0
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
 Rref vdd iref 10meg
@@ -34,19 +38,15 @@ Rsn sn vcm 10meg
 Vmn sn inn 0
 Cop outp 0 200f
 Con outn 0 200f
-XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
+Vrange trange 0 {range*vdd}
+Rrange trange range 1k
+XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 range ctia
 .control
 set num_threads=1
 op
 let delta_mv = ((v(xdut.sp) + v(xdut.sn))/2 - v(vcm))*1000
 echo "delta_mv = $&delta_mv"
 * CODE 0
-alterparam b4=0
-alterparam b3=0
-alterparam b2=0
-alterparam b1=0
-alterparam b0=0
-reset
 ac dec 40 1e3 1e8
 let zdb = db((v(outp) - v(outn))/(i(vmp) - i(vmn)))
 meas ac zmid find zdb at=1e6
@@ -80,12 +80,7 @@ echo "zt_src_1m_kohm_code0 = $&zsk"
 echo "band_dev_src_db_code0 = $&devs"
 echo "peak_src_db_code0 = $&pks"
 * CODE 16
-alterparam b4=1
-alterparam b3=0
-alterparam b2=0
-alterparam b1=0
-alterparam b0=0
-reset
+alter vb4 dc = $&vsup
 ac dec 40 1e3 1e8
 let zdb = db((v(outp) - v(outn))/(i(vmp) - i(vmn)))
 meas ac zmid find zdb at=1e6
@@ -119,12 +114,10 @@ echo "zt_src_1m_kohm_code16 = $&zsk"
 echo "band_dev_src_db_code16 = $&devs"
 echo "peak_src_db_code16 = $&pks"
 * CODE 31
-alterparam b4=1
-alterparam b3=1
-alterparam b2=1
-alterparam b1=1
-alterparam b0=1
-reset
+alter vb3 dc = $&vsup
+alter vb2 dc = $&vsup
+alter vb1 dc = $&vsup
+alter vb0 dc = $&vsup
 ac dec 40 1e3 1e8
 let zdb = db((v(outp) - v(outn))/(i(vmp) - i(vmn)))
 meas ac zmid find zdb at=1e6

@@ -2,6 +2,7 @@ algid-ctia cm: S's common mode against VCM at DC, the whole macro with the senso
 *   delta_mv  (v(SP) + v(SN))/2 - v(VCM), the DC voltage across the pseudo-resistors
 .include ip/ctia.sp
 .param iref=10u
+.param range=0
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
 Rref vdd iref 10meg
@@ -18,7 +19,9 @@ Csn inn 0 0.5p
 Rsn inn vcm 10meg
 Cop outp 0 200f
 Con outn 0 200f
-XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
+Vrange trange 0 {range*vdd}
+Rrange trange range 1k
+XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 range ctia
 .control
 set num_threads=1
 op

@@ -1,11 +1,12 @@
 algid-ctia func: Zt at 1 MHz from a transient of the whole macro, sensor model, mid code
-* i_d = 10 nA peak at 1 MHz, ramped in over 3 us; Zt = |v_od| / |i_d| by lock-in over the last 10
+* i_d = 10 nA peak at 1 MHz, ramped in over 3 us; Zt = |v_od| / |i_d| by lock-in over the last 5
 * cycles (the record after 5 us, linearised to a uniform grid). Also prints G's spare headroom and the
 * DC level of S.
 .include ip/ctia.sp
 .param iamp=10n ftest=1e6 tramp=3u
 .csparam vsup={vdd}
 .param iref=10u
+.param range=0
 Vdd vdd 0 {vdd}
 * bench reference: 10 uA into IREF from a current source with 10 MOhm across it
 Iref vdd iref {iref}
@@ -29,11 +30,13 @@ Vmn sn inn 0
 * outputs: 200 fF each
 Cop outp 0 200f
 Con outn 0 200f
-XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
+Vrange trange 0 {range*vdd}
+Rrange trange range 1k
+XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 range ctia
 .save v(outp) v(outn) i(vmp) i(vmn) v(vcm) v(xdut.gp) v(xdut.gn) v(xdut.sp) v(xdut.sn)
 .control
 set num_threads=1
-tran 10n 15u 5u 10n
+tran 10n 10u 5u 10n
 linearize v(outp) v(outn) i(vmp) i(vmn) v(xdut.gp) v(xdut.gn) v(xdut.sp) v(xdut.sn) v(vcm)
 let w = 2*3.141592653589793*1e6
 let vod = v(outp) - v(outn)

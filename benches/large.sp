@@ -1,15 +1,19 @@
-algid-ctia large: the largest input, i_d = 10 nA peak at 100 kHz, against 1 nA (linearity at S)
-* S swings i/(2 pi f C2), about 106 mV a side here (125 mV with cap low); the sink must keep its
-* output resistance and the pseudo-resistor its linearity over that swing. Two transients of the whole macro, mid code, the tone ramped in over 2 cycles; lock-in over
-* cycles 5 to 8 (plots: tran1 and tran3 are the transients, tran2 and tran4 their uniform copies). Prints:
-*   compress_pct  |Zt(10 nA)/Zt(1 nA) - 1| x 100, the fundamental
-*   hd_pct        sqrt(H2^2 + H3^2)/H1 x 100 of v_od at 10 nA
-*   s_min_mv      lowest voltage at S (either side) at 10 nA
-*   hd2_sp_pct    second harmonic of S_p against its fundamental at 10 nA; it cancels in v_od, so no
+algid-ctia large: the largest input at 100 kHz, i_d = ifull peak, against the small-signal Zt (linearity at S)
+* The full scale is 10 nA at RANGE = 0 and 30 nA at RANGE = 1 (rows set ifull and range together). S
+* swings i/(2 pi f C2), about 106 mV a side in either range (125 mV with cap low); the sink must keep
+* its output resistance and the pseudo-resistor its linearity over that swing. A transient of the
+* whole macro, mid code, the tone ramped in over 2 cycles; lock-in over cycles 5 to 8 (tran1, and tran2
+* its uniform copy); then an .ac at 100 kHz, whose Zt is the zero-amplitude reference. At a 20 ns step
+* the transient's own error at 100 kHz is about 1e-5. Prints:
+*   compress_pct  |Zt(ifull)/Zt(small signal) - 1| x 100, the fundamental
+*   hd_pct        sqrt(H2^2 + H3^2)/H1 x 100 of v_od at ifull
+*   s_min_mv      lowest voltage at S (either side) at ifull
+*   hd2_sp_pct    second harmonic of S_p against its fundamental at ifull; it cancels in v_od, so no
 *                 row holds it
 .include ip/ctia.sp
-.param iamp=10n ftest=100e3 tramp=20u
+.param ifull=10n ftest=100e3 tramp=20u
 .param iref=10u
+.param range=0
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
 Rref vdd iref 10meg
@@ -19,22 +23,26 @@ Rb3 0 trim3 1k
 Rb2 0 trim2 1k
 Rb1 0 trim1 1k
 Rb0 0 trim0 1k
-Bsp 0 sp i = {iamp/2} * min(time/tramp, 1) * sin(2*3.141592653589793*ftest*time)
+Bsp 0 sp i = {ifull/2} * min(time/tramp, 1) * sin(2*3.141592653589793*ftest*time)
 Csp sp 0 0.5p
 Rsp sp vcm 10meg
 Vmp sp inp 0
-Bsn 0 sn i = {-iamp/2} * min(time/tramp, 1) * sin(2*3.141592653589793*ftest*time)
+Iacp 0 sp dc 0 ac 0.5
+Bsn 0 sn i = {-ifull/2} * min(time/tramp, 1) * sin(2*3.141592653589793*ftest*time)
 Csn sn 0 0.5p
 Rsn sn vcm 10meg
 Vmn sn inn 0
+Iacn 0 sn dc 0 ac 0.5 180
 Cop outp 0 200f
 Con outn 0 200f
-XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
+Vrange trange 0 {range*vdd}
+Rrange trange range 1k
+XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 range ctia
 .save v(outp) v(outn) i(vmp) i(vmn) v(xdut.sp) v(xdut.sn)
 .control
 set num_threads=1
 let w = 2*3.141592653589793*100e3
-* 10 NA
+* FULL SCALE
 tran 20n 80u 40u 20n
 let smin = vecmin(v(xdut.sp))
 if vecmin(v(xdut.sn)) < smin
@@ -53,14 +61,9 @@ let h2 = mag(mean(vod*cos(2*w*time)) - j(mean(vod*sin(2*w*time))))
 let h3 = mag(mean(vod*cos(3*w*time)) - j(mean(vod*sin(3*w*time))))
 let hd_pct = sqrt(h2*h2 + h3*h3)/h1*100
 let s_min_mv = tran1.smin*1000
-* 1 NA
-alterparam iamp=1n
-reset
-tran 20n 80u 40u 20n
-linearize v(outp) v(outn) i(vmp) i(vmn)
-let vod1 = v(outp) - v(outn)
-let idd1 = i(vmp) - i(vmn)
-let z1 = mag((2*mean(vod1*cos(w*time)) - j(2*mean(vod1*sin(w*time))))/(2*mean(idd1*cos(w*time)) - j(2*mean(idd1*sin(w*time)))))
+* SMALL SIGNAL
+ac lin 1 100e3 100e3
+let z1 = mag((v(outp) - v(outn))/(i(vmp) - i(vmn)))
 let zlarge = tran2.z10
 let compress_pct = abs(zlarge/z1 - 1)*100
 let z100k_kohm = zlarge/1e3

@@ -6,6 +6,7 @@ algid-ctia noise: input-referred differential current noise at 10 MHz, mid code
 *              by the share that flows into the sensors' own 0.5 pF
 .include ip/ctia.sp
 .param iref=10u
+.param range=0
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
 Rref vdd iref 10meg
@@ -25,7 +26,9 @@ Rsn sn vcm 10meg
 Vmn sn inn 0
 Cop outp 0 200f
 Con outn 0 200f
-XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
+Vrange trange 0 {range*vdd}
+Rrange trange range 1k
+XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 range ctia
 .control
 set num_threads=1
 ac lin 3 9.9e6 10.1e6

@@ -1,6 +1,7 @@
 algid-ctia power: VDD x (I(VDD) + IREF) from a settled transient, mid code, no signal
 .include ip/ctia.sp
 .param iref=10u
+.param range=0
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
 Rref vdd iref 10meg
@@ -16,7 +17,9 @@ Csn inn 0 0.5p
 Rsn inn vcm 10meg
 Cop outp 0 200f
 Con outn 0 200f
-XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
+Vrange trange 0 {range*vdd}
+Rrange trange range 1k
+XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 range ctia
 .save i(vdd) v(vdd)
 .control
 set num_threads=1

@@ -6,6 +6,7 @@ algid-ctia rej: rejection of a common-mode input current and of supply ripple, w
 * The sensor model a side as in every bench: the source, 0.5 pF to VSS, 10 MOhm to VCM.
 .include ip/ctia.sp
 .param iref=10u
+.param range=0
 Vdd vdd 0 dc {vdd} ac 0
 Iref vdd iref {iref}
 Rref vdd iref 10meg
@@ -29,7 +30,9 @@ Rsn sn vcm 10meg
 Vmn sn inn 0
 Cop outp 0 200f
 Con outn 0 200f
-XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
+Vrange trange 0 {range*vdd}
+Rrange trange range 1k
+XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 range ctia
 .control
 set num_threads=1
 * Zt at 100 kHz from a 1 A differential source current

@@ -6,6 +6,7 @@ algid-ctia stab_cmfb: phase margin of the common-mode feedback loop, broken at C
 *   run 2, current:  T_i = -i_DL / (1 + i_DL)    (i_DL: current from the CMFB side to the OTA side)
 *   T = (T_v T_i - 1) / (T_v + T_i + 2);  pm_deg = 180 - |phase of T| at |T| = 1.
 .param iref=10u
+.param range=0
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
 Rref vdd iref 10meg
@@ -26,19 +27,24 @@ XCMFB vdd 0 gp gn vref cmcd vbn1 vbpc ctia_cmfb
 XSERVO vdd 0 sp sn vcm vref vbp ctia_cmservo
 XOUT vdd 0 gp gn sp sn outp outn vbn1 vbn1c vbp ctia_outpair
 XTRIM vdd 0 outp outn trim4 trim3 trim2 trim1 trim0 ctia_trim
-XCFB 0 inp inn sp sn ctia_cfb
+Vrange trange 0 {range*vdd}
+Rrange trange range 1k
+XCFB vdd 0 inp inn sp sn range ctia_cfb
+XQP vdd 0 gp range ctia_rcomp
+XQN vdd 0 gn range ctia_rcomp
+XQR vdd 0 vref range ctia_rcomp
 XPR vdd 0 inp inn sp sn vpr ctia_pseudores
 XBIAS vdd 0 iref vcm vbp vbpc vbn vbnc vbn1 vbn1c vpr ctia_bias
 * the drawn routes' loads, lumped: each net's capacitance in the macro's flat extraction less what its
 * blocks' ports carry in their own (layout/ctia.tcl, tt; the model bench's route_*_ff figures)
 CWXP inp 0 15.1f
 CWXN inn 0 15.1f
-CWGP gp 0 8.8f
-CWGN gn 0 11.7f
-CWSP sp 0 49.0f
-CWSN sn 0 54.7f
-CWOP outp 0 32.0f
-CWON outn 0 32.4f
+CWGP gp 0 21.6f
+CWGN gn 0 19.4f
+CWSP sp 0 49.4f
+CWSN sn 0 55.4f
+CWOP outp 0 32.3f
+CWON outn 0 32.6f
 * PROBE
 * v(CMC) - v(CMCD) = source; current injected into the OTA side
 VPC cmc cmcd dc 0 ac 1

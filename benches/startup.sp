@@ -3,6 +3,7 @@ algid-ctia startup: supply and IREF ramp from zero, mid code; time until every o
 * VDD ramps from 0 to {vdd} in 2 us and the 10 uA reference (10 MOhm across it) ramps with it.
 .include ip/ctia.sp
 .param iref=10u
+.param range=0
 Vdd vdd 0 pwl(0 0 2u {vdd})
 Iref vdd iref pwl(0 0 2u {iref})
 Rref vdd iref 10meg
@@ -17,7 +18,9 @@ Csn inn 0 0.5p
 Rsn inn vcm 10meg
 Cop outp 0 200f
 Con outn 0 200f
-XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
+Vrange trange 0 {range*vdd}
+Rrange trange range 1k
+XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 range ctia
 .save v(outp) v(outn) v(inp) v(inn) v(vcm) v(xdut.vref) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbn)
 + v(xdut.vbnc) v(xdut.vbn1) v(xdut.vbn1c) v(xdut.vpr) v(xdut.gp) v(xdut.gn) v(xdut.sp) v(xdut.sn)
 + v(xdut.cmc)

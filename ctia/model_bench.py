@@ -53,7 +53,7 @@ def read_top(path=TOP):
                 instances[words[0].upper()] = line.strip()
             elif inside and words[0][0] in "CcRrLl":
                 raise BenchError(f"{path}: an element that is no block in the macro: {line.strip()}")
-    for name in ("XOTA", "XCMFB", "XSERVO", "XOUT", "XTRIM", "XCFB", "XPR", "XBIAS"):
+    for name in ("XOTA", "XCMFB", "XSERVO", "XOUT", "XTRIM", "XCFB", "XPR", "XBIAS", "XQP", "XQN", "XQR"):
         if name not in instances:
             raise BenchError(f"{path}: no instance {name}")
     return instances
@@ -172,6 +172,10 @@ Rref VDD IREF 10meg
 """
 
 
+def range_pin(gain_range):
+    return f"Vrange TRANGE 0 {{{gain_range}*vdd}}\nRrange TRANGE RANGE 1k\n"
+
+
 def trim_pins(code):
     b = tester.bits(code)
     lines = [f".param b4={b[0]} b3={b[1]} b2={b[2]} b1={b[3]} b0={b[4]}"]
@@ -189,11 +193,11 @@ OP_NETS = {"inp": "inp", "inn": "inn", "gp": "xdut.gp", "gn": "xdut.gn", "sp": "
 
 def operating_point(env):
     deck = (f"algid-ctia model: operating point of the macro\n{macro_head(env)}"
-            + SUPPLY + trim_pins(trim.CODE_NOMINAL)
+            + SUPPLY + range_pin(0) + trim_pins(trim.CODE_NOMINAL)
             + f"Csp INP 0 {tester.C_SENSOR:g}\nRsp INP XCM {tester.R_SENSOR:g}\n"
             + f"Csn INN 0 {tester.C_SENSOR:g}\nRsn INN XCM {tester.R_SENSOR:g}\n"
             + f"Cop OUTP 0 {C_LOAD:g}\nCon OUTN 0 {C_LOAD:g}\n"
-            + "XDUT VDD VSS INP INN OUTP OUTN XCM IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ctia\n"
+            + "XDUT VDD VSS INP INN OUTP OUTN XCM IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE ctia\n"
             + ".control\nset num_threads=1\nop\n"
             + "".join(f"let {n} = v({net})\necho \"{n} = $&{n}\"\n" for n, net in OP_NETS.items())
             + ".endc\n.end\n")
@@ -206,10 +210,10 @@ def operating_point(env):
 # bench loop (1 GOhm, 1 F) moves the inputs' DC so that the OTA's offset does not rail it; the AC
 # input is differential, 1 V.
 
-def ota_block(env, instances, loads, op):
-    blocks = "\n".join(instances[n] for n in ("XOTA", "XCMFB", "XSERVO", "XOUT", "XBIAS"))
+def ota_block(env, instances, loads, op, gain_range):
+    blocks = "\n".join(instances[n] for n in ("XOTA", "XCMFB", "XSERVO", "XOUT", "XBIAS", "XQP", "XQN", "XQR"))
     deck = (f"algid-ctia model: OTA gain, bandwidth, input capacitance and noise with its load\n"
-            + head(env) + SUPPLY + blocks + "\n"
+            + head(env) + SUPPLY + range_pin(gain_range) + blocks + "\n"
             + "\n".join(load_lines(loads, {"GP", "GN", "SP", "SN"})) + "\n"
             + f"VDP OUTP 0 {op['outp']:.6f}\nVDN OUTN 0 {op['outn']:.6f}\n"
             + "Edif VO 0 GN GP 1\nRlp VO LP 1e9\nClp LP 0 1\n"
@@ -229,8 +233,9 @@ def ota_block(env, instances, loads, op):
             + "setplot previous\nlet vn_out = onoise_spectrum[1]\n"
             + "echo \"vn_out = $&vn_out\"\n"
             + ".endc\n.end\n")
-    values = run_deck(env.workdir, "ota", deck)
-    a0_db, f3, cin, ad_noise, vn_out = need(values, "ota", "a0_db", "f3_hz", "cin_f", "ad_noise",
+    name = f"ota_range{gain_range}"
+    values = run_deck(env.workdir, name, deck)
+    a0_db, f3, cin, ad_noise, vn_out = need(values, name, "a0_db", "f3_hz", "cin_f", "ad_noise",
                                             "vn_out")
     return {"A_0": 10 ** (a0_db / 20), "omega_0": 2 * math.pi * f3, "C_in_ota": cin,
             "v_nd": vn_out / 10 ** (ad_noise / 20)}
@@ -253,7 +258,7 @@ S_RUNS = {"s": ("gp", "gn", "sp", "sn", "dp", "dn", "spm", "snm"), "g": ("gp", "
           "d": ("dp", "dn"), "x": ("xp", "xn"), "gs": ("gp", "gn", "sp", "sn")}
 
 
-def s_block(env, instances, loads, op):
+def s_block(env, instances, loads, op, gain_range):
     blocks = "\n".join(instances[n] for n in ("XOUT", "XCFB", "XPR", "XSERVO", "XBIAS"))
     held = [("gp", "GP", op["gp"], 0), ("gn", "GN", op["gn"], 180), ("sp", "SP", op["sp"], 0),
             ("sn", "SN", op["sn"], 180), ("dp", "OUTP", op["outp"], 0),
@@ -278,15 +283,17 @@ def s_block(env, instances, loads, op):
                     "setplot previous", f"let in_{probe} = onoise_spectrum[1]",
                     f"echo \"in_{probe} = $&in_{probe}\""]
     deck = ("algid-ctia model: the S node, M1 and C_2 with every block that touches them\n"
-            + head(env) + SUPPLY + blocks + "\nXCFBM VSS XPM XNM SPM SNM ctia_cfb\n"
+            + head(env) + SUPPLY + range_pin(gain_range) + blocks
+            + "\nXCFBM VDD VSS XPM XNM SPM SNM RANGE ctia_cfb\n"
             + "\n".join(load_lines(loads, {"INP", "INN", "SP", "SN", "OUTP", "OUTN"})) + "\n"
             + f"VREFH VREF 0 {op['vref']:.6f}\n" + sources
             + "Hsp hsp 0 Vsp 1\nHsn hsn 0 Vsn 1\nHdp hdp 0 Vdp 1\nHdn hdn 0 Vdn 1\n"
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    v = run_deck(env.workdir, "snode", deck)
+    deck_name = f"snode_range{gain_range}"
+    v = run_deck(env.workdir, deck_name, deck)
 
     def get(name):
-        return need(v, "snode", name)[0]
+        return need(v, deck_name, name)[0]
 
     C_2 = -get("s_xp_im_mid")
     C_2m = -get("s_xpm_im_mid")
@@ -307,7 +314,7 @@ def s_block(env, instances, loads, op):
     }
     for name in ("C_2", "C_1", "C_S_node", "R_p", "g_sink", "g_m1", "C_gd", "g_ds1", "C_in_x"):
         if not result[name] > 0:
-            raise BenchError(f"snode: {name} = {result[name]:g}, not positive (a sign or wiring slip)")
+            raise BenchError(f"{deck_name}: {name} = {result[name]:g}, not positive (a sign or wiring slip)")
     return result
 
 
@@ -321,7 +328,7 @@ def s_block(env, instances, loads, op):
 def follower_block(env, instances, loads, op):
     blocks = "\n".join(instances[n] for n in ("XOUT", "XCFB", "XPR", "XSERVO", "XBIAS"))
     deck = ("algid-ctia model: M1 as a follower, S free, the drain held\n"
-            + head(env) + SUPPLY + blocks + "\n"
+            + head(env) + SUPPLY + range_pin(0) + blocks + "\n"
             + "\n".join(load_lines(loads, {"INP", "INN", "SP", "SN", "OUTP", "OUTN"})) + "\n"
             + f"VREFH VREF 0 {op['vref']:.6f}\n"
             + f"Vgp GP 0 dc {op['gp']:.6f} ac 0.5\nVgn GN 0 dc {op['gn']:.6f} ac 0.5 180\n"
@@ -368,12 +375,12 @@ def trim_block(env, instances, loads, op):
 def macro_block(env, code):
     nominal = "".join(f"alterparam b{k}={b}\n" for k, b in zip((4, 3, 2, 1, 0), tester.bits(trim.CODE_NOMINAL)))
     deck = (f"algid-ctia model: the macro's Zt and noise on transistors\n{macro_head(env)}"
-            + SUPPLY + trim_pins(code)
+            + SUPPLY + range_pin(0) + trim_pins(code)
             + "Isp 0 SP dc 0 ac 0.5\nIsn 0 SN dc 0 ac 0.5 180\n"
             + f"Csp SP 0 {tester.C_SENSOR:g}\nRsp SP XCM {tester.R_SENSOR:g}\nVmp SP INP 0\n"
             + f"Csn SN 0 {tester.C_SENSOR:g}\nRsn SN XCM {tester.R_SENSOR:g}\nVmn SN INN 0\n"
             + f"Cop OUTP 0 {C_LOAD:g}\nCon OUTN 0 {C_LOAD:g}\n"
-            + "XDUT VDD VSS INP INN OUTP OUTN XCM IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ctia\n"
+            + "XDUT VDD VSS INP INN OUTP OUTN XCM IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE ctia\n"
             + ".control\nset num_threads=1\n"
             + "ac dec 40 1e3 1e8\n"
             + "let zdb = db((v(outp) - v(outn))/(i(vmp) - i(vmn)))\n"
@@ -427,8 +434,8 @@ def characterise(env):
     for _, net, _, value in loads:
         print(f"route_{net.lower()}_ff = {value * 1e15:.4f}")
     op = operating_point(env)
-    ota = ota_block(env, instances, loads, op)
-    s = s_block(env, instances, loads, op)
+    ota = ota_block(env, instances, loads, op, 0)
+    s = s_block(env, instances, loads, op, 0)
     c_drain = follower_block(env, instances, loads, op)
     R_d, C_t = trim_block(env, instances, loads, op)
     g_port = instances["XOTA"].split()[5].upper()     # the OTA port that XOTA wires to GP
@@ -452,7 +459,14 @@ def characterise(env):
     noise = model.NoiseSources(v_nd=ota["v_nd"], i_sink=math.sqrt(i_sink2),
                                T=env.temp + model.CELSIUS, C_sensor=tester.C_SENSOR,
                                R_sensor=tester.R_SENSOR)
-    return params, R_d, [c + C_out_fixed for c in C_t], noise
+
+    # RANGE = 1: the array's and the OTA's load change; M1, the sink and R_d do not
+    ota1 = ota_block(env, instances, loads, op, 1)
+    s1 = s_block(env, instances, loads, op, 1)
+    params_r1 = model.HalfCircuit.from_record({
+        **record_of(params), "A_0": ota1["A_0"], "omega_0": ota1["omega_0"],
+        "C_in": ota1["C_in_ota"] + s1["C_in_x"], "C_1": s1["C_1"], "C_2": s1["C_2"], "R_p": s1["R_p"]})
+    return params, params_r1, R_d, [c + C_out_fixed for c in C_t], noise
 
 
 def at_code(params, R_d, C_out, code):
@@ -463,8 +477,10 @@ def record_of(dataclass_value):
     return {k: v for k, v in vars(dataclass_value).items()}
 
 
-def report(env, params, R_d, C_out, noise, result, macro):
+def report(env, params, params_r1, R_d, C_out, noise, result, macro):
     p = at_code(params, R_d, C_out, result.code)
+    p1 = at_code(params_r1, R_d, C_out, result.code)
+    zt_r1_model = abs(model.Z_t(F_BAND, p1))
     zt_model = abs(model.Z_t(F_BAND, p))
     err_pct = 100.0 * abs(zt_model / result.zt_ohm - 1.0)
     zt10_model = abs(model.Z_t(F_NOISE, p))
@@ -491,15 +507,22 @@ def report(env, params, R_d, C_out, noise, result, macro):
         "f_low_err_pct": 100.0 * abs(f_low_model / macro["f_low"] - 1.0),
         "in_tran_pa": macro["in16"] * 1e12,
         "noise_err_pct": 100.0 * abs(in16_model / macro["in16"] - 1.0),
+        "c2_r1_ff": params_r1.C_2 * 1e15, "c1_r1_ff": params_r1.C_1 * 1e15,
+        "cin_r1_ff": params_r1.C_in * 1e15, "f0_r1_khz": params_r1.omega_0 / 2e3 / math.pi,
+        "m_damping_r1": model.m(p1), "in_model_r1_pa": model.input_noise(F_NOISE, params_r1, noise) * 1e12,
+        "zt_r1_tran_kohm": result.zt_range1_ohm / 1e3, "zt_r1_model_kohm": zt_r1_model / 1e3,
+        "err_r1_pct": 100.0 * abs(zt_r1_model / result.zt_range1_ohm - 1.0),
     }
     for name, value in lines.items():
         print(f"{name} = {value:.4f}")
     record = {"written_by": "ctia/model_bench.py", "corner": env.corner, "vdd": env.vdd,
-              "temp": env.temp, "params": record_of(params), "R_d": R_d, "C_out": C_out,
+              "temp": env.temp, "params": record_of(params), "params_r1": record_of(params_r1),
+              "R_d": R_d, "C_out": C_out,
               "noise": record_of(noise),
               "trim": {"code": result.code, "zt_pre_ohm": result.zt_pre_ohm,
-                       "zt_ohm": result.zt_ohm},
+                       "zt_ohm": result.zt_ohm, "zt_range1_ohm": result.zt_range1_ohm},
               "zt_model_ohm": zt_model, "err_pct": err_pct,
+              "zt_r1_model_ohm": zt_r1_model, "err_r1_pct": lines["err_r1_pct"],
               "unfitted": {k: lines[k] for k in ("zt10_err_pct", "f_low_err_pct", "noise_err_pct")}}
     with open(os.path.join(env.workdir, "model_record.json"), "w") as f:
         json.dump(record, f, indent=1)
@@ -508,14 +531,14 @@ def report(env, params, R_d, C_out, noise, result, macro):
 def main():
     try:
         env = Env()
-        params, R_d, C_out, noise = characterise(env)
+        params, params_r1, R_d, C_out, noise = characterise(env)
         session = tester.signoff_tester()
         try:
             result = tester.run_trim(session)
         finally:
             session.close()
         macro = macro_block(env, result.code)
-        report(env, params, R_d, C_out, noise, result, macro)
+        report(env, params, params_r1, R_d, C_out, noise, result, macro)
     except (BenchError, model.ModelError, tester.TesterError, lockin.LockinError, trim.PartFailed,
             OSError, ValueError) as exc:
         print(f"model: {exc}", file=sys.stderr)

@@ -30,15 +30,16 @@ def read_record(path):
         with open(path) as f:
             record = json.load(f)
         params = model.HalfCircuit.from_record(record["params"])
+        params_r1 = model.HalfCircuit.from_record(record["params_r1"])
         R_d, C_out = record["R_d"], record["C_out"]
         corner = record["corner"]
     except (OSError, json.JSONDecodeError, KeyError, TypeError) as exc:
         raise RecordError(f"{path}: {exc}") from None
     if len(R_d) != 32 or len(C_out) != 32:
         raise RecordError(f"{path}: R_d and C_out need 32 codes")
-    return {"corner": corner, "params": params, "R_d": [float(r) for r in R_d],
+    return {"corner": corner, "params": params, "params_r1": params_r1, "R_d": [float(r) for r in R_d],
             "C_out": [float(c) for c in C_out], "trim": record.get("trim", {}),
-            "err_pct": record.get("err_pct")}
+            "err_pct": record.get("err_pct"), "err_r1_pct": record.get("err_r1_pct")}
 
 
 def collect(folder):
@@ -74,10 +75,11 @@ def read_values(path, row):
     return by_corner
 
 
-def at_code(record, code, R_scale=1.0, k_scale=1.0, R_d=None):
+def at_code(record, code, R_scale=1.0, k_scale=1.0, R_d=None, gain_range=0):
     """The half circuit at a trim code, R_d (or a die's own R_d curve) and the current gain
-    (C_1 + C_S + C_2)/C_2 scaled."""
-    p = record["params"]
+    (C_1 + C_S + C_2)/C_2 scaled. At RANGE = 1 a die's current gain is scaled alike, which
+    overstates its spread there: nine C_2 units match better than three."""
+    p = record["params_r1"] if gain_range else record["params"]
     C_12 = (p.C_1 + p.C_S + p.C_2) * k_scale - p.C_2
     values = dict(vars(p))
     curve = record["R_d"] if R_d is None else R_d
@@ -86,8 +88,8 @@ def at_code(record, code, R_scale=1.0, k_scale=1.0, R_d=None):
     return model.HalfCircuit(**values)
 
 
-def zt(record, code, R_scale=1.0, k_scale=1.0, R_d=None, with_sensor=False):
-    p = at_code(record, code, R_scale, k_scale, R_d)
+def zt(record, code, R_scale=1.0, k_scale=1.0, R_d=None, with_sensor=False, gain_range=0):
+    p = at_code(record, code, R_scale, k_scale, R_d, gain_range)
     if with_sensor:
         p = sensor_attached(p)
     return abs(model.Z_t(F_TEST, p))
@@ -186,13 +188,14 @@ class ModelInstrument:
     def __init__(self, record, R_d, k_scale, rest):
         self.record, self.R_d, self.k_scale, self.rest = record, R_d, k_scale, rest
 
-    def measure(self, code, seq):
-        p = at_code(self.record, code, 1.0, self.k_scale, self.R_d)
+    def measure(self, code, seq, gain_range=0):
+        p = at_code(self.record, code, 1.0, self.k_scale, self.R_d, gain_range)
         value = abs(model.Z_t(F_TEST, p)) * self.rest
         return trim.Reading(seq=seq, code=code, zt_ohm=value,
                             integration_s=trim.MIN_PRODUCTION_INTEGRATION_S, noiseless=True,
                             zin_ohm=input_impedance(p),
-                            zt_source_ohm=abs(model.Z_t(F_TEST, sensor_attached(p))) * self.rest)
+                            zt_source_ohm=abs(model.Z_t(F_TEST, sensor_attached(p))) * self.rest,
+                            gain_range=gain_range)
 
 
 def population(record, sigma, dies=DIES, seed=SEED):
@@ -201,18 +204,23 @@ def population(record, sigma, dies=DIES, seed=SEED):
     draws = rng.multivariate_normal(np.zeros(len(cov)), cov, size=dies, method="eigh")
     rest = rng.standard_normal(dies)
     before, after, after_src, codes, rejected = [], [], [], [], 0
+    before_r1, after_r1 = [], []
     for d, z_rest in zip(draws, rest):
         die = ModelInstrument(record, die_curve(record, d[:BRANCHES]), 1 + d[BRANCHES],
                               1 + sigma["sigma_rest"] * z_rest)
         result = trim.trim(die)
         before.append(result.zt_pre_ohm)
+        before_r1.append(die.measure(trim.CODE_NOMINAL, 0, gain_range=1).zt_ohm)
         if result.passed:
             after.append(result.zt_ohm)
-            after_src.append([r for r in result.readings if r.code == result.code][-1].zt_source_ohm)
+            after_r1.append(result.zt_range1_ohm)
+            after_src.append([r for r in result.readings if r.code == result.code and r.gain_range == 0][-1].zt_source_ohm)
             codes.append(result.code)
         else:
             rejected += 1
     before, after, after_src = np.array(before), np.array(after), np.array(after_src)
+    before_r1, after_r1 = np.array(before_r1), np.array(after_r1)
+    target_r1 = trim.ZT_RANGE1_OHM
     target = trim.ZT_TARGET_OHM
     if len(after) == 0:
         raise RecordError(f"every one of {dies} dies was rejected by the trim")
@@ -229,9 +237,18 @@ def population(record, sigma, dies=DIES, seed=SEED):
         "after_src_min_kohm": float(after_src.min() / 1e3),
         "after_src_max_kohm": float(after_src.max() / 1e3),
         "after_src_within": float(np.sum(abs(after_src / target - 1) <= WITHIN) / dies),
+        "r1_before_mean_kohm": float(before_r1.mean() / 1e3),
+        "r1_before_sd_pct": float(100 * before_r1.std() / before_r1.mean()),
+        "r1_before_min_kohm": float(before_r1.min() / 1e3), "r1_before_max_kohm": float(before_r1.max() / 1e3),
+        "r1_after_mean_kohm": float(after_r1.mean() / 1e3),
+        "r1_after_sd_pct": float(100 * after_r1.std() / after_r1.mean()),
+        "r1_after_min_kohm": float(after_r1.min() / 1e3), "r1_after_max_kohm": float(after_r1.max() / 1e3),
+        "r1_after_within": float(np.sum(abs(after_r1 / target_r1 - 1) <= WITHIN) / dies),
         "codes": sorted(set(codes)),
         "before_kohm": [round(x / 1e3, 3) for x in before],
         "after_kohm": [round(x / 1e3, 3) for x in after],
+        "r1_before_kohm": [round(x / 1e3, 3) for x in before_r1],
+        "r1_after_kohm": [round(x / 1e3, 3) for x in after_r1],
     }
 
 
@@ -242,6 +259,7 @@ def curves(record):
     out = {"f_hz": [float(x) for x in f]}
     for code in (0, 16, 31):
         out[f"zt_code{code}_kohm"] = [float(x) for x in abs(model.Z_t(f, at_code(record, code))) / 1e3]
+    out["zt_r1_code16_kohm"] = [float(x) for x in abs(model.Z_t(f, at_code(record, 16, gain_range=1))) / 1e3]
     out["trim_law_kohm"] = [zt(record, code) / 1e3 for code in range(32)]
     return out
 
@@ -261,6 +279,7 @@ def noise_curve(path):
 def model_figures(record, path):
     """The nominal record's parameters and the model's main figures, for the datasheet."""
     p = record["params"]
+    p1 = record["params_r1"]
     with open(path) as f:
         raw = json.load(f)
     n = model.NoiseSources(**raw["noise"])
@@ -279,6 +298,11 @@ def model_figures(record, path):
         **raw["unfitted"],
         "in_10m_pa": model.input_noise(10e6, p, n) * 1e12,
         "v_nd_nv": n.v_nd * 1e9, "i_sink_pa": n.i_sink * 1e12,
+        "C_2_r1_ff": p1.C_2 * 1e15, "f_0_r1_khz": p1.omega_0 / 2e3 / math.pi,
+        "m_r1": model.m(at_code(record, code, gain_range=1)),
+        "zt_r1_model_kohm": zt(record, code, gain_range=1) / 1e3,
+        "zt_r1_tran_kohm": record["trim"]["zt_range1_ohm"] / 1e3, "err_r1_pct": record["err_r1_pct"],
+        "in_10m_r1_pa": model.input_noise(10e6, p1, n) * 1e12,
     }
 
 
@@ -318,7 +342,8 @@ def main(argv):
               f"after {p['after_min_kohm']:.1f} to {p['after_max_kohm']:.1f} kOhm "
               f"sd {p['after_sd_pct']:.2f} %, within 3 %: {100 * p['after_within']:.1f} %, "
               f"source-referred {p['after_src_min_kohm']:.1f} to {p['after_src_max_kohm']:.1f} kOhm, "
-              f"rejected {p['rejected']}")
+              f"rejected {p['rejected']}; RANGE = 1 before sd {p['r1_before_sd_pct']:.2f} %, after "
+              f"{p['r1_after_min_kohm']:.1f} to {p['r1_after_max_kohm']:.1f} kOhm")
     return 0
 
 

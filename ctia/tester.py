@@ -13,19 +13,19 @@ F_TEST = trim.F_TEST_HZ  # Hz, mid-band
 I_TEST = 10e-9          # A, peak of i_d: the largest input at which S stays in its linear range
 T_RAMP = 3e-6           # s, the tone's ramp-in
 T_SETTLE = 2e-6         # s, after the ramp
-CYCLES = 10             # lock-in cycles
+CYCLES = 5              # lock-in cycles; noiseless, so 5 read as 10 do
 T_STEP_MAX = 10e-9      # s, 100 points a cycle; 5 ns reads Zt within 0.003 % of this
 PHASE_LIMIT_DEG = 60.0  # Zt is real and positive at 1 MHz; a phase beyond this is a slip or a sign
 HANG_GUARD_S = 1800     # a stuck ngspice is killed; the run's own limit is ngspice's step count
 C_SENSOR = trim.SENSOR_C_F   # F, the sensor model a side, and its leak to VCM
 R_SENSOR = trim.SENSOR_R_OHM  # Ohm
-COLUMNS = 18                 # wrdata: time and value of each of the nine vectors below
+COLUMNS = 20                 # wrdata: time and value of each of the ten vectors below
 
 DECK = """* algid-ctia tester deck: whole macro, sensor model, 1 MHz test tone (written by ctia/tester.py)
 .include {header}
 .include {netlist}
 {top}
-.param b4={b4} b3={b3} b2={b2} b1={b1} b0={b0}
+.param b4={b4} b3={b3} b2={b2} b1={b1} b0={b0} rng=0
 .param iamp={iamp} ftest={ftest} tramp={tramp}
 Vdd vdd 0 {{vdd}}
 * bench reference: 10 uA into IREF from a current source with 10 MOhm across it
@@ -42,6 +42,9 @@ Vb1 tb1 0 {{b1*vdd}}
 Rb1 tb1 trim1 1k
 Vb0 tb0 0 {{b0*vdd}}
 Rb0 tb0 trim0 1k
+* RANGE likewise
+Vrange trange 0 {{rng*vdd}}
+Rrange trange range 1k
 * sensor model a side: +-i_d/2, 0.5 pF to VSS, 10 MOhm to VCM; ammeters on the source and into the pin
 Bsp 0 bp i = {{iamp/2}} * min(time/tramp, 1) * sin(2*3.141592653589793*ftest*time)
 Vsrcp bp sp 0
@@ -56,9 +59,9 @@ Vmn sn inn 0
 * outputs: 200 fF each
 Cop outp 0 200f
 Con outn 0 200f
-XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 ctia
+XDUT vdd 0 inp inn outp outn vcm iref trim4 trim3 trim2 trim1 trim0 range ctia
 .save v(outp) v(outn) i(vmp) i(vmn) v(inp) v(inn) i(vsrcp) i(vsrcn) v(trim4) v(trim3) v(trim2) v(trim1)
-+ v(trim0)
++ v(trim0) v(range)
 .end
 """
 
@@ -140,23 +143,31 @@ class NgspiceTester:
                                 b4=b[0], b3=b[1], b2=b[2], b1=b[3], b0=b[4]))
         self.session = Session(deck, workdir)
         self.temp = None
+        self.built_temp = None
 
     def set_temp(self, temp):
         self.temp = temp
 
-    def measure(self, code, seq):
+    def measure(self, code, seq, gain_range=0):
         record = os.path.join(self.workdir, f"record_{seq:03d}.txt")
         if os.path.exists(record):
             os.remove(record)
         b = bits(code)
         t_stop = T_RAMP + T_SETTLE + CYCLES / F_TEST
-        # alterparam takes one parameter a command
-        cmds = [f"alterparam b{k}={v}" for k, v in zip((4, 3, 2, 1, 0), b)] + ["reset"]
-        if self.temp is not None:
-            cmds.append(f"option temp={self.temp}")
+        # alterparam takes one parameter a command. The pins' sources are altered in place and the
+        # circuit rebuilt only for a new temperature, because each transient's operating point then
+        # starts from the last solution: the macro's first one takes about 9 s.
+        cmds = [f"alterparam b{k}={v}" for k, v in zip((4, 3, 2, 1, 0), b)]
+        cmds += [f"alterparam rng={gain_range}"]
+        if self.temp != self.built_temp:
+            cmds += ["reset", f"option temp={self.temp}"]
+            self.built_temp = self.temp
+        else:
+            cmds += [f"alter vb{k} dc={v * self.vdd:g}" for k, v in zip((4, 3, 2, 1, 0), b)]
+            cmds += [f"alter vrange dc={gain_range * self.vdd:g}"]
         cmds += [f"tran {T_STEP_MAX:g} {t_stop:g} 0 {T_STEP_MAX:g}",
                  f"wrdata {os.path.basename(record)} v(outp)-v(outn) i(vmp)-i(vmn) v(inp)-v(inn) "
-                 "i(vsrcp)-i(vsrcn) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)"]
+                 "i(vsrcp)-i(vsrcn) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(range)"]
         self.session.command(cmds, f"seq{seq}")
         if not os.path.exists(record):
             raise TesterError(f"record {record} was not written")
@@ -172,10 +183,12 @@ class NgspiceTester:
         # here, and gives the source-referred figure that the procedure itself never uses.
         zin = lockin.ratio(t, v_x, i_pin, F_TEST, CYCLES)
         z_src = lockin.ratio(t, vod, i_src, F_TEST, CYCLES)
-        pins = data[-1, 9::2]
+        pins = data[-1, 9:19:2]
         echo = int("".join("1" if v > self.vdd / 2 else "0" for v in pins), 2)
+        range_echo = 1 if data[-1, 19] > self.vdd / 2 else 0
         return trim.Reading(seq=seq, code=echo, zt_ohm=abs(z), integration_s=CYCLES / F_TEST,
-                            noiseless=True, zin_ohm=complex(zin), zt_source_ohm=abs(z_src))
+                            noiseless=True, zin_ohm=complex(zin), zt_source_ohm=abs(z_src),
+                            gain_range=range_echo)
 
     def close(self):
         self.session.close()
@@ -209,12 +222,14 @@ def run_trim(tester):
         print(f"zt_pre_kohm = {result.zt_pre_ohm / 1e3:.3f}")
     if not result.passed:
         raise trim.PartFailed(f"part rejected: {result.reason}")
-    final = [r for r in result.readings if r.code == result.code][-1]
+    final = [r for r in result.readings if r.code == result.code and r.gain_range == 0][-1]
     print(f"code = {result.code}")
     print(f"loss_pct = {100 * (1 - result.loss):.3f}")
     print(f"zt_kohm = {result.zt_ohm / 1e3:.3f}")
     if final.zt_source_ohm is not None:
         print(f"zt_src_kohm = {final.zt_source_ohm / 1e3:.3f}")
+    print(f"zt_r1_kohm = {result.zt_range1_ohm / 1e3:.3f}")
+    print(f"range_ratio = {result.zt_ohm / result.zt_range1_ohm:.4f}")
     return result
 
 

@@ -3,12 +3,13 @@ import math
 from dataclasses import dataclass, field
 
 ZT_TARGET_OHM = 300e3
+ZT_RANGE1_OHM = 100e3         # RANGE = 1 with the code trimmed at RANGE = 0, read once and not trimmed
 CODE_NOMINAL = 16
 CODE_MIN, CODE_MAX = 0, 31
 GUARD_BAND = 0.025            # tester's verification band, inside the specification's 3%
 RATIO_TOLERANCE = 0.01        # measured Zt(k)/Zt(16) against G(16)/G(k)
 HALF_STEP_WINDOW = 0.35       # |prediction - code| above this measures the neighbour too
-PLAUSIBLE_OHM = (150e3, 600e3)  # outside this a reading is not a working part's
+PLAUSIBLE_OHM = {0: (150e3, 600e3), 1: (50e3, 200e3)}  # by range; outside, not a working part's
 F_TEST_HZ = 1e6
 # The sensor each input is specified for: 0.5 pF to VSS, 10 MOhm to VCM. The share of its current
 # that stays in its own capacitance depends on the part's input impedance, which the tester reads.
@@ -58,6 +59,7 @@ class Reading:
     noiseless: bool = False  # True only for a simulator whose devices are silent in transient
     zin_ohm: complex = None  # differential input impedance v(INP - INN) / i_pin at the test frequency
     zt_source_ohm: float = None  # |Zt| against the source current, where the instrument can see it
+    gain_range: int = 0      # RANGE read back from its pin
 
     @property
     def loss(self):
@@ -79,6 +81,7 @@ class TrimResult:
     predicted: float = None
     readings: list = field(default_factory=list)
     loss: float = None       # |i_pin / i_source| at the chosen code, from the part's Z_in
+    zt_range1_ohm: float = None
 
 
 class PartFailed(Exception):
@@ -93,16 +96,19 @@ class Procedure:
         self.seq = 0
         self.readings = []
 
-    def measure(self, code):
+    def measure(self, code, gain_range=0):
         self.seq += 1
         try:
-            reading = self.instrument.measure(code, self.seq)
+            if gain_range:
+                reading = self.instrument.measure(code, self.seq, gain_range=gain_range)
+            else:
+                reading = self.instrument.measure(code, self.seq)
         except PartFailed:
             raise
         except Exception as exc:  # the instrument could not read: the part fails, never a zero
             raise PartFailed(f"code {code}: no reading ({exc})") from exc
         self.readings.append(reading)
-        check_reading(reading, self.seq, code)
+        check_reading(reading, self.seq, code, gain_range)
         return reading
 
     def run(self):
@@ -119,17 +125,26 @@ class Procedure:
                     check_ratio(r16.zt_ohm, other, r_other.zt_ohm)
                     if abs(r_other.zt_centre_ohm - ZT_TARGET_OHM) < abs(best.zt_centre_ohm - ZT_TARGET_OHM):
                         code, best = other, r_other
-            for name, zt in (("pin", best.zt_ohm), ("source", best.zt_ohm * best.loss)):
-                if abs(zt / ZT_TARGET_OHM - 1.0) > GUARD_BAND:
-                    raise PartFailed(f"verification: Zt against the {name} current = {zt / 1e3:.2f} kOhm "
-                                     f"at code {code}, outside 300 kOhm +-{GUARD_BAND:.1%}")
-            return TrimResult(True, "pass", code, r16.zt_ohm, best.zt_ohm, x, self.readings, best.loss)
+            verify(best, ZT_TARGET_OHM, code, "")
+
+            # the second range is read once at the trimmed code
+            wide = self.measure(code, gain_range=1)
+            verify(wide, ZT_RANGE1_OHM, code, "RANGE = 1 ")
+            return TrimResult(True, "pass", code, r16.zt_ohm, best.zt_ohm, x, self.readings, best.loss,
+                              wide.zt_ohm)
         except PartFailed as exc:
             return TrimResult(False, str(exc), readings=self.readings,
                               zt_pre_ohm=self.readings[0].zt_ohm if self.readings else None)
 
 
-def check_reading(reading, seq, code):
+def verify(reading, target, code, label):
+    for name, zt in (("pin", reading.zt_ohm), ("source", reading.zt_ohm * reading.loss)):
+        if abs(zt / target - 1.0) > GUARD_BAND:
+            raise PartFailed(f"{label}verification: Zt against the {name} current = {zt / 1e3:.2f} kOhm "
+                             f"at code {code}, outside {target / 1e3:.0f} kOhm +-{GUARD_BAND:.1%}")
+
+
+def check_reading(reading, seq, code, gain_range=0):
     """Refuse a reading that is missing, garbled, stale, mis-echoed, implausible or too short."""
     if reading is None:
         raise PartFailed(f"code {code}: missing reading")
@@ -140,8 +155,11 @@ def check_reading(reading, seq, code):
         raise PartFailed(f"code {code}: stale reading (answers request {reading.seq}, not {seq})")
     if reading.code != code:
         raise PartFailed(f"code {code}: pins read back code {reading.code}")
-    if not PLAUSIBLE_OHM[0] <= zt <= PLAUSIBLE_OHM[1]:
-        raise PartFailed(f"code {code}: implausible reading {zt / 1e3:.1f} kOhm")
+    if reading.gain_range != gain_range:
+        raise PartFailed(f"code {code}: RANGE pin reads back {reading.gain_range}, {gain_range} applied")
+    low, high = PLAUSIBLE_OHM[gain_range]
+    if not low <= zt <= high:
+        raise PartFailed(f"code {code}: implausible reading {zt / 1e3:.1f} kOhm at RANGE = {gain_range}")
     zin = reading.zin_ohm
     if zin is None:
         raise PartFailed(f"code {code}: missing input-impedance reading")

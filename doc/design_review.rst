@@ -5,9 +5,10 @@ We keep here every fault that a review of the design showed, with its answer. Th
 cases come from readings of the plan and the specification in which nothing was simulated. The third
 is the review of the common-mode servo on S, made before the servo was built, which worked its cases
 through on the schematic at the worst corner. The fourth comes from runs of the first circuit at
-corners, mismatch samples and reference currents that CI did not then cover. The last three come from
+corners, mismatch samples and reference currents that CI did not then cover. The next three come from
 the review of the finished specification, from drawing the bias bank, servo and pseudo-resistor, and
-from the review of the pseudo-resistor's well follower before it was drawn.
+from the review of the pseudo-resistor's well follower before it was drawn. The last is the review of
+the second gain range, made before the switched array was built.
 
 Unless another run is named, a figure below is from ``signoff run signoff/ctia.toml`` on the schematic
 (2026-12-24), at the nine corners of that file: the specification's tt, slow and fast, and six
@@ -417,3 +418,101 @@ serious fault. Its three minor cases:
      - No change; at the largest input T stays under 0.5 V.
      - The large-input rows at sf, 1.62 V, -20 C.
      - held
+
+Second gain range
+-----------------
+
+The change: a static pin RANGE moves six units a side from C1 to C2 (F held at VSS or joined to X by
+NMOS switches in ctia_cfb), and a new block, ctia_rcomp, switches a 430 fF MIM onto each G at
+RANGE = 1. The reviewer had the specification and a short note of the change, worked the cases by hand
+and with decks of the kit's devices alone (ss, 1.62 V, -20 C; ff, 1.98 V and 1.62 V, 85 C), and read
+no file of the project. The answers below come from ``signoff run signoff/ctia.toml`` on the working
+tree of the commit that built the range (2026-12-25), on the extracted macro at the nine corners,
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 26 8
+
+   * - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - The ratio of the two gains has no budget, and its systematic errors (X to S coupling, the
+       loop's finite gain, the units' mismatch, the trim's residual) all push RANGE = 1 high: 2.6 to
+       3.5 % on paper, past the tester's 2.5 %.
+     - serious
+     - No change to the ratio. Both ranges share S's load, the trims of F38 add alike to every C2 and
+       switched unit, and the extracted ratio at tt is 2.9966. The row and the tester judge the
+       result.
+     - range1_zt_trimmed, 100.0 to 100.9 kOhm; range1_zt_trimmed_mismatch, 99.8 to 101.1 kOhm
+       (limit 97 to 103); the tester's 100 kOhm +-2.5 %.
+     - held
+   * - ctia_rcomp pulls K from G's level to VSS in a nanosecond on the 0 to 1 edge. G's common mode
+       falls by about half (1.00 to 0.50 V at ss, -20 C in the reviewer's deck), M1 turns off and the
+       servo is kicked.
+     - serious
+     - No change. The kick is common mode, the CMFB restores G within microseconds and the servo
+       restores S. The range-change bench reads both edges 100 us later with the real OTA, CMFB and
+       servo.
+     - range_change_zt, 0.005 to 0.013 %; range_change_cm, -2.9 to -2.3 mV (limits 1 % and 15 mV).
+     - held
+   * - At 30 nA the pseudo-resistor sees the same 106 mV as at 10 nA at RANGE = 0, and about 7 % of
+       the signal current flows through it at 100 kHz: up to 3 % third harmonic on paper for an
+       expansive pseudo-resistor.
+     - serious
+     - No change; the pseudo-resistor's gate drivers keep it linear over that swing.
+     - range1_largest_input_distortion and _compression at the nine corners and at IREF 8 and 12 uA:
+       at most 0.16 % and 0.12 % at IREF 10 uA.
+     - held
+   * - The three RANGE buffers can disagree, and a compensation switch that fails moves Zt at 1 MHz by
+       0.03 % only: the tester can't see it, and such a part keeps the margin of F37's first figures.
+     - minor
+     - No change; one buffer would not make a failed switch visible either. The datasheet and README
+       list it as an escape of the production test.
+     - README, Gain ranges.
+     - listed
+   * - The PMOS that shorts the compensation MIM at RANGE = 0 is 222 kOhm at ss, -20 C with G at 1 V.
+     - minor
+     - None needed: G then sees only K's few fF, and K settles to G within about 1 us.
+     - rcomp_c_off, 15.5 to 15.6 fF (limit 40), ctia_rcomp's own configuration.
+     - held
+   * - The note showed peaking and margin at tt and slow only, and noise at RANGE = 1 on the schematic
+       with 4.7 % to spare.
+     - minor
+     - Every row of the range runs at the nine corners on the extracted macro, the rows that depend
+       on bias also at IREF 8 and 12 uA.
+     - range1_noise_10m and _iref, at most 1.46 pA/rtHz (ss, 1.62 V, 85 C, IREF 12 uA; limit 1.5);
+       range1_peaking and _iref, at most 0.37 dB.
+     - held
+
+Two more cases came from runs made while the range was built:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 26 8
+
+   * - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - At RANGE = 1 the servo's margin fell to 54.6 degrees at slow with IREF 12 uA (``signoff sim
+       signoff/ctia.toml stab_servo --at range=1 --at iref=12u``, extracted), under its 55, because the
+       switched MIMs on G slow the CMFB that the servo drives.
+     - serious
+     - A third ctia_rcomp on VREF adds 430 fF to the servo's 3 pF at RANGE = 1 only, which slows the
+       servo as the CMFB slows: 58.9 degrees in the same run.
+     - range1_servo_pm and range1_servo_pm_iref.
+     - fixed
+   * - An unused unit's plate left floating (the F to VSS switch missing) changes Zt alike before and
+       after a range change, so the range-change row can't see it: 0.10 % on the schematic at tt.
+     - minor
+     - Such a part reads about 254 kOhm at code 16 and 110 kOhm at RANGE = 1 after its trim, so the
+       tester and range1_zt_trimmed reject it. The planted circuit slip for the range-change row is
+       instead tests/faults/cfb_switch_crossed.patch (each side's switched units joined to the other
+       side's X, in the netlist and the layout alike), which range_change_cm catches.
+     - range1_zt_trimmed; the tester's RANGE = 1 reading; the fault.
+     - held
+

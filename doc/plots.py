@@ -1,5 +1,6 @@
 import csv
 import json
+import os
 import re
 import sys
 import tomllib
@@ -42,6 +43,13 @@ MODEL_ROWS = [
     ("zt10_err_pct", "the same on |Zt| at 10 MHz (row model_zt_10m)", "%", "{:.2f}"),
     ("f_low_err_pct", "the same on the low corner (row model_f_low)", "%", "{:.2f}"),
     ("noise_err_pct", "the same on the noise at 10 MHz (row model_noise_10m)", "%", "{:.2f}"),
+    ("C_2_r1_ff", "C_2 at RANGE = 1", "fF", "{:.1f}"),
+    ("f_0_r1_khz", "OTA bandwidth at RANGE = 1, switched compensation on", "kHz", "{:.0f}"),
+    ("m_r1", "damping m at RANGE = 1", "", "{:.3f}"),
+    ("zt_r1_model_kohm", "model Zt at RANGE = 1, the same code", "kOhm", "{:.2f}"),
+    ("zt_r1_tran_kohm", "tester's Zt at RANGE = 1, transistors", "kOhm", "{:.2f}"),
+    ("err_r1_pct", "model against transistors at RANGE = 1 (row range1_model_agreement)", "%", "{:.2f}"),
+    ("in_10m_r1_pa", "input noise at 10 MHz, RANGE = 1", "pA/rtHz", "{:.3f}"),
     ("in_10m_pa", "input noise at 10 MHz", "pA/rtHz", "{:.3f}"),
     ("v_nd_nv", "OTA differential input noise at 10 MHz", "nV/rtHz", "{:.2f}"),
     ("i_sink_pa", "sinks' differential noise at 10 MHz", "pA/rtHz", "{:.2f}"),
@@ -92,13 +100,34 @@ ROWS = [
     ("supply_rejection", "supply rejection, 10 mV on VDD at 1 MHz", "min 50"),
 ]
 
+ROWS_RANGE1 = [
+    ("range1_zt_trimmed", "Zt at 1 MHz with the RANGE = 0 code, 27 C", "min 97, max 103"),
+    ("range1_zt_trimmed_mismatch", "the same, mismatch (8 samples)", "min 97, max 103"),
+    ("range1_band_flatness", "flatness 100 kHz to 10 MHz, codes 0/16/31", "max 3"),
+    ("range1_peaking", "peaking, codes 0/16/31", "max 1"),
+    ("range1_peaking_iref", "the same at IREF 8 and 12 uA", "max 1"),
+    ("range1_f_low", "low corner, 85 C", "max 30"),
+    ("range1_noise_10m", "input noise at 10 MHz", "max 1.5"),
+    ("range1_noise_10m_iref", "the same at IREF 8 and 12 uA", "max 1.5"),
+    ("range1_largest_input_distortion", "HD at 30 nA peak, 100 kHz", "max 1"),
+    ("range1_largest_input_compression", "compression at 30 nA peak", "max 1"),
+    ("range1_dm_loop_pm", "signal loop phase margin", "min 45"),
+    ("range1_dm_loop_pm_iref", "the same at IREF 8 and 12 uA", "min 45"),
+    ("range1_cmfb_pm", "CMFB phase margin", "min 55"),
+    ("range1_servo_pm", "servo phase margin", "min 55"),
+    ("range_change_zt", "Zt 100 us after a range change, against settled", "max 1"),
+    ("range_change_cm", "S common mode against VCM 100 us after it", "-15 to 15"),
+    ("range1_model_agreement", "model against transistors, Zt at 1 MHz", "max 2"),
+    ("range1_power", "power", "max 1.0"),
+]
+
 # The netlist that each bench simulates (README, "Layout"): the macro's flat extraction, routes
 # included; a block's own extraction; the blocks' extractions wired leaf by leaf with the routes as
 # lumped loads, where a loop is opened at a block's port; or, for stab_sink, which opens a loop
 # inside the output pair, that block's schematic.
 SOURCES = {
     "extracted macro": {"func", "ac", "noise", "power", "startup", "large", "sat", "cm", "rej", "trim",
-                        "tempco"},
+                        "tempco", "rchange"},
     "extracted block": {"ota", "pr", "sink", "trim_ron"},
     "extracted blocks, routes lumped": {"stab_dm", "stab_cmfb", "stab_servo"},
     "output pair's schematic": {"stab_sink"},
@@ -140,7 +169,11 @@ def results_table(values, run):
              "Layout). Typ is the tt corner without mismatch at IREF 10 uA where the row runs there, else",
              "the tt values' mean.", "",
              "| parameter | min | typ | max | unit | limit | source |", "|---|---|---|---|---|---|---|"]
-    for row, text, limit in ROWS:
+    for row, text, limit in ROWS + [None] + ROWS_RANGE1:
+        if row is None:
+            lines += ["", "At RANGE = 1, with the code that the trim found at RANGE = 0:", "",
+                      "| parameter | min | typ | max | unit | limit | source |", "|---|---|---|---|---|---|---|"]
+            continue
         if row not in values:
             sys.exit(f"plots: no values of row {row}")
         entries = values[row]
@@ -169,6 +202,10 @@ def model_table(pop, run):
                       ("after_max_kohm", "greatest after trim (kOhm)"),
                       ("after_sd_pct", "sd after trim (%)"),
                       ("after_within", "share within 300 kOhm +-3 %"),
+                      ("r1_before_sd_pct", "RANGE = 1 at code 16, sd (%)"),
+                      ("r1_after_min_kohm", "RANGE = 1 at the trimmed code, least (kOhm)"),
+                      ("r1_after_max_kohm", "RANGE = 1 at the trimmed code, greatest (kOhm)"),
+                      ("r1_after_within", "RANGE = 1 share within 100 kOhm +-3 %"),
                       ("after_src_min_kohm", "least after trim, source-referred (kOhm)"),
                       ("after_src_max_kohm", "greatest after trim, source-referred (kOhm)"),
                       ("after_src_within", "share within 300 kOhm +-3 %, source-referred"),
@@ -222,13 +259,15 @@ def zt_curves(pop, out, run):
         for code, style in styles.items():
             ax.semilogx(c["f_hz"], c[f"zt_code{code}_kohm"], style, color=COLOURS[corner],
                         label=f"{corner}, code {code}")
+        ax.semilogx(c["f_hz"], c["zt_r1_code16_kohm"], "-.", color=COLOURS[corner],
+                    label=f"{corner}, code 16, RANGE = 1")
     ax.axvspan(1e5, 1e7, color="0.93")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("|Zt| (kOhm)")
     ax.set_ylim(0, 420)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6, ncol=3, loc="upper right")
-    ax.set_title("Zt against frequency, untrimmed codes 0, 16, 31 (model)", fontsize=9)
+    ax.set_title("Zt against frequency, codes 0, 16, 31 and RANGE = 1 at 16 (model)", fontsize=9)
     finish(fig, out, f"model, parameters from {run}")
 
 
@@ -285,6 +324,47 @@ def spread(pop, out, run):
     finish(fig, out, f"model, spreads from {run} and function_mismatch")
 
 
+def spread_range1(pop, out, run):
+    fig, axes = plt.subplots(1, 3, figsize=(6.5, 2.6), dpi=110, sharey=True)
+    for ax, corner in zip(axes, CORNERS):
+        p = pop["corners"][corner]["population"]
+        ax.hist(p["r1_before_kohm"], bins=30, color="0.6", label="code 16")
+        ax.hist(p["r1_after_kohm"], bins=30, color=COLOURS[corner], alpha=0.8, label="trimmed code")
+        ax.axvline(97.5, color="k", lw=0.6, ls="--")
+        ax.axvline(102.5, color="k", lw=0.6, ls="--")
+        ax.set_title(f"{corner}: {p['dies']} dies", fontsize=8)
+        ax.set_xlabel("Zt at RANGE = 1 (kOhm)", fontsize=7)
+        ax.tick_params(labelsize=6)
+    axes[0].legend(fontsize=6)
+    fig.suptitle("RANGE = 1 at code 16 and at the RANGE = 0 trim code (model Monte Carlo)", fontsize=9)
+    finish(fig, out, f"model, spreads from {run} and function_mismatch; dashed: the tester's 100 kOhm +-2.5 %")
+
+
+def range_change(folder, out, run):
+    fig, axes = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=110, sharex=True)
+    for name, label, colour in (("up", "RANGE 0 to 1", "tab:blue"), ("down", "RANGE 1 to 0", "tab:orange")):
+        path = f"{folder}/rchange_{name}.txt"
+        try:
+            rows = [line.split() for line in open(path) if line.strip()]
+            t = [float(r[0]) * 1e6 for r in rows]
+            vod = [float(r[1]) * 1e3 for r in rows]
+            cm = [float(r[3]) * 1e3 for r in rows]
+        except (OSError, ValueError, IndexError) as exc:
+            sys.exit(f"plots: {path}: {exc}")
+        axes[0].plot(t, vod, lw=0.3, color=colour, label=label)
+        axes[1].plot(t, cm, lw=0.8, color=colour, label=label)
+    for ax in axes:
+        ax.axvline(10, color="k", lw=0.6, ls=":")
+        ax.axvspan(110, 115, color="0.9")
+        ax.grid(True, lw=0.3)
+    axes[0].set_ylabel("v_od (mV)")
+    axes[1].set_ylabel("S common mode - VCM (mV)")
+    axes[1].set_xlabel("time (us); RANGE changes at 10 us, read at 110 to 115 us")
+    axes[0].legend(fontsize=6, loc="upper right")
+    axes[0].set_title("Range change with a 10 nA, 1 MHz tone, tt (extracted macro)", fontsize=9)
+    finish(fig, out, f"benches/rchange.sp at tt from {run}")
+
+
 def main(argv):
     if len(argv) != 6:
         sys.exit("usage: plots.py POPULATION_JSON VALUES_CSV DATASHEET OUT_DIR RUN_NAME")
@@ -297,6 +377,8 @@ def main(argv):
     noise_curves(pop, values, f"{out_dir}/noise.png", run, model_run)
     trim_law(pop, f"{out_dir}/trim_law.png", model_run)
     spread(pop, f"{out_dir}/trim_spread.png", model_run)
+    spread_range1(pop, f"{out_dir}/trim_spread_range1.png", model_run)
+    range_change(os.path.join(os.path.dirname(values_path), "rchange", "tt"), f"{out_dir}/range_change.png", run)
     write_block(datasheet, MARK_BEGIN, MARK_END, results_table(values, run))
     write_block(datasheet, MODEL_BEGIN, MODEL_END, model_table(pop, model_run))
 

@@ -1,10 +1,27 @@
 * Written by ip/gen_cfb.py
-.subckt ctia_cfb VSS XP XN SP SN
+.subckt ctia_cfb VDD VSS XP XN SP SN RANGE
+* RANGE BUFFER
+XBN1 RB RANGE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBP1 RB RANGE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBN2 R RB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBP2 R RB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* SWITCHES SIDE P
+* L 0.5 keeps the off switch's leakage out of X at 85 C; 4 um gives about 1 kOhm at ss, 1.62 V
+XSXP FP R XP VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSGP FP RB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * C2 SIDE P
 * top plate on XP, so that the bottom plate's parasitic lands on the low-impedance SP
 XC2P1 XP SP sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 XC2P2 XP SP sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 XC2P3 XP SP sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+* SWITCHED UNITS SIDE P
+* bottom plate on SP as C2's, so that S's load is the same in both ranges
+XCSP1 FP SP sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XCSP2 FP SP sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XCSP3 FP SP sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XCSP4 FP SP sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XCSP5 FP SP sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XCSP6 FP SP sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 * C1 SIDE P
 XC1P1 SP VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 XC1P2 SP VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
@@ -57,17 +74,23 @@ XC1P48 SP VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 XC1P49 SP VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 XC1P50 SP VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 XC1P51 SP VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC1P52 SP VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC1P53 SP VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC1P54 SP VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC1P55 SP VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC1P56 SP VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC1P57 SP VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+* SWITCHES SIDE N
+* L 0.5 keeps the off switch's leakage out of X at 85 C; 4 um gives about 1 kOhm at ss, 1.62 V
+XSXN FN R XN VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSGN FN RB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * C2 SIDE N
 * top plate on XN, so that the bottom plate's parasitic lands on the low-impedance SN
 XC2N1 XN SN sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 XC2N2 XN SN sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 XC2N3 XN SN sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+* SWITCHED UNITS SIDE N
+* bottom plate on SN as C2's, so that S's load is the same in both ranges
+XCSN1 FN SN sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XCSN2 FN SN sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XCSN3 FN SN sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XCSN4 FN SN sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XCSN5 FN SN sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XCSN6 FN SN sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 * C1 SIDE N
 XC1N1 SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 XC1N2 SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
@@ -120,10 +143,4 @@ XC1N48 SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 XC1N49 SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 XC1N50 SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 XC1N51 SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC1N52 SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC1N53 SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC1N54 SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC1N55 SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC1N56 SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC1N57 SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 .ends ctia_cfb

@@ -5,7 +5,7 @@ import math
 # DESIGN CONSTANTS
 # G(code) = G0 (1.2 - code/80) a side: base branch 80 R0/65 always on, bit k branch 80 R0/2^k in series
 # with its own PMOS switch at VDD, opened by T_k = 1.
-R0 = 13.2e3        # Ohm, Rd at code 16: benches/func.sp's untrimmed Zt at the highest and lowest corners
+R0 = 13.55e3       # Ohm, Rd at code 16: benches/func.sp's untrimmed Zt at the highest and lowest corners
                    # lies about equally inside 244 and 360 kOhm, on the whole macro extracted
 W_RES = 0.7        # um: the kit's poly width bias with the fet corner (rbody_dw = 2e6 sw_polycd, 11 nm an
                    # edge) moves a 0.35 um line by 3.4 %, and Rd alone then spread 1.5 : 1 over the corners,

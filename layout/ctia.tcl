@@ -76,7 +76,7 @@ proc pin {name layer x0 y0 x1 y1 class use} {
 # THE BLOCKS
 # Each block's GDS holds the kit's device cells under generated names, which may repeat between
 # blocks; each block's own are renamed with its name as they are read.
-foreach b {ota cmfb outpair trim cfb bias cmservo pseudores} {
+foreach b {ota cmfb outpair trim cfb bias cmservo pseudores rcomp} {
     set before [cellname list allcells]
     gds read build/layout/ctia_$b.gds
     foreach c [cellname list allcells] {
@@ -103,6 +103,9 @@ place ctia_outpair   $AX    349.6  180   ;# 121.0..169.0 x 280.0..357.9, GP, SP 
 place ctia_trim      80.8   429.65 0     ;# 84.6..205.4 x 426.0..527.9
 place ctia_bias      104.0  152.6  h     ;# 12.8..109.0 x 152.0..256.0, outputs on its right edge
 place ctia_cmfb      181.0  130.0  0     ;# 180.0..277.2 x 127.5..285.0, inputs on its left
+place ctia_rcomp     20.0   277.5  0     ;# 20.0..46.0 x 277.5..295.5, on GN
+place ctia_rcomp     270.0  289.0  h     ;# 244.0..270.0 x 289.0..307.0, on GP, above the CMFB
+place ctia_rcomp     266.0  340.0  h     ;# 240.0..266.0 x 340.0..358.0, on VREF
 
 # X: THE OTA'S INPUTS, C2 AND THE PSEUDO-RESISTOR
 # The array's bars (XP at 144.6, XN at 145.4, 0.3 apart) run on past its top edge and step onto
@@ -313,6 +316,37 @@ cut via3 145.0 385.7 0.16
 cut via3 78.0 270.0 0.16
 wire m3 78.0 270.0 0.25 270.0
 
+# RANGE AND THE ARRAY'S SUPPLY
+# RANGE enters on the left edge level with the array's RANGE pin, and VDD reaches the array's pin from
+# the left trunk, both on metal3 under the trunks and VPR.
+wire m3 0.25 139.1 97.75 139.1
+stack 6.5 136.1 3 4
+wire m3 6.5 136.1 97.75 136.1
+
+# SWITCHED COMPENSATION ON G AND VREF
+# One ctia_rcomp a side on G, and one on the servo's VREF line. GN leaves its metal4 line below the
+# output pair; GP steps over the CMFB's top edge. RANGE climbs the left edge and crosses on metal5
+# above the output pair's VDD strap.
+wire m3 45.35 278.5 125.6 278.5
+cut via3 125.6 278.5 0.16
+wire m3 168.2 278.5 176.0 278.5
+cut via3 168.2 278.5 0.16
+cut via3 176.0 278.5 0.16
+wire m4 176.0 278.5 176.0 290.0
+cut via3 176.0 290.0 0.16
+wire m3 176.0 290.0 244.65 290.0
+cut via3 10.5 139.1 0.16
+wire m4 10.5 139.1 10.5 312.0
+stack 10.5 312.0 4 5
+wire m5 10.5 312.0 268.15 312.0 1.6
+wire m3 236.0 341.0 240.65 341.0
+cut via3 236.0 341.0 0.16
+foreach {x y} {21.85 285.15 268.15 296.65 264.15 347.65} {
+    stack $x 312.0 4 5
+    wire m4 $x $y $x 312.0
+    cut via3 $x $y 0.16
+}
+
 # SHIELDS: grounded metal4 lines either side of SN where it climbs beside the bias lines, tied to the
 # VSS straps over them
 wire m4 113.0 149.0 113.0 320.0
@@ -362,6 +396,9 @@ foreach {x y lo} {60.02 13.16 1  96.0 60.0 3  29.98 152.5 1  158.95 250.78 1  16
     tap 2.5 $x $y $lo
 }
 wire m5 161.54 349.95 174.0 349.95 2.0
+tap 2.5 23.7 278.5 3
+tap 287.5 266.3 290.0 3
+tap 287.5 262.3 341.0 3
 wire m3 99.45 60.0 96.0 60.0
 tap 287.5 230.0 235.94 1
 # VDD taps: bank (from the left trunk); pseudo-resistor, OTA, output pair, servo, trim array, CMFB
@@ -370,6 +407,9 @@ tap 6.5 15.99 202.53 1
 foreach {x y lo} {230.02 25.9 1  156.52 207.02 1  150.0 294.5 2  172.6 406.2 1  204.95 470.0 2  226.3 283.05 1} {
     tap 283.5 $x $y $lo
 }
+tap 6.5 23.7 289.8 3
+tap 283.5 266.3 301.3 3
+tap 283.5 262.3 352.3 3
 
 # PINS, in the subcircuit's order: on metal at the edge of the 290 x 532 um outline; VDD and VSS are
 # the right-hand trunks
@@ -386,6 +426,7 @@ pin TRIM3 m2 159.57 531.0 159.83 532.0 input signal
 pin TRIM2 m2 124.18 531.0 124.44 532.0 input signal
 pin TRIM1 m2 197.34 531.0 197.60 532.0 input signal
 pin TRIM0 m2 86.42 531.0 86.68 532.0 input signal
+pin RANGE m3 0.0 138.85 1.0 139.35 input signal
 
 select top cell
 file mkdir build/layout

@@ -11,7 +11,7 @@ NO_SPREAD = {"cov": [[0.0] * 7 for _ in range(7)], "sigma_rest": 0.0}
 def test_record_gives_the_trim_law():
     record = population.read_record(CASE)
     z0, z16, z31 = (population.zt(record, code) for code in (0, 16, 31))
-    assert z16 == pytest.approx(299.75e3, rel=1e-3)
+    assert z16 == pytest.approx(296.21e3, rel=1e-3)     # the tt record's model, 1.2 % under the tester
     assert z0 < z16 < z31
     assert z31 / z0 == pytest.approx(1.2 / 0.8125, rel=0.03)
 
@@ -26,9 +26,26 @@ def test_dies_without_spread_trim_alike():
     record = population.read_record(CASE)
     result = population.population(record, NO_SPREAD, dies=20)
     assert result["rejected"] == 0
-    assert result["codes"] == [16]
+    assert result["codes"] == [17]                    # 80 (1.2 - 296.2/300 x 0.9968) = 17.26
     assert result["after_within"] == 1.0
+    assert result["r1_after_sd_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["r1_after_min_kohm"] == pytest.approx(result["after_min_kohm"] / 2.9966, rel=0.01)
     assert result["after_sd_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_range1_record_gives_a_third_of_zt():
+    record = population.read_record(CASE)
+    ratio = population.zt(record, 16) / population.zt(record, 16, gain_range=1)
+    assert ratio == pytest.approx(3.0, rel=0.01)
+
+
+def test_record_without_range1_parameters_fails(tmp_path):
+    raw = json.load(open(CASE))
+    del raw["params_r1"]
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(raw))
+    with pytest.raises(population.RecordError):
+        population.read_record(str(path))
 
 
 def test_high_and_low_dies_take_lower_and_higher_codes():

@@ -17,11 +17,15 @@ class Part:
     garble: the reading at this request is not a number.
     noise:  relative rms error of each reading (tester noise), drawn from `rng`.
     zin:    the input impedance that each reading carries.
+    ratio:  Zt at RANGE = 0 over Zt at RANGE = 1 (3 by the unit counts).
+    stuck:  the range the part's array stays in, whatever its pin is driven to.
     """
 
     def __init__(self, zt16, swap=False, stale=None, garble=None, noise=0.0, rng=None,
-                 integration_s=2e-3, noiseless=False, missing=None, zin=ZIN):
+                 integration_s=2e-3, noiseless=False, missing=None, zin=ZIN, ratio=3.0, stuck=None):
         self.zt16 = zt16
+        self.ratio = ratio
+        self.stuck = stuck
         self.zin = zin
         self.swap = swap
         self.stale = stale
@@ -38,16 +42,19 @@ class Part:
         applied = int(f"{code:05b}"[::-1], 2) if self.swap else code
         return self.zt16 * trim.conductance(16) / trim.conductance(applied)
 
-    def measure(self, code, seq):
+    def measure(self, code, seq, gain_range=0):
         self.codes.append(code)
         if self.missing is not None and seq >= self.missing:
             return None
         if self.stale is not None and seq >= self.stale and self.last is not None:
             return self.last
-        zt = self.zt(code) * (1.0 + self.rng.gauss(0.0, self.noise))
+        applied = gain_range if self.stuck is None else self.stuck
+        zt = self.zt(code) / (self.ratio if applied else 1.0)
+        zt *= 1.0 + self.rng.gauss(0.0, self.noise)
         if self.garble == seq:
             zt = float("nan")
-        self.last = Reading(seq, code, zt, self.integration_s, self.noiseless, self.zin)
+        # the pin reads back what the tester drives; a stuck range shows only in Zt
+        self.last = Reading(seq, code, zt, self.integration_s, self.noiseless, self.zin, gain_range=gain_range)
         return self.last
 
 
@@ -70,13 +77,13 @@ def test_gain_3pct_low_selects_higher_code():
 def test_usual_part_takes_two_measurements():
     part = Part(303e3)                  # 80 (1.2 - 1.01) = 15.2, far from a half step
     trim.trim(part)
-    assert part.codes == [16, 15]
+    assert part.codes == [16, 15, 15]  # the last at RANGE = 1
 
 
 def test_near_half_step_measures_the_neighbour():
     part = Part(310.4e3)                # 13.495: 13 and 14 are both measured, the closer kept
     result = trim.trim(part)
-    assert part.codes == [16, 13, 14]
+    assert part.codes == [16, 13, 14, 13]
     assert result.code == 13
 
 
@@ -141,6 +148,53 @@ def test_pin_readback_mismatch_fails_the_part():
             return Reading(r.seq, code ^ 1, r.zt_ohm, r.integration_s, zin_ohm=r.zin_ohm)
     result = trim.trim(WrongPins(300e3))
     assert not result.passed and "read back" in result.reason
+
+
+def test_range1_read_once_at_the_trimmed_code():
+    part = Part(309e3)
+    result = trim.trim(part)
+    assert result.passed, result.reason
+    assert part.codes == [16, 14, 14]   # the trim, then one RANGE = 1 reading at its code
+    assert result.zt_range1_ohm == pytest.approx(result.zt_ohm / 3, rel=1e-9)
+    assert abs(result.zt_range1_ohm / 100e3 - 1) < 0.01
+
+
+def test_range_stuck_at_0_fails_the_part():
+    # the RANGE = 1 reading gives about 300 kOhm, beyond the second range's plausible reach
+    result = trim.trim(Part(300e3, stuck=0))
+    assert not result.passed and "RANGE = 1" in result.reason
+
+
+def test_range_stuck_at_1_fails_the_part():
+    # the trim's first reading is about 100 kOhm at RANGE = 0
+    part = Part(300e3, stuck=1)
+    result = trim.trim(part)
+    assert not result.passed and "implausible" in result.reason
+    assert part.codes == [16]
+
+
+def test_garbled_range1_reading_fails_the_part():
+    result = trim.trim(Part(303e3, garble=3))   # readings 1 and 2 trim; 3 is RANGE = 1
+    assert not result.passed and "garbled" in result.reason
+
+
+def test_range1_outside_2p5pct_fails_and_inside_passes():
+    # ratio 3 x 0.97 puts RANGE = 1 3.1 % high; 3 x 1.015 puts it 1.5 % low on the pin and 2.1 % low
+    # against the source (0.65 % stays in the sensor)
+    high = trim.trim(Part(300e3, ratio=3 * 0.97))
+    assert not high.passed and "RANGE = 1 verification" in high.reason
+    low = trim.trim(Part(300e3, ratio=3 * 1.015))
+    assert low.passed, low.reason
+    assert low.zt_range1_ohm < 100e3
+
+
+def test_range_readback_mismatch_fails_the_part():
+    class DeadRangePin(Part):
+        def measure(self, code, seq, gain_range=0):
+            r = super().measure(code, seq, gain_range)
+            return Reading(r.seq, code, r.zt_ohm, r.integration_s, zin_ohm=r.zin_ohm, gain_range=0)
+    result = trim.trim(DeadRangePin(300e3))
+    assert not result.passed and "RANGE pin reads back 0" in result.reason
 
 
 def test_source_loss_known_answer():

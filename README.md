@@ -6,10 +6,11 @@ that reads out nanomechanical resonators, 300 kOhm from 100 kHz to 10 MHz, from 
 input current flows through a small capacitor C2 into the source node S of a follower M1. M1 then
 carries that current times (C1 + C2)/C2 = 20 into a trimmed drain resistor Rd, so Zt is close to
 20 Rd and no large feedback resistor sets gain or noise. A stacked MOS pseudo-resistor across C2
-holds the DC level of the input.
+holds the DC level of the input. A static pin RANGE moves six units a side from C1 to C2, which gives
+100 kOhm and three times the full scale with the same trim code.
 
 The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po.
-All eight blocks are drawn in Magic from the kit's device generators, and the whole macro is drawn as
+All nine blocks are drawn in Magic from the kit's device generators, and the whole macro is drawn as
 one cell, 290 x 532 um, with its routes, pins and LEF abstract (layout/ctia.tcl). Every row of the
 whole macro simulates that cell's flat extraction, routes included.
 
@@ -23,7 +24,8 @@ One side is drawn; the N side mirrors it.
       |           ctia_ota                                           |
  INP = X_p --+--> folded cascode --- G_p ---------> M1p (ctia_outpair, body at S) ---> OUTP (200 fF)
              |    CMC <- ctia_cmfb: G_p, G_n divider against VREF    |
-             |                          ^                            S_p --+-- C1 = 57 units -- VSS
+             |                          ^        G_p -- ctia_rcomp   S_p --+-- C1 = 51 units -- VSS
+             |                          |                            |     +-- 6 units -- F_p: VSS or X_p
              |                          |                            |     +-- regulated-cascode sink
              |                VREF <- ctia_cmservo: (S_p + S_n)/2 against VCM, 3 pF integrator
              +<----------- C2 = 3 units (ctia_cfb) || Rp (ctia_pseudores, 8 devices, gate drivers)
@@ -42,7 +44,8 @@ bottom copies a self-cascoded finger in the bias bank.
 | servo | ip/ctia_cmservo.sp | two PMOS pairs compare S_p and S_n with VCM, 3 pF integrator on VREF, 0.25 uA tails |
 | output pair | ip/ctia_outpair.sp | M1 (12 x 5/0.35 um, body at S) and a 30 uA regulated-cascode sink a side |
 | trim array | ip/ctia_trim.sp | Rd a side: base branch and five binary branches of 0.7 um res_high_po, PMOS switches at VDD |
-| C1/C2 | ip/ctia_cfb.sp | 25 fF MIM units: C1 = 57, C2 = 3 a side |
+| C1/C2 | ip/ctia_cfb.sp | 25 fF MIM units a side: C1 = 51, C2 = 3 and 6 switched units whose free plate F an NMOS holds at VSS (RANGE = 0, part of C1) or joins to X (RANGE = 1, part of C2); its own RANGE buffer |
+| switched compensation | ip/ctia_rcomp.sp | one a side on G: a 14.25 um MIM (about 430 fF) that an NMOS puts on G at RANGE = 1 and a PMOS shorts at RANGE = 0; its own RANGE buffer |
 | pseudo-resistor | ip/ctia_pseudores.sp | 8 NMOS in series a side, a gate driver for each pair, a follower of each pair's tap that carries its deep n-well |
 | bias bank | ip/ctia_bias.sp | mirrors from IREF, VCM divider, VPR branch |
 | top | ip/ctia.sp | the blocks joined; their routes are drawn in layout/ctia.tcl |
@@ -61,20 +64,45 @@ checks that the committed files are what the scripts write.
 | pin | type | direction | range |
 |---|---|---|---|
 | VDD, VSS | supply | | 1.62 to 1.98 V |
-| INP, INN | analog | input | sensor current, up to 10 nA peak differential at 100 kHz; DC at VCM |
+| INP, INN | analog | input | sensor current, up to 10 nA peak differential at 100 kHz (30 nA at RANGE = 1); DC at VCM |
 | OUTP, OUTN | analog | output | 0.42 V under VDD at DC at tt (the power bench's settled transient, drawn blocks extracted), 200 fF load each |
 | VCM | analog | output | 2/9 VDD (0.40 V at 1.8 V), the return for the sensors' 10 MOhm leaks |
 | IREF | current | input | 8 to 12 uA into the pin (the benches use a source with 10 MOhm across it) |
 | TRIM4..TRIM0 | digital | input | static trim code, CMOS levels at VDD, through inverter buffers |
+| RANGE | digital | input | static, CMOS levels at VDD: 0 gives 300 kOhm, 1 gives 100 kOhm with the same code |
 
-The trim bits are static pins that reach the array through inverter buffers. The macro has no
-clocked logic, so it has no logic fault and goes through no OpenROAD flow. The datasheet, with the
-curves and the spread before and after trim, is doc/datasheet.md.
+The trim bits and RANGE are static pins that reach their switches through inverter buffers. The
+macro has no clocked logic, so it has no logic fault and goes through no OpenROAD flow. The datasheet,
+with the curves and the spread before and after trim, is doc/datasheet.md.
+
+## Gain ranges
+
+RANGE = 0 is the 300 kOhm range. At RANGE = 1 six units a side leave C1 and join C2, so C2 grows from
+3 to 9 units while C1 + C2, and with it S's load, stays 60 units. The current gain falls from 60/3 to
+60/9, and Zt to a third with the same trim code. Because the two gains are a ratio of unit counts,
+S's parasitic capacitance drops out of the ratio. The six units share one free plate F a side, which an
+NMOS holds at VSS at RANGE = 0 and another joins to X at RANGE = 1, so no plate floats in either
+range. They sit in the rows next to the X lines, both sides on one centroid, among the C2 units.
+
+With C2 three times larger the signal loop's feedback factor rises from about 0.09 to 0.23. At
+RANGE = 1 a second MIM of the OTA's compensation size is switched onto each G (ctia_rcomp), which
+keeps the loop's margin near 60 degrees (F37). At RANGE = 0 a PMOS shorts that MIM, and G sees only
+about 16 fF of it.
+
+The input noise at RANGE = 1 is about twice that at RANGE = 0, because the sinks' noise at S is divided
+by a current gain of 6.7 instead of 20. The largest input is 30 nA peak, which swings S as far as
+10 nA does at RANGE = 0.
+
+A change of RANGE moves charge: F steps between VSS and X, and each compensation MIM's free plate
+between G and VSS. Both are common mode, and the benches read Zt within 1 % of its settled value and
+S's common mode within 15 mV of VCM 100 us after either edge (range_change_zt, range_change_cm). The
+tester cannot see a compensation switch that fails, because Zt at 1 MHz moves by well under 1 % with
+it; such a part passes the tester with the margin of F37's first figures.
 
 ## Trim
 
 The code sets Rd's conductance to G0 (1.2 - code/80): code 16 is the centre, code 0 gives 0.833 and
-code 31 gives 1.231 of code 16's Zt, in steps of about 1.25 %. R0 (Rd at code 16) is 13.2 kOhm, so
+code 31 gives 1.231 of code 16's Zt, in steps of about 1.25 %. R0 (Rd at code 16) is 13.55 kOhm, so
 the untrimmed Zt at code 16 stays between 244 and 360 kOhm at every corner and the trim can bring it
 to 300 kOhm +-3 %.
 
@@ -87,6 +115,8 @@ The tester procedure (ctia/trim.py, run through ngspice by ctia/tester.py) is:
    is read too and the closer one kept.
 4. Accept the part if the last reading is within 300 kOhm +-2.5 %, both against the pin current and
    as the sensor sees it.
+5. Set RANGE = 1 at that code, read |Zt| once, and accept the part only if it lies within 100 kOhm
+   +-2.5 %, against the pin current and as the sensor sees it.
 
 Part of the sensor's current stays in its own 0.5 pF, because X is not a perfect virtual ground:
 0.65 % at 1 MHz at tt (trim bench, `make sim`, extracted). Each reading therefore also takes the differential
@@ -96,11 +126,13 @@ procedure centres the geometric mean of the two figures on 300 kOhm. The trim be
 source-referred Zt from an ammeter on the source itself, which the procedure never reads, and the
 rows zt_trimmed_source and zt_trimmed_source_mismatch hold it.
 
-A reading that is missing, garbled, stale, implausible or echoes the wrong code fails the part. A
+A reading that is missing, garbled, stale, implausible or echoes the wrong code or range fails the
+part. A RANGE pin stuck at 0 gives about 300 kOhm at step 5, and one stuck at 1 gives about
+100 kOhm at step 1, which no working part reads at RANGE = 0; either fails the part. A
 production reading must integrate for at least 1 ms, because device noise makes a 10-cycle reading
 err by about 1.3 % rms and a 1 ms reading by 0.13 %. Both come from the noise model's 0.41 pA/rtHz at
 1 MHz at tt (doc/datasheet.md), which takes the sinks' noise as white from its 10 MHz value. Only the
-noiseless simulator may read over 10 cycles. A rejected part makes the trim command exit 1 with no
+noiseless simulator may read over 5 cycles. A rejected part makes the trim command exit 1 with no
 figure.
 
 ## Layout
@@ -109,7 +141,7 @@ figure.
 
 ![the whole macro](doc/layout/ctia.png)
 
-layout/ctia.tcl reads the eight blocks' GDS from build/layout, places them about the differential axis
+layout/ctia.tcl reads the nine blocks' GDS from build/layout, places them about the differential axis
 at x = 145 um, and draws every route between them as straight wires and vias written in the script,
 with no router. The macro is 290 x 532 um, 0.154 mm2 (the area figure of `signoff run
 signoff/ctia_macro.toml`). `make layout` builds it after the blocks, and Magic writes its LEF
@@ -124,7 +156,8 @@ input sits right of XN), the C1/C2 array turned a quarter so that its X bars run
 upside down (its input pair faces the array, its compensation capacitors face the output pair), the
 output pair, the servo, and the trim array with the TRIM pins on the top edge. The bias bank sits to
 the left of the OTA with its outputs on its right edge, and the CMFB to the right with its inputs on
-its left. The array's S bars lie one on each side of it, SN on the left and SP on the right, and the
+its left. The three ctia_rcomp blocks sit in the free corners: G_n's left of the output pair, G_p's
+above the CMFB, and VREF's beside the servo's VREF line on the right. The array's S bars lie one on each side of it, SN on the left and SP on the right, and the
 output pair, the servo and the pseudo-resistor are placed so that every S, G and D route stays on
 its own side; the two sides cross only where X meets the mirrored pseudo-resistor, where G_n runs
 to the CMFB, and at the servo's pads.
@@ -139,6 +172,9 @@ mirrored, and no output, trim line or supply strap crosses them; below the array
 pseudo-resistor's own metal1 rails (VSS, VPR, VDD). Over the OTA's tail VBPC drops to its pin at both
 ends, each drop 1.4 um from one X line for 20 um (1.7 fF to XP, 1.6 fF to XN). Grounded metal4 lines run either side
 of SN where it climbs beside the bias lines and of SP in the right channel (doc/failures.md, F35).
+RANGE enters on the left edge at the array's height and runs on metal3 to the array's own pin; it
+also climbs the left edge on metal4 and crosses the macro on metal5 at y = 312 um, from which each
+ctia_rcomp takes it. The array's VDD comes from the left trunk on metal3 beside it.
 
 What the extraction gives the routes (`signoff extract signoff/ctia_macro.toml ctia`, typical
 extraction; a route's load is the net's capacitance in the flat netlist less what its blocks' ports
@@ -146,14 +182,15 @@ carry in their own extractions, as the model bench computes it):
 
 | net | route load, P / N side (fF) | net in all, P / N (fF) | notes |
 |---|---|---|---|
-| X (INP, INN) | 15.1 / 15.1 | 59.4 / 60.2 | XP to XN 19.5 fF, of which 13.9 inside the array and the OTA; X to any output 0.00 fF |
-| G (GP, GN) | 8.8 / 11.7 | 64.2 / 68.1 | G_n runs on to the CMFB across the axis |
-| S (SP, SN) | 49.0 / 54.7 | 267.2 / 272.9 | the longest routes, to the pseudo-resistor's ends, the output pair and the servo; S to its own X 7.1 / 6.9 fF, all inside the array |
-| D (OUTP, OUTN) | 32.0 / 32.4 | 56.7 / 59.4 | round the servo to the trim array's bars and the pins |
+| X (INP, INN) | 15.1 / 15.1 | 67.4 / 68.3 | XP to XN 20.1 fF, of which most inside the array and the OTA; X to any output 0.00 fF |
+| G (GP, GN) | 21.6 / 19.4 | 98.9 / 97.6 | G_n runs on to the CMFB across the axis; each G runs out to its ctia_rcomp |
+| S (SP, SN) | 49.4 / 55.4 | 292.3 / 299.0 | the longest routes, to the pseudo-resistor's ends, the output pair and the servo; S to its own X 11.8 / 11.6 fF, all inside the array |
+| D (OUTP, OUTN) | 32.3 / 32.6 | 56.9 / 59.7 | round the servo to the trim array's bars and the pins |
 
 These are larger than the estimates that ip/ctia.sp carried before the macro was drawn (10 fF at X,
 15 fF at G, S and each output), most at S, where they raised the untrimmed Zt by about 1.7 %; R0
-was centred again for them (doc/failures.md, F36).
+was centred again for them (doc/failures.md, F36), and once more when the redrawn array took 2.5 %
+off it (F39).
 
 | pin | metal | where, from the lower left corner (um) |
 |---|---|---|
@@ -166,11 +203,12 @@ was centred again for them (doc/failures.md, F36).
 | VCM | metal3 | left edge, y 269.75 to 270.25 |
 | IREF | metal3 | left edge, y 149.25 to 149.75 |
 | TRIM4, TRIM3, TRIM2, TRIM1, TRIM0 | metal2, 0.26 wide | top edge at x 150.13, 159.57, 124.18, 197.34, 86.42 |
+| RANGE | metal3 | left edge, y 138.85 to 139.35 |
 
-In signoff/ctia.toml the macro has its layout key beside its eight blocks. Reading the decks of one
+In signoff/ctia.toml the macro has its layout key beside its nine blocks. Reading the decks of one
 run of each kind of bench under build/signoff/ctia/spec/BENCH/CORNER/ (cells.spice, and the tester's
 deck) shows which netlist each one simulated:
-- the decks that instantiate ctia (func, ac, noise, power, startup, large, sat, cm, rej) and the
+- the decks that instantiate ctia (func, ac, noise, power, startup, large, sat, cm, rej, rchange) and the
   tester's benches (trim, tempco): the macro's flat extraction alone, with the routes; no block's
   own extraction is in those decks;
 - the benches of a block (ota, pr, sink, trim_ron): that block's own extraction. A listed parent does
@@ -200,14 +238,16 @@ macro simulates the extracted netlist.
 | ctia_ota | input pair DABBAABBAABBAABBAABBAD in its own n-well on TAIL; folding sinks PNPNPN over NPNPNP; top sources ABCDDCBA | 4289 | 632 | gain with a 3 MOhm and 60 fF stand-in load, >= 60 dB | 63.3 | 63.8 | 62.5 |
 | ctia_cmfb | divider snakes interleaved P N P N, 10 a side; pair A B B A between the two tails | 15315 | 219 | offset under mismatch, 8 samples, +-10 mV | -3.2 to 3.2 | -3.3 to 3.3 | -3.2 to 3.2 |
 | ctia_outpair | M1p and M1n each in its own deep n-well, body at S, mirrored; sink bottoms PNNPPNNP | 3741 | 389 | sinks' least output resistance, >= 32 MOhm | 203.7 | 174.2 | 196.5 |
-| ctia_trim | one row of poly columns in groups PNNP, two dummy columns at each end, switches and buffers at the VDD end | 12318 | 326 | largest switch resistance, <= 677 Ohm | 419 | 532 | 365 |
-| ctia_cfb | 14 x 12 units with a ring of dummies, columns mirrored, both sides' C2 units on one centroid (column 6.0, row 5.33) | 8601 | 497 | current gain (C1 + C2 + C_S)/C2, 19 to 21 | 20.75 | 20.64 | 20.88 |
+| ctia_trim | one row of poly columns in groups PNNP, two dummy columns at each end, switches and buffers at the VDD end | 12318 | 316 | largest switch resistance, <= 677 Ohm | 419 | 532 | 365 |
+| ctia_cfb | 14 x 12 units with a ring of dummies, columns mirrored, both sides' C2 units on one centroid (column 6.0, row 5.33) and both sides' switched units on another (column 6.5, row 5.5) in the rows beside X; switches and RANGE buffer under dummy column 0 | 8761 | 488 | current gain (C1 + C2 + C_S)/C2, 19 to 21 at RANGE = 0 and 6.33 to 7.00 at RANGE = 1 | 20.26 / 6.74 | 20.22 / 6.73 | 20.30 / 6.75 |
+| ctia_rcomp | buffer and switches in one tap ring and one n-well ring beside the MIM, its top plate on G | 466 | 42 | capacitance at G at 10 MHz, 380 to 500 fF at RANGE = 1 and at most 40 fF at RANGE = 0 | 437 / 15.6 | 491 / 15.6 | 386 / 15.5 |
 | ctia_bias | each reference beside or among the fingers that copy it; VCM units AAABABAAA with two dummies at each end | 10003 | 485 | VBN1C under mismatch, 8 samples, 60 to 140 mV | 92.0 to 93.4 | 79.5 to 80.9 | 107.9 to 109.3 |
 | ctia_cmservo | each pair A B B A in its own n-well on its tail, the pairs mirrored; the two 20-finger tails side by side; the integrator's MIMs either side | 4501 | 536 | input offset under mismatch, 8 samples, +-10 mV | -5.6 to 2.7 | -5.1 to 3.0 | -6.1 to 2.1 |
 | ctia_pseudores | the two sides mirrored; each pair's stack and replicas in their own deep n-well tile on its follower W, the pair's MIM over it, its driver in an n-well island at A below | 6197 | 1126 | the worse side's Rp, 100 to 250 MOhm | 131.6 | 121.9 | 144.2 |
 
-The figures come from `signoff run signoff/ctia_BLOCK.toml` on 2026-12-24, extracted; ctia_trim's
-from its run in `.ci/run` on a clone of e7a3e53, with R0 at 13.2 kOhm. The wiring column
+The figures come from `signoff run signoff/ctia_BLOCK.toml` on 2026-12-24, extracted; ctia_trim's,
+ctia_cfb's and ctia_rcomp's from `make signoff` in the working tree of the commit that added the
+second range (2026-12-25), with R0 at 13.55 kOhm. The wiring column
 is Magic's extracted capacitance (pex), all nets together. The pictures are in doc/layout/
 (`make layout-png`).
 
@@ -215,8 +255,9 @@ Notes on the extraction:
 - Magic adds about 1.3 fF between the plates of each 25 fF MIM unit and 19.5 fF on each 430 fF
   compensation MIM, beside the kit's MIM model, which carries its own perimeter term. Part of this
   may be counted twice (about 5 %). It scales C1 and C2 alike, and it is kept.
-- The extracted C1/C2 array adds about 150 fF a side at S, so the current gain is 20.6 to 20.9
-  against 20.0 on the schematic. R0 is centred on the extracted circuit, and since the routes were drawn on the whole macro's
+- The extracted C1/C2 array adds about 150 fF a side at S. A metal2 plate under each C2 and switched
+  unit adds about 1.15 fF to it (F38), so the current gain is 20.22 to 20.30 against 20.0 on the
+  schematic, and 6.73 to 6.75 at RANGE = 1 against 6.67. R0 is centred on the extracted circuit, and since the routes were drawn on the whole macro's
   extraction (doc/failures.md, F19, F21 and F36).
 - The sinks' boost loops (sink_loop_pm) are judged on the output pair's schematic. benches/stab_sink.sp
   opens each loop between the amplifier's output and the cascode's gate, which are one net in the
@@ -351,6 +392,12 @@ samples. The model bench's block decks carry the drawn routes' loads, read from 
 extraction less the blocks' own (the route_*_ff figures it prints), where they carried the estimated
 wire loads before the macro was drawn.
 
+The model covers both ranges. The bench runs the OTA's and the S node's block decks a second time with
+RANGE = 1, which gives C_1, C_2, C_in and the OTA's bandwidth with the switched compensation on G, and
+compares the model's Zt at RANGE = 1 with the tester's reading at the trimmed code (err_r1_pct, row
+range1_model_agreement). M1, the sink and R_d are the same in both ranges. The Monte Carlo also reads
+each die at RANGE = 1 at code 16 and at its trimmed code.
+
 ## Commands
 
     make sim        the layouts, then every bench at the typical corner with its time
@@ -370,7 +417,7 @@ wire loads before the macro was drawn.
 
 `signoff` is a tool this project needs (`signoff help`). Only a run whose last line reads SIGNOFF
 PASS is signed off. `make sim` builds the layouts first and exits 1 when a bench fails; on a fresh
-clone run it before `make test`. signoff/ctia.toml plants two circuit slips, each drawn in the
+clone run it before `make test`. signoff/ctia.toml plants three circuit slips, each drawn in the
 layout as well as written in the netlist, so that the two views still match and a row must catch it.
 tests/faults/bias_vpr_width.patch sizes and draws the VPR branch's output unit five times too wide, so
 the pseudo-resistors' bias is five times its current; `make layout` rebuilds the bias bank from the
@@ -378,7 +425,13 @@ patched script, and pseudo_resistance catches it. It moves the model's figures t
 low corner of 93.5 kHz, against 131.4 MOhm and 15.0 kHz (`signoff sim signoff/ctia.toml model
 --corner tt`, all blocks extracted).
 tests/faults/ota_outputs_uncrossed.patch leaves the OTA's outputs uncrossed, in ip/ctia.sp and in the
-top cell's G routes, and is caught by g_headroom. signoff/ctia_cfb.toml plants a layout slip
+top cell's G routes, and is caught by g_headroom.
+tests/faults/cfb_switch_crossed.patch joins each side's switched units to the other side's X line, in
+the array's generator, netlist and via stacks alike; at RANGE = 1 they then feed back to the wrong
+input, and range_change_cm catches it (S's common mode 186 mV from VCM at tt, `signoff sim
+signoff/ctia.toml rchange --corner tt` on a patched copy). A unit's plate left floating would be the
+more likely slip, but it changes Zt alike before and after a range change, so that row can't see it;
+range1_zt_trimmed and the tester's RANGE = 1 reading catch it instead (doc/design_review.rst). signoff/ctia_cfb.toml plants a layout slip
 (tests/faults/cfb_extra_c2.patch, a fourth C2 unit on side N) that its LVS catches, and
 signoff/ctia_macro.toml another (tests/faults/ctia_x_crossed.patch, the two X routes crossed over the
 OTA's tail) that the macro's LVS catches. CI is `.ci/run`, which installs what it uses and calls `make test`.

@@ -7,10 +7,11 @@ It is a fully differential capacitive-feedback transimpedance amplifier (C-TIA) 
 transimpedance of 300 kOhm from 100 kHz to 10 MHz, trimmed in production to within 3 % by a 5-bit
 code. Each side's input current flows through a small capacitor C2 into the source S of a follower
 M1, and M1 carries that current times (C1 + C2)/C2 into a trimmed drain resistor Rd. The gain is a
-capacitor ratio times one resistor, and no large feedback resistor sets gain or noise.
+capacitor ratio times one resistor, and no large feedback resistor sets gain or noise. A static pin
+RANGE selects a second range of 100 kOhm with three times the full scale, with the same trim code.
 
-The macro is analog only. The trim bits are static pins that reach the array through inverter
-buffers, and nothing in the macro is clocked, so there is no logic, no logic fault and no OpenROAD
+The macro is analog only. The trim bits and RANGE are static pins that reach their switches through
+inverter buffers, and nothing in the macro is clocked, so there is no logic, no logic fault and no OpenROAD
 flow.
 
 Features:
@@ -41,6 +42,7 @@ below.
    INN ---|   ctia    |--- OUTN
   IREF ---|           |--- VCM
  TRIM4..0 =|          |
+ RANGE ---|           |
           +-----+-----+
                VSS
 ```
@@ -49,11 +51,12 @@ below.
 |---|---|---|---|
 | VDD | supply | | 1.62 to 1.98 V |
 | VSS | ground | | 0 V |
-| INP, INN | analog | input | sensor current, up to 10 nA peak differential from 100 kHz to 10 MHz; DC at VCM |
+| INP, INN | analog | input | sensor current, up to 10 nA peak differential from 100 kHz to 10 MHz (30 nA at RANGE = 1); DC at VCM |
 | OUTP, OUTN | analog | output | about VDD - 0.42 V at DC at tt (power bench, extracted), 200 fF load each |
 | VCM | analog | output | 2/9 VDD (0.40 V at 1.8 V), the return for the sensors' bias |
 | IREF | current | input | 8 to 12 uA sunk by the macro; every bias-dependent row holds at both ends |
 | TRIM4..TRIM0 | digital | input | static trim code at CMOS levels, TRIM4 the MSB; 16 is the centre |
+| RANGE | digital | input | static at CMOS levels: 0 gives 300 kOhm, 1 gives 100 kOhm with the same trim code |
 
 ## Default conditions
 
@@ -67,7 +70,7 @@ Unless a figure says otherwise it holds under these conditions, which every test
 | reference | 10 uA into IREF from a source with 10 MOhm across it |
 | sensor, each side | current source, 0.5 pF to VSS, 10 MOhm to VCM |
 | output load | 200 fF each |
-| trim pins | driven from VDD or VSS through 1 kOhm |
+| trim pins and RANGE | driven from VDD or VSS through 1 kOhm; RANGE = 0 unless a figure says RANGE = 1 |
 | signal | i_d = i(INP) - i(INN), Zt = (v(OUTP) - v(OUTN))/i_d |
 
 ## Block diagram
@@ -80,7 +83,8 @@ One side is drawn; the N side mirrors it.
       |           ctia_ota                                           |
  INP = X_p --+--> folded cascode --- G_p ---------> M1p (ctia_outpair, body at S) ---> OUTP (200 fF)
              |    CMC <- ctia_cmfb: G_p, G_n divider against VREF    |
-             |                          ^                            S_p --+-- C1 = 57 units -- VSS
+             |                          ^        G_p -- ctia_rcomp   S_p --+-- C1 = 51 units -- VSS
+             |                          |                            |     +-- 6 units -- F_p: VSS or X_p
              |                          |                            |     +-- regulated-cascode sink
              |                VREF <- ctia_cmservo: (S_p + S_n)/2 against VCM, 3 pF integrator
              +<----------- C2 = 3 units (ctia_cfb) || Rp (ctia_pseudores, 8 devices, gate drivers)
@@ -99,13 +103,14 @@ bench, extracted, and the model).
 | servo | ip/ctia_cmservo.sp | two PMOS pairs compare S_p and S_n with VCM, 3 pF integrator, 0.25 uA tails |
 | output pair | ip/ctia_outpair.sp | M1, 12 x 5/0.35 um with its body at S; a 30 uA regulated-cascode sink a side |
 | trim array | ip/ctia_trim.sp | Rd a side: a base branch and five binary branches of res_high_po, PMOS switches at VDD |
-| C1/C2 | ip/ctia_cfb.sp | 25 fF MIM units, C1 = 57 and C2 = 3 a side |
+| C1/C2 | ip/ctia_cfb.sp | 25 fF MIM units a side: C1 = 51, C2 = 3, and 6 switched units that join C1 at RANGE = 0 and C2 at RANGE = 1 |
+| switched compensation | ip/ctia_rcomp.sp | one a side on G: a 430 fF MIM switched onto G at RANGE = 1 and shorted at RANGE = 0 |
 | pseudo-resistor | ip/ctia_pseudores.sp | 8 NMOS in series a side with a gate driver for each pair and a follower that carries each pair's deep n-well |
 | bias bank | ip/ctia_bias.sp | mirrors from IREF, the VCM divider, the VPR branch |
 
 ## Layout
 
-The macro is one cell, 290 x 532 um, drawn by layout/ctia.tcl from the eight blocks and the routes
+The macro is one cell, 290 x 532 um, drawn by layout/ctia.tcl from the nine blocks and the routes
 between them, with zero DRC errors in Magic's and KLayout's rules, an LVS match and a LEF abstract
 that signoff's lef check passes (`signoff run signoff/ctia_macro.toml`). The LEF
 (build/layout/ctia.lef, written by Magic from the same script) gives the pins below on their metal
@@ -124,11 +129,12 @@ and the rest of the cell as obstruction, on every layer up to metal5.
 | VCM | metal3 | left edge, y 269.75 to 270.25 |
 | IREF | metal3 | left edge, y 149.25 to 149.75 |
 | TRIM4..TRIM0 | metal2, 0.26 wide | top edge at x 150.13, 159.57, 124.18, 197.34, 86.42 |
+| RANGE | metal3 | left edge, y 138.85 to 139.35 |
 
 The sensor connects at the bottom edge, below the array and the pseudo-resistor; the X nets run up
 the macro's axis on metal4 and no output, trim line or supply strap crosses them. The routes add
-15.1 fF at each X, 8.8 and 11.7 fF at G_p and G_n, 49.0 and 54.7 fF at S_p and S_n and 32 fF at each
-output (`signoff extract signoff/ctia_macro.toml ctia`: each net's capacitance in the flat
+15.1 fF at each X, 21.6 and 19.4 fF at G_p and G_n (with the lines to the switched compensation),
+49.4 and 55.4 fF at S_p and S_n and 32 fF at each output (`signoff extract signoff/ctia_macro.toml ctia`: each net's capacitance in the flat
 extraction less what its blocks carry in their own).
 
 Every block is drawn in Magic from the kit's device generators, and each has zero DRC errors and an
@@ -145,6 +151,7 @@ box), and the pictures from `make layout-png`.
 | ctia_bias | 10003 | ![bias bank](layout/ctia_bias.png) |
 | ctia_cmservo | 4501 | ![servo](layout/ctia_cmservo.png) |
 | ctia_pseudores | 6197 | ![pseudo-resistor](layout/ctia_pseudores.png) |
+| ctia_rcomp | 466 | ![switched compensation](layout/ctia_rcomp.png) |
 
 ## Electrical characteristics
 
@@ -346,6 +353,10 @@ themselves uncertain by about a quarter.
 
 ![Spread before and after trim](plots/trim_spread.png)
 
+![RANGE = 1 before and after trim](plots/trim_spread_range1.png)
+
+![Range change](plots/range_change.png)
+
 ## Trim procedure
 
 The tester sets code 16, injects a 10 nA differential tone at 1 MHz and reads |Zt| and the input
@@ -355,4 +366,8 @@ source-referred Zt on 300 kOhm. It predicts the code as 80 (1.2 - Zt16,centre/30
 reads again and checks the ratio of the two readings against the trim law within 1 %. Near a half
 step the neighbouring code is read too and the closer kept. A part is rejected when either figure
 of its last reading lies outside 300 kOhm +-2.5 %, or when a reading is missing, garbled, stale or
-implausible. On silicon each reading must integrate for at least 1 ms.
+implausible. On silicon each reading must integrate for at least 1 ms. The tester then sets RANGE = 1
+at the trimmed code, reads Zt once, and accepts the part only if both figures lie within 100 kOhm
++-2.5 %. The pins' levels are read back with every reading, so a code or a RANGE that the pins do not
+carry fails the part, and a RANGE stuck inside the macro shows as a reading near 300 kOhm at
+RANGE = 1, or near 100 kOhm at the trim's first reading.

@@ -434,6 +434,41 @@ one block outside CI, whose deck is not in the repository; every other run named
   new lengths from its netlist, and only its resistors shorten). The nine corners then span 252.5 to
   351.0 kOhm, tt 299.5 (`signoff sim signoff/ctia.toml func` at each corner, the macro extracted).
 
+## F37. At RANGE = 1 the signal loop lost its margin
+- Seen: with six units moved from C1 to C2 and nothing else changed, the differential loop had 52.3
+  degrees at tt, 49.5 at slow and 50.4 at ff, 1.62 V, 85 C, res and cap high, and Zt peaked 1.49 dB at
+  tt with IREF 8 uA (`signoff sim signoff/ctia.toml stab_dm ac --schematic` at each corner, C2 of nine
+  units). Today's rows at RANGE = 0 read 67 to 72 degrees.
+- Cause: the loop's feedback factor C2/(C2 + C_X) rises from about 0.09 to 0.23 when C2 triples, and
+  the crossover moves up with it, towards the OTA's folding-node pole.
+- Fix: ctia_rcomp, one a side, switches a second MIM of the OTA's compensation size onto G at
+  RANGE = 1 and shorts it at RANGE = 0. On the schematic the loop then has 62.8 to 65.6 degrees and Zt
+  peaks under 0.1 dB at tt, slow and ff, 1.62 V, 85 C (the same runs with `--at range=1`).
+
+## F38. The switched units pushed the array's current gain over its block row
+- Seen: with the switched units' bottom plates on S and their S stubs drawn, the array's own bench read
+  21.17 at RANGE = 0 and 7.05 at RANGE = 1 at the fast corner, above current_gain_block's 21 and
+  current_gain_range1_block's 7.00 (`signoff run signoff/ctia_cfb.toml`, extracted).
+- Cause: S's extra plate and wiring capacitance sits in the numerator of (C1 + C2 + C_S)/C2, and the
+  F lines could not share the X gap (capm.11 keeps other metal3 1.34 um from a plate), so the stubs
+  grew.
+- Fix: a metal2 plate under each C2 and switched unit, tied to its top plate, adds about 1.15 fF a
+  unit to C2 in both ranges alike, which keeps the ratio of the ranges at 9 to 3. The block then reads
+  20.22 to 20.30 and 6.73 to 6.75 over its three corners. Mirroring the switched units instead helped
+  RANGE = 0 but gave 7.14 at RANGE = 1, so it was dropped.
+
+## F39. The untrimmed Zt fell 2.5 % with the redrawn array
+- Seen: the tester's first reading at tt came to 292.1 kOhm at code 16, and the trim chose code 19
+  (`signoff sim signoff/ctia.toml model --corner tt`, the macro extracted, R0 at 13.2 kOhm).
+- Cause: the trims of F38 and the switches' coupling add to C2 at RANGE = 0.
+- Fix: R0 back to 13.55 kOhm (ip/gen_trim.py), which centres the untrimmed Zt again; the trim array's
+  script reads its lengths from the netlist.
+
+## F40. The switched compensation MIM read over its block row at the slow corner
+- Seen: with a 14.5 um MIM, ctia_rcomp's c_on_ff read 508 fF at slow, over 500 (extracted).
+- Cause: Magic's extraction adds about 19 fF between the two plates on top of the MIM's own model.
+- Fix: 14.25 um; the block reads 386 to 491 fF over its corners, 437 at tt.
+
 # Departures from the first plan
 
 Three budgets of the first plan for the blocks were not met. None is a limit of the specification;
