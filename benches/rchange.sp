@@ -44,7 +44,7 @@ set num_threads=1
 let w = 2*3.141592653589793*1e6
 
 * RUN 1: RANGE 0 TO 1
-tran 40n 115u 5u 40n
+tran 20n 115u 5u 20n
 linearize v(outp) v(outn) i(vmp) i(vmn) v(vcm) v(xdut.sp) v(xdut.sn)
 let vod = v(outp) - v(outn)
 let idd = i(vmp) - i(vmn)
@@ -59,7 +59,7 @@ wrdata rchange_up.txt vod cm
 * RUN 2: RANGE 1 TO 0
 alterparam start=1
 reset
-tran 40n 115u 5u 40n
+tran 20n 115u 5u 20n
 linearize v(outp) v(outn) i(vmp) i(vmn) v(vcm) v(xdut.sp) v(xdut.sn)
 let vod = v(outp) - v(outn)
 let idd = i(vmp) - i(vmn)

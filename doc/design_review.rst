@@ -66,10 +66,11 @@ First plan
      - met, thin
    * - DR7. The gain centre ignored the capacitance at S and the loop loss.
      - serious
-     - R0 centred on the simulated untrimmed Zt, now 13.2 kOhm on the whole macro extracted
-       (F3, F16, F21, F36); the prediction is clamped to 0..31 and judged by its measurement.
+     - R0 centred on the simulated untrimmed Zt, now 13.55 kOhm on the whole macro extracted
+       (F3, F16, F21, F36, F39); the prediction is clamped to 0..31 and judged by its measurement.
      - function_typical 298.3 kOhm; function_corners 249.4 to 352.3 kOhm (250.4 to 351.8 with the
-       blocks extracted; 252.5 to 351.0 on the drawn macro, ``.ci/run`` of e7a3e53);
+       blocks extracted; 252.5 to 351.0 on the drawn macro, ``.ci/run`` of e7a3e53; 251.6 to
+       352.7 with the second range drawn, ``.ci/run`` of 791140c);
        pytest
        ``test_prediction_beyond_31_is_clamped_and_judged_by_measurement``.
      - met
@@ -426,8 +427,9 @@ The change: a static pin RANGE moves six units a side from C1 to C2 (F held at V
 NMOS switches in ctia_cfb), and a new block, ctia_rcomp, switches a 430 fF MIM onto each G at
 RANGE = 1. The reviewer had the specification and a short note of the change, worked the cases by hand
 and with decks of the kit's devices alone (ss, 1.62 V, -20 C; ff, 1.98 V and 1.62 V, 85 C), and read
-no file of the project. The answers below come from ``signoff run signoff/ctia.toml`` on the working
-tree of the commit that built the range (2026-12-25), on the extracted macro at the nine corners,
+no file of the project. The answers below come from ``signoff run signoff/ctia.toml`` in ``.ci/run``
+on a clone of 791140c (2026-12-25), on the extracted macro at the nine corners, and the range-change
+rows from ``signoff sim signoff/ctia.toml rchange`` at the nine corners with the bench's 20 ns step,
 unless another run is named.
 
 .. list-table::
@@ -446,7 +448,7 @@ unless another run is named.
      - No change to the ratio. Both ranges share S's load, the trims of F38 add alike to every C2 and
        switched unit, and the extracted ratio at tt is 2.9966. The row and the tester judge the
        result.
-     - range1_zt_trimmed, 100.0 to 100.9 kOhm; range1_zt_trimmed_mismatch, 99.8 to 101.1 kOhm
+     - range1_zt_trimmed, 100.0 to 100.9 kOhm; range1_zt_trimmed_mismatch, 100.0 to 101.1 kOhm
        (limit 97 to 103); the tester's 100 kOhm +-2.5 %.
      - held
    * - ctia_rcomp pulls K from G's level to VSS in a nanosecond on the 0 to 1 edge. G's common mode
@@ -456,7 +458,7 @@ unless another run is named.
      - No change. The kick is common mode, the CMFB restores G within microseconds and the servo
        restores S. The range-change bench reads both edges 100 us later with the real OTA, CMFB and
        servo.
-     - range_change_zt, 0.005 to 0.013 %; range_change_cm, -2.9 to -2.3 mV (limits 1 % and 15 mV).
+     - range_change_zt, 0.009 to 0.018 %; range_change_cm, -2.9 to -2.3 mV (limits 1 % and 15 mV).
      - held
    * - At 30 nA the pseudo-resistor sees the same 106 mV as at 10 nA at RANGE = 0, and about 7 % of
        the signal current flows through it at 100 kHz: up to 3 % third harmonic on paper for an
@@ -464,7 +466,7 @@ unless another run is named.
      - serious
      - No change; the pseudo-resistor's gate drivers keep it linear over that swing.
      - range1_largest_input_distortion and _compression at the nine corners and at IREF 8 and 12 uA:
-       at most 0.16 % and 0.12 % at IREF 10 uA.
+       at most 0.16 % and 0.30 %.
      - held
    * - The three RANGE buffers can disagree, and a compensation switch that fails moves Zt at 1 MHz by
        0.03 % only: the tester can't see it, and such a part keeps the margin of F37's first figures.
@@ -516,3 +518,36 @@ Two more cases came from runs made while the range was built:
      - range1_zt_trimmed; the tester's RANGE = 1 reading; the fault.
      - held
 
+
+The third ctia_rcomp, on VREF, was reviewed before it was drawn in the same way, by a reader with the
+specification and a note of that change, who ran decks of the block's own devices with the servo as
+a current-limited integrator. It found no fault that fails a row:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 26 8
+
+   * - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - On the 0 to 1 edge K swings from VREF (1.40 V at ss, -20 C) to VSS and kicks VREF by -170 mV,
+       so S's common mode falls about 117 mV below VCM and is back within 15 mV 3.0 to 3.6 us later.
+     - minor
+     - No change; the row reads 100 us after the edge. A fixed MIM would avoid the kick but slow the
+       servo at RANGE = 0 as well.
+     - range_change_cm at the nine corners.
+     - held
+   * - The 1 to 0 edge, the PMOS hold at VREF, leakage into VREF at ff, 85 C (at most 1.1 nA against
+       the servo's 0.25 uA tails) and supply ripple through the PMOS: nothing a row could see.
+     - none
+     - None needed.
+     - range_change_cm; cm_rejection and supply_rejection.
+     - held
+   * - The servo's start-up with RANGE held at 1 charges 3.43 pF instead of 3 pF, and the start-up
+       bench had run only at RANGE = 0; the rejection rows likewise.
+     - minor
+     - Rows added at RANGE = 1.
+     - range1_startup, range1_cm_rejection, range1_supply_rejection.
+     - fixed

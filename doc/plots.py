@@ -115,6 +115,13 @@ ROWS_RANGE1 = [
     ("range1_dm_loop_pm_iref", "the same at IREF 8 and 12 uA", "min 45"),
     ("range1_cmfb_pm", "CMFB phase margin", "min 55"),
     ("range1_servo_pm", "servo phase margin", "min 55"),
+    ("range1_cmfb_pm_iref", "CMFB phase margin at IREF 8 and 12 uA", "min 55"),
+    ("range1_servo_pm_iref", "servo phase margin at IREF 8 and 12 uA", "min 55"),
+    ("range1_largest_input_distortion_iref", "HD at 30 nA at IREF 8 and 12 uA", "max 1"),
+    ("range1_largest_input_compression_iref", "compression at 30 nA at IREF 8 and 12 uA", "max 1"),
+    ("range1_startup", "start-up", "max 200"),
+    ("range1_cm_rejection", "common-mode input rejection, 100 kHz", "min 50"),
+    ("range1_supply_rejection", "supply rejection, 10 mV on VDD at 1 MHz", "min 50"),
     ("range_change_zt", "Zt 100 us after a range change, against settled", "max 1"),
     ("range_change_cm", "S common mode against VCM 100 us after it", "-15 to 15"),
     ("range1_model_agreement", "model against transistors, Zt at 1 MHz", "max 2"),
@@ -169,11 +176,12 @@ def results_table(values, run):
              "Layout). Typ is the tt corner without mismatch at IREF 10 uA where the row runs there, else",
              "the tt values' mean.", "",
              "| parameter | min | typ | max | unit | limit | source |", "|---|---|---|---|---|---|---|"]
-    for row, text, limit in ROWS + [None] + ROWS_RANGE1:
-        if row is None:
+    for entry in ROWS + [None] + ROWS_RANGE1:
+        if entry is None:
             lines += ["", "At RANGE = 1, with the code that the trim found at RANGE = 0:", "",
                       "| parameter | min | typ | max | unit | limit | source |", "|---|---|---|---|---|---|---|"]
             continue
+        row, text, limit = entry
         if row not in values:
             sys.exit(f"plots: no values of row {row}")
         entries = values[row]
@@ -308,36 +316,21 @@ def trim_law(pop, out, run):
     finish(fig, out, f"model and tester from {run}")
 
 
-def spread(pop, out, run):
+def spread(pop, out, run, prefix="", limits=(291, 309), labels=("before", "after"), xlabel="Zt (kOhm)",
+           title="Zt at 1 MHz before and after trim (model Monte Carlo)", note=""):
     fig, axes = plt.subplots(1, 3, figsize=(6.5, 2.6), dpi=110, sharey=True)
     for ax, corner in zip(axes, CORNERS):
         p = pop["corners"][corner]["population"]
-        ax.hist(p["before_kohm"], bins=30, color="0.6", label="before")
-        ax.hist(p["after_kohm"], bins=30, color=COLOURS[corner], alpha=0.8, label="after")
-        ax.axvline(291, color="k", lw=0.6, ls="--")
-        ax.axvline(309, color="k", lw=0.6, ls="--")
+        ax.hist(p[f"{prefix}before_kohm"], bins=30, color="0.6", label=labels[0])
+        ax.hist(p[f"{prefix}after_kohm"], bins=30, color=COLOURS[corner], alpha=0.8, label=labels[1])
+        for limit in limits:
+            ax.axvline(limit, color="k", lw=0.6, ls="--")
         ax.set_title(f"{corner}: {p['dies']} dies", fontsize=8)
-        ax.set_xlabel("Zt (kOhm)", fontsize=7)
+        ax.set_xlabel(xlabel, fontsize=7)
         ax.tick_params(labelsize=6)
     axes[0].legend(fontsize=6)
-    fig.suptitle("Zt at 1 MHz before and after trim (model Monte Carlo)", fontsize=9)
-    finish(fig, out, f"model, spreads from {run} and function_mismatch")
-
-
-def spread_range1(pop, out, run):
-    fig, axes = plt.subplots(1, 3, figsize=(6.5, 2.6), dpi=110, sharey=True)
-    for ax, corner in zip(axes, CORNERS):
-        p = pop["corners"][corner]["population"]
-        ax.hist(p["r1_before_kohm"], bins=30, color="0.6", label="code 16")
-        ax.hist(p["r1_after_kohm"], bins=30, color=COLOURS[corner], alpha=0.8, label="trimmed code")
-        ax.axvline(97.5, color="k", lw=0.6, ls="--")
-        ax.axvline(102.5, color="k", lw=0.6, ls="--")
-        ax.set_title(f"{corner}: {p['dies']} dies", fontsize=8)
-        ax.set_xlabel("Zt at RANGE = 1 (kOhm)", fontsize=7)
-        ax.tick_params(labelsize=6)
-    axes[0].legend(fontsize=6)
-    fig.suptitle("RANGE = 1 at code 16 and at the RANGE = 0 trim code (model Monte Carlo)", fontsize=9)
-    finish(fig, out, f"model, spreads from {run} and function_mismatch; dashed: the tester's 100 kOhm +-2.5 %")
+    fig.suptitle(title, fontsize=9)
+    finish(fig, out, f"model, spreads from {run} and function_mismatch{note}")
 
 
 def range_change(folder, out, run):
@@ -357,12 +350,13 @@ def range_change(folder, out, run):
         ax.axvline(10, color="k", lw=0.6, ls=":")
         ax.axvspan(110, 115, color="0.9")
         ax.grid(True, lw=0.3)
-    axes[0].set_ylabel("v_od (mV)")
+    axes[0].set_ylim(-6, 6)
+    axes[0].set_ylabel("v_od (mV), clipped at 6")
     axes[1].set_ylabel("S common mode - VCM (mV)")
     axes[1].set_xlabel("time (us); RANGE changes at 10 us, read at 110 to 115 us")
     axes[0].legend(fontsize=6, loc="upper right")
     axes[0].set_title("Range change with a 10 nA, 1 MHz tone, tt (extracted macro)", fontsize=9)
-    finish(fig, out, f"benches/rchange.sp at tt from {run}")
+    finish(fig, out, f"benches/rchange.sp, {run}, 20 ns step")
 
 
 def main(argv):
@@ -377,8 +371,12 @@ def main(argv):
     noise_curves(pop, values, f"{out_dir}/noise.png", run, model_run)
     trim_law(pop, f"{out_dir}/trim_law.png", model_run)
     spread(pop, f"{out_dir}/trim_spread.png", model_run)
-    spread_range1(pop, f"{out_dir}/trim_spread_range1.png", model_run)
-    range_change(os.path.join(os.path.dirname(values_path), "rchange", "tt"), f"{out_dir}/range_change.png", run)
+    spread(pop, f"{out_dir}/trim_spread_range1.png", model_run, prefix="r1_", limits=(97.5, 102.5),
+           labels=("code 16", "trimmed code"), xlabel="Zt at RANGE = 1 (kOhm)",
+           title="RANGE = 1 at code 16 and at the RANGE = 0 trim code (model Monte Carlo)",
+           note="\ndashed: the tester's 100 kOhm +-2.5 %")
+    range_change(os.path.join(os.path.dirname(values_path), "rchange", "tt"), f"{out_dir}/range_change.png",
+                 "signoff sim signoff/ctia.toml rchange --corner tt")
     write_block(datasheet, MARK_BEGIN, MARK_END, results_table(values, run))
     write_block(datasheet, MODEL_BEGIN, MODEL_END, model_table(pop, model_run))
 

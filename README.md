@@ -275,104 +275,146 @@ Notes on the extraction:
 
 ## Results
 
-From `signoff run signoff/ctia.toml` in `.ci/run` on a clone of e7a3e53 (2026-12-24), on the whole
+From `signoff run signoff/ctia.toml` in `.ci/run` on a clone of 791140c (2026-12-25), on the whole
 macro's flat extraction, routes included (the source of each row's figures is in doc/datasheet.md's
-table, and which netlist each bench simulated in "Layout" above). Besides the specification's tt
-(1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap
-low), every row without its own corner list also holds at six crossings kept as corners: tt at
-1.62 V; ss at 1.62 V and -20 C with res and cap low; ss at 1.62 V and 85 C; ff at 1.62 V and 85 C
-with res and cap low and high; sf at 1.62 V and -20 C. The last column is the worst over all nine.
-`make crossings` ran the benches at four more crossings before the blocks were drawn
-(doc/crossings.md, schematic, with the limits of that day). doc/datasheet.md lists the figures that
-moved when the routes were drawn, against the run on the estimated routes.
+table, and which netlist each bench simulated in "Layout" above). The two range-change rows are the
+exception: their figures come from `signoff sim signoff/ctia.toml rchange` at the nine corners on
+the following working tree, where the range-change bench steps at 20 ns again (at 40 ns, in 791140c,
+the same rows read up to 0.35 % and -2.9 mV). Besides the specification's tt (1.8 V, 27 C), slow
+(ss, 1.62 V, -20 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low), every row without
+its own corner list also holds at six crossings kept as corners: tt at 1.62 V; ss at 1.62 V and
+-20 C with res and cap low; ss at 1.62 V and 85 C; ff at 1.62 V and 85 C with res and cap low and
+high; sf at 1.62 V and -20 C. The last column is the worst over all nine. `make crossings` ran the
+benches at four more crossings before the blocks were drawn (doc/crossings.md, schematic, with the
+limits of that day). doc/datasheet.md lists the figures that moved when the routes were drawn, against
+the run on the estimated routes.
 
 | row | limit | tt | slow | fast | worst of nine |
 |---|---|---|---|---|---|
-| Zt at 1 MHz after trim, 27 C (kOhm; code) | 291 to 309 | 299.5 (16) | 300.9 (8) | 301.1 (26) | 299.5 and 302.5 |
-| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | 299.4 to 302.4 | 300.6 to 301.3 | 300.7 to 301.7 |  |
-| band flatness 100 kHz to 10 MHz, codes 0/16/31 (dB) | <= 3 | 1.13 | 1.34 | 0.90 | 1.34 |
-| peaking (dB) | <= 1 | 0.82 | 0.75 | 0.90 | 0.93 |
-| f_low (kHz) | <= 30 at fast |  |  | 15.3 |  |
-| input noise at 10 MHz (pA/rtHz) | <= 1.5 (stretch 1.0) | 0.67 | 0.63 | 0.71 | 0.74 |
+| Zt at 1 MHz after trim, 27 C (kOhm; code) | 291 to 309 | 299.8 (16) | 302.3 (8) | 300.1 (26) | 299.7 and 302.3 |
+| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | 299.9 to 302.5 | 302.0 to 303.0 | 299.6 to 300.9 |  |
+| band flatness 100 kHz to 10 MHz, codes 0/16/31 (dB) | <= 3 | 1.17 | 1.38 | 0.93 | 1.38 |
+| peaking (dB) | <= 1 | 0.79 | 0.73 | 0.86 | 0.89 |
+| f_low (kHz) | <= 30 at fast |  |  | 14.6 |  |
+| input noise at 10 MHz (pA/rtHz) | <= 1.5 (stretch 1.0) | 0.68 | 0.64 | 0.72 | 0.75 |
 | power (mW) | <= 1.0 at tt | 0.465 |  |  |  |
-| CMFB loop phase margin (deg) | >= 55 | 88.5 | 91.0 | 89.7 | 88.5 |
-| differential loop phase margin (deg) | >= 45 | 69.6 | 66.8 | 72.1 | 66.8 |
-| start-up (us) | <= 200 | 85.8 | 116.5 | 55.3 | 116.5 |
-| untrimmed Zt, mid code (kOhm) | 285 to 315 at tt; 244 to 360 | 299.5 | 324.6 | 271.8 | 252.5 and 351.0 |
-| trimmed Zt over -20 to 85 C, 27 C code (%) | <= 5 (stretch) | 2.88 | 3.38 | 3.28 | 3.83 |
-| model against transistors, trimmed Zt at 1 MHz (%; model) | <= 2 | 1.22 | 0.94 | 1.21 | 1.44 |
+| CMFB loop phase margin (deg) | >= 55 | 89.2 | 91.6 | 90.6 | 89.2 |
+| differential loop phase margin (deg) | >= 45 | 69.7 | 67.0 | 72.1 | 67.0 |
+| start-up (us) | <= 200 | 85.9 | 116.6 | 55.5 | 116.6 |
+| untrimmed Zt, mid code (kOhm) | 285 to 315 at tt; 244 to 360 | 299.9 | 326.1 | 270.9 | 251.6 and 352.7 |
+| trimmed Zt over -20 to 85 C, 27 C code (%) | <= 5 (stretch) | 3.00 | 3.86 | 2.93 | 3.86 |
+| model against transistors, trimmed Zt at 1 MHz (%; model) | <= 2 | 1.21 | 0.93 | 1.21 | 1.42 |
 
 The whole macro's own rows (the specification's "The whole macro"), on its extraction:
 
 | row | limit | tt | slow | fast | worst of nine |
 |---|---|---|---|---|---|
-| common-mode input rejection, 10 nA in phase at 100 kHz, referred to the differential input (dB) | >= 50 | 59.9 | 60.0 | 59.8 | 59.7 |
-| the same under mismatch, 8 samples a corner (dB) | >= 40 | 46.8 to 54.8 | 45.1 to 53.0 | 47.7 to 58.8 |  |
-| the same at IREF 8 and 12 uA (dB) | >= 50 |  |  |  | 59.5 (ss_1v62_cold_plow iref=12u) |
-| supply rejection, 10 mV on VDD at 1 MHz (dB) | >= 50 | 83.8 | 65.4 | 82.8 | 63.4 |
-| the same at IREF 8 and 12 uA (dB) | >= 50 |  |  |  | 60.6 (sf_1v62_cold iref=12u) |
+| common-mode input rejection, 10 nA in phase at 100 kHz, referred to the differential input (dB) | >= 50 | 58.5 | 58.7 | 58.4 | 58.3 |
+| the same under mismatch, 8 samples a corner (dB) | >= 40 | 44.6 to 72.1 | 43.8 to 68.6 | 46.0 to 63.2 |  |
+| the same at IREF 8 and 12 uA (dB) | >= 50 |  |  |  | 58.2 (ss_1v62_cold_plow iref=12u) |
+| supply rejection, 10 mV on VDD at 1 MHz (dB) | >= 50 | 81.4 | 65.9 | 77.9 | 63.8 |
+| the same at IREF 8 and 12 uA (dB) | >= 50 |  |  |  | 60.7 (sf_1v62_cold iref=12u) |
 
 Without mismatch the rejection is set by what differs between the two sides of the drawn macro: S's
-routes (49 and 55 fF), G's (8.8 and 11.7 fF) and the CMFB, bias bank and servo, which lie on one
-side each. Under mismatch the common-mode rejection falls to 45 dB at worst (benches/rej.sp).
+routes (49 and 55 fF), G's (22 and 19 fF, with the lines to the switched compensation) and the CMFB,
+bias bank and servo, which lie on one side each. Under mismatch the common-mode rejection falls to
+43.8 dB at worst (benches/rej.sp).
 
 The project's own rows (doc/design_review.rst says which case each answers):
 
 | row | limit | tt | slow | fast | worst of nine |
 |---|---|---|---|---|---|
-| untrimmed Zt under mismatch, 8 samples (kOhm) | 244 to 360 | 299.2 to 300.1 | 324.2 to 325.2 | 271.5 to 272.2 |  |
-| start-up under mismatch, 4 samples (us) | <= 200 |  | 124.3 to 148.1 |  |  |
-| S's common mode against VCM, 8 samples (mV) | -15 to 15 | -7.6 to 1.2 | -7.3 to 1.4 | -7.9 to 0.9 | -7.9 |
-| f_low under mismatch at fast, 8 samples (kHz) | <= 30 |  |  | 15.1 to 16.7 |  |
-| G's spare headroom (mV) | >= 150 | 436 | 242 | 635 | 240 |
+| untrimmed Zt under mismatch, 8 samples (kOhm) | 244 to 360 | 299.5 to 300.6 | 325.6 to 326.9 | 270.6 to 271.5 |  |
+| start-up under mismatch, 4 samples (us) | <= 200 |  | 115.7 to 157.1 |  |  |
+| S's common mode against VCM, 8 samples (mV) | -15 to 15 | -6.7 to 0.6 | -6.4 to 0.8 | -7.1 to 0.3 | -7.1 |
+| f_low under mismatch at fast, 8 samples (kHz) | <= 30 |  |  | 13.0 to 15.3 |  |
+| G's spare headroom (mV) | >= 150 | 436 | 242 | 636 | 241 |
 | OTA gain with its load (dB) | >= 60 | 66.3 | 67.2 | 64.6 | 63.4 |
 | pseudo-resistor Rp, the worse side (MOhm) | 100 to 250 | 131.6 | 121.7 | 144.4 | 121.7 and 154.6 |
 | pseudo-resistor current at +-290 mV, the lesser side (nA) | >= 1 | 1.33 | 1.25 | 1.37 | 1.22 |
 | largest trim switch, both sides (Ohm) | <= 677 | 419 | 532 | 365 | 533 |
 | sinks' least output resistance over S's swing, both sides (MOhm) | >= 32 | 203.7 | 172.5 | 198.3 | 68.2 |
 | the same under mismatch, 4 samples (MOhm) | >= 32 |  | 162.6 to 183.2 |  |  |
-| harmonics at 10 nA, 100 kHz (%) | <= 1 | 0.24 | 0.22 | 0.27 | 0.53 |
-| Zt change, 10 nA against 1 nA at 100 kHz (%) | <= 1 | 0.15 | 0.13 | 0.20 | 0.20 |
-| harmonics under mismatch, 4 samples (%) | <= 1 |  | 0.25 to 0.37 |  |  |
-| Zt change under mismatch, 4 samples (%) | <= 1 |  | 0.02 to 0.18 |  |  |
-| CMFB phase margin under mismatch, 4 samples (deg) | >= 55 |  | 88.9 to 92.0 |  |  |
-| servo phase margin (deg) | >= 55 | 67.3 | 60.5 | 84.1 | 60.5 |
-| sinks' loop phase margin, output pair's schematic (deg) | >= 45 | 58.6 | 60.4 | 56.9 | 55.7 |
-| Zt after trim against the source current, 27 C (kOhm) | 291 to 309 | 297.6 | 299.1 | 298.9 | 297.6 and 300.1 |
-| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | 297.5 to 300.4 | 298.8 to 299.5 | 298.6 to 299.5 |  |
-| band flatness against the source current (dB) | <= 3 | 1.95 | 1.89 | 2.04 | 2.24 |
-| peaking against the source current (dB) | <= 1 | 0.84 | 0.77 | 0.92 | 0.95 |
-| input noise at 10 MHz against the source current (pA/rtHz) | <= 1.5 | 0.75 | 0.68 | 0.83 | 0.85 |
-| model against transistors, |Zt| at 10 MHz (%; model) | <= 5 | 5.23 | 4.40 | 6.11 | 7.02 |
-| model against transistors, low corner (%; model) | <= 10 | 4.37 | 5.28 | 3.91 | 5.73 |
-| model against transistors, noise at 10 MHz (%; model) | <= 10 | 7.79 | 5.00 | 11.82 | 12.98 |
+| harmonics at 10 nA, 100 kHz (%) | <= 1 | 0.21 | 0.20 | 0.24 | 0.47 |
+| Zt change, 10 nA against the small signal at 100 kHz (%) | <= 1 | 0.10 | 0.10 | 0.09 | 0.21 |
+| harmonics under mismatch, 4 samples (%) | <= 1 |  | 0.22 to 0.36 |  |  |
+| Zt change under mismatch, 4 samples (%) | <= 1 |  | 0.08 to 0.26 |  |  |
+| CMFB phase margin under mismatch, 4 samples (deg) | >= 55 |  | 89.7 to 92.9 |  |  |
+| servo phase margin (deg) | >= 55 | 67.0 | 60.3 | 83.7 | 60.3 |
+| sinks' loop phase margin, output pair's schematic (deg) | >= 45 | 58.6 | 60.4 | 57.0 | 55.8 |
+| Zt after trim against the source current, 27 C (kOhm) | 291 to 309 | 297.9 | 300.5 | 298.0 | 297.9 and 300.5 |
+| the same under mismatch, 8 samples a corner (kOhm) | 291 to 309 | 298.1 to 300.6 | 300.2 to 301.2 | 297.5 to 298.8 |  |
+| band flatness against the source current (dB) | <= 3 | 2.01 | 1.96 | 2.09 | 2.32 |
+| peaking against the source current (dB) | <= 1 | 0.81 | 0.75 | 0.89 | 0.91 |
+| input noise at 10 MHz against the source current (pA/rtHz) | <= 1.5 | 0.76 | 0.69 | 0.84 | 0.86 |
+| model against transistors, |Zt| at 10 MHz (%; model) | <= 5 | 5.26 | 4.89 | 6.12 | 6.42 |
+| model against transistors, low corner (%; model) | <= 10 | 4.20 | 5.17 | 3.77 | 5.48 |
+| model against transistors, noise at 10 MHz (%; model) | <= 10 | 7.86 | 5.10 | 11.79 | 12.96 |
 
 With IREF at 8 and 12 uA, at all nine corners (each row's worst over both ends):
 
 | row | limit | worst |
 |---|---|---|
-| peaking (dB) | <= 1 | 0.93 (ss_1v62_cold_plow iref=8u) |
-| band flatness (dB) | <= 3 | 1.42 (slow iref=12u) |
-| S's common mode against VCM (mV) | -15 to 15 | -2.9 (fast iref=8u) |
+| peaking (dB) | <= 1 | 0.89 (ss_1v62_cold_plow iref=8u) |
+| band flatness (dB) | <= 3 | 1.46 (slow iref=12u) |
+| S's common mode against VCM (mV) | -15 to 15 | -3.0 (fast iref=8u) |
 | input noise at 10 MHz (pA/rtHz) | <= 1.5 | 0.75 (ss_1v62_hot iref=8u) |
-| G's spare headroom (mV) | >= 150 | 232 (ss_1v62_cold_plow iref=12u) |
+| G's spare headroom (mV) | >= 150 | 233 (ss_1v62_cold_plow iref=12u) |
 | OTA gain (dB) | >= 60 | 62.8 (ff_1v62_hot_plow iref=8u) |
 | sinks' least output resistance (MOhm) | >= 32 | 43.1 (ss_1v62_hot iref=12u) |
-| harmonics at 10 nA, 100 kHz (%) | <= 1 | 0.64 (ss_1v62_cold_plow iref=12u) |
-| Zt change, 10 nA against 1 nA (%) | <= 1 | 0.72 (ss_1v62_cold_plow iref=8u) |
-| CMFB phase margin (deg) | >= 55 | 87.2 (tt iref=12u) |
-| differential loop phase margin (deg) | >= 45 | 66.6 (slow iref=12u) |
-| servo phase margin (deg) | >= 55 | 57.9 (slow iref=12u) |
-| sinks' loop phase margin (deg) | >= 45 | 55.3 (ss_1v62_cold_plow iref=12u) |
+| harmonics at 10 nA, 100 kHz (%) | <= 1 | 0.56 (ss_1v62_cold_plow iref=12u) |
+| Zt change, 10 nA against the small signal (%) | <= 1 | 0.67 (ss_1v62_cold_plow iref=8u) |
+| CMFB phase margin (deg) | >= 55 | 87.8 (tt iref=12u) |
+| differential loop phase margin (deg) | >= 45 | 66.7 (slow iref=12u) |
+| servo phase margin (deg) | >= 55 | 57.8 (slow iref=12u) |
+| sinks' loop phase margin (deg) | >= 45 | 55.4 (ss_1v62_cold_plow iref=12u) |
 | least V_DS - V_DSAT of the bias-critical devices, IREF 8, 10 and 12 uA (mV) | >= 50 | 63.8 (sf_1v62_cold iref=8u) |
 
+At RANGE = 1, with the code that the trim found at RANGE = 0 (the specification's "Second gain
+range"):
+
+| row | limit | tt | slow | fast | worst of nine |
+|---|---|---|---|---|---|
+| Zt at 1 MHz, 27 C (kOhm) | 97 to 103 | 100.06 | 100.89 | 100.13 | 100.02 and 100.89 |
+| the same under mismatch, 8 samples a corner (kOhm) | 97 to 103 | 100.12 to 100.98 | 100.82 to 101.11 | 100.01 to 100.37 |  |
+| band flatness 100 kHz to 10 MHz, codes 0/16/31 (dB) | <= 3 | 1.19 | 1.43 | 0.91 | 1.43 |
+| peaking (dB) | <= 1 | 0.34 | 0.34 | 0.35 | 0.36 |
+| f_low (kHz) | <= 30 at fast |  |  | 4.8 |  |
+| input noise at 10 MHz (pA/rtHz) | <= 1.5 | 1.32 | 1.25 | 1.39 | 1.42 |
+| harmonics at 30 nA, 100 kHz (%) | <= 1 | 0.07 | 0.07 | 0.07 | 0.16 |
+| Zt change, 30 nA against the small signal (%) | <= 1 | 0.07 | 0.07 | 0.08 | 0.10 |
+| differential loop phase margin (deg) | >= 45 | 63.8 | 61.4 | 65.7 | 61.4 |
+| CMFB phase margin (deg) | >= 55 | 98.7 | 101.4 | 98.0 | 84.7 |
+| servo phase margin (deg) | >= 55 | 67.7 | 61.6 | 125.7 | 61.6 |
+| start-up (us) | <= 200 | 88.6 | 119.3 | 58.6 | 119.3 |
+| common-mode input rejection at 100 kHz (dB) | >= 50 | 63.2 | 63.6 | 62.9 | 62.8 |
+| supply rejection, 10 mV on VDD at 1 MHz (dB) | >= 50 | 76.3 | 67.6 | 75.7 | 64.2 |
+| Zt 100 us after a range change, against settled, worse direction (%) | <= 1 | 0.010 | 0.011 | 0.011 | 0.018 |
+| S's common mode against VCM 100 us after it (mV) | -15 to 15 | -2.5 | -2.3 | -2.9 | -2.9 |
+| model against transistors, Zt at 1 MHz (%; model) | <= 2 | 1.29 | 1.00 | 1.30 | 1.48 |
+| power (mW) | <= 1.0 at tt | 0.465 |  |  |  |
+
+At RANGE = 1 with IREF at 8 and 12 uA:
+
+| row | limit | worst |
+|---|---|---|
+| peaking (dB) | <= 1 | 0.37 (ss_1v62_cold_plow iref=8u range=1) |
+| band flatness (dB) | <= 3 | 1.50 (slow iref=12u range=1) |
+| input noise at 10 MHz (pA/rtHz) | <= 1.5 | 1.45 (ss_1v62_hot iref=12u range=1) |
+| harmonics at 30 nA, 100 kHz (%) | <= 1 | 0.16 (ss_1v62_cold_plow ifull=30n iref=12u range=1) |
+| Zt change, 30 nA against the small signal (%) | <= 1 | 0.30 (ss_1v62_cold_plow ifull=30n iref=8u range=1) |
+| differential loop phase margin (deg) | >= 45 | 61.3 (slow iref=12u range=1) |
+| CMFB phase margin (deg) | >= 55 | 69.5 (ss_1v62_cold_plow iref=8u range=1) |
+| servo phase margin (deg) | >= 55 | 58.9 (slow iref=12u range=1) |
+
 Two rows are not met and stand in signoff/pending, so signoff/ctia.toml ends SIGNOFF OPEN: the model's
-|Zt| at 10 MHz and its noise at 10 MHz against the transistors (doc/failures.md, F31). Every row of
-the specification that is built is met; the second gain range and the multi-channel column are not
-built yet and stand in signoff/pending. The whole macro's configuration, signoff/ctia_macro.toml, and
-each block's end SIGNOFF PASS in the same run. Peaking is 0.74 to 0.93 dB at every corner, against
-0.14 to 0.21 dB with the pseudo-resistor on its schematic: the drawn stack's well junctions still cost
-most of the margin (doc/failures.md, F30).
+|Zt| at 10 MHz and its noise at 10 MHz against the transistors (doc/failures.md, F31). Every other row
+is met in both ranges; the multi-channel column is not built yet and stands in signoff/pending. The
+whole macro's configuration, signoff/ctia_macro.toml, and each block's end SIGNOFF PASS in the same
+run. Peaking at RANGE = 0 is 0.73 to 0.89 dB at every corner, against 0.14 to 0.21 dB with the
+pseudo-resistor on its schematic: the drawn stack's well junctions still cost most of the margin
+(doc/failures.md, F30). At RANGE = 1 it is under 0.4 dB, because the switched compensation damps the
+loop more than the pseudo-resistor's bump adds.
 
 ## Model
 

@@ -38,3 +38,27 @@ bench went from 5 to 10 ns, took 21 min 47 s; at tt the 10 ns step moved the fun
 0.003 % (306.502 against 306.493 kOhm) and the tester's trimmed Zt by 0.003 % (299.21 against 299.22
 kOhm), and halved each transient's time. The large bench keeps its 20 ns step at 100 kHz
 (doc/failures.md, F32).
+
+## With the second range
+
+`.ci/run` on a fresh clone of 791140c with an empty HOME took 29 min 53 s (206 CPU minutes): the
+macro's spec check 1486 s for 84 rows and faults 290 s, the blocks' configurations running niced
+beside it. That is over the 20 minutes asked for this macro and near the specification's 30-minute
+aim. The second range added about a third to the spec check's runs: every RANGE = 1 row runs at the
+nine corners on the extracted macro, the bias-dependent ones again at IREF 8 and 12 uA, the
+trimmed gain under mismatch, and the range-change transient (two runs of 115 us at a 20 ns step a
+corner). The runs' wall times in that check, summed by bench and read from the run folders' file
+times (so with eight runs sharing the machine), were: large 2789 s for 58 runs, trim 1139 s for 33,
+ac 1088 s for 62, func 848 s for 51, rej 806 s for 51, cm 648 s for 90, model 625 s for 9, and every
+other bench under 550 s.
+
+The macro's first operating point takes about 9 s (a single `op` of the tt extraction, 9.1 s, with
+dynamic gmin stepping), and a rebuilt circuit (alterparam and reset) pays it again. The ac bench and
+the tester therefore set the trim and RANGE pins by altering their sources, so that each later
+operating point starts from the last: the ac bench's six tt runs took 86.5 s one after another, with
+the same figures to the last digit as before. The tester and the func bench read over 5 cycles
+instead of 10 (299.84 kOhm at tt either way), and the large bench takes its small-signal Zt from an
+.ac instead of a second transient at a tenth of the amplitude. The range-change bench stepped at
+40 ns in 791140c and read up to 0.35 % at ss, 1.62 V, -20 C, res and cap low, where 20 ns reads
+0.018 %, so it steps at 20 ns again. None of this brings CI under 20 minutes; the runs that remain
+are the rows' own.

@@ -18,10 +18,13 @@ Features:
 - 300 kOhm +-3 % at 1 MHz after trim at 27 C, at every process and supply corner checked, against
   the pin current and against the sensor's source current
 - with the 27 C code, within 3.9 % of 300 kOhm from -20 to 85 C (trim_tempco, worst of nine corners)
-- flat within 1.4 dB from 100 kHz to 10 MHz, at most 0.93 dB of peaking
-- at least 59.5 dB of common-mode input rejection at 100 kHz (45 dB under mismatch) and 60 dB of
+- flat within 1.5 dB from 100 kHz to 10 MHz, at most 0.89 dB of peaking
+- at least 58 dB of common-mode input rejection at 100 kHz (43.8 dB under mismatch) and 60 dB of
   supply rejection at 1 MHz
-- 0.67 pA/rtHz input-referred at 10 MHz (tt), at most 0.74 over the corners
+- 0.68 pA/rtHz input-referred at 10 MHz (tt), at most 0.75 over the corners
+- a second range selected by RANGE: 100.0 to 101.1 kOhm with the same trim code at every corner and
+  under mismatch, 30 nA full scale, flat within 1.5 dB, at most 0.37 dB of peaking and at most
+  1.46 pA/rtHz at 10 MHz
 - 0.47 mW at 1.8 V
 - 1.62 to 1.98 V, -20 to 85 C, 8 to 12 uA reference current at every corner
 - a tester procedure in Python that sets the trim, and a model of gain and noise built on the
@@ -30,7 +33,7 @@ Features:
   from its flat extraction, routes included
 
 The figures in this list come from `signoff run signoff/ctia.toml` in `.ci/run` on a clone of
-e7a3e53 (2026-12-24), on the whole macro's extraction, as in the table of electrical characteristics
+791140c (2026-12-25), on the whole macro's extraction, as in the table of electrical characteristics
 below.
 
 ## Pins
@@ -108,6 +111,26 @@ bench, extracted, and the model).
 | pseudo-resistor | ip/ctia_pseudores.sp | 8 NMOS in series a side with a gate driver for each pair and a follower that carries each pair's deep n-well |
 | bias bank | ip/ctia_bias.sp | mirrors from IREF, the VCM divider, the VPR branch |
 
+## Gain ranges
+
+| RANGE | C2 a side | C1 a side | current gain | Zt at the trimmed code | full scale at 100 kHz |
+|---|---|---|---|---|---|
+| 0 | 3 units | 57 units | 20 | 300 kOhm | 10 nA peak |
+| 1 | 9 units | 51 units | 6.67 | 100 kOhm | 30 nA peak |
+
+RANGE is a static pin. The six units that move between C1 and C2 share a free plate a side, which an
+NMOS holds at VSS at RANGE = 0 and another joins to the input at RANGE = 1, so C1 + C2 and S's load
+stay the same and the ratio of the two gains is a ratio of unit counts. At RANGE = 1 a second MIM of
+the OTA's compensation size is switched onto each OTA output, and one onto the servo's integrator,
+which keep the loops' margins. The trim is done once at RANGE = 0 and holds for both ranges. The
+input noise at RANGE = 1 is about twice that at RANGE = 0, because the output pair's sinks are divided
+by a current gain of 6.67 instead of 20. A change of RANGE disturbs the outputs for a few
+microseconds (plot below); 100 us after either edge Zt is within 1 % of its settled value and S's
+common mode within 15 mV of VCM.
+
+The production test cannot see a compensation switch that fails open or shorted: Zt at 1 MHz moves
+by well under 1 % with it, while the loop's margin at RANGE = 1 falls to about 50 degrees.
+
 ## Layout
 
 The macro is one cell, 290 x 532 um, drawn by layout/ctia.tcl from the nine blocks and the routes
@@ -161,50 +184,80 @@ cap low; ss at 1.62 V, 85 C; ff at 1.62 V, 85 C, res and cap low and high; sf at
 
 <!-- results: written by doc/plots.py (make datasheet); edit the script, not this table -->
 
-From signoff run signoff/ctia.toml in .ci/run on a clone of e7a3e53, 2026-12-24. The source column names the netlist that the row's bench simulated (README,
+From signoff run signoff/ctia.toml in .ci/run on a clone of 791140c (the range-change rows from signoff sim at the nine corners, 20 ns step). The source column names the netlist that the row's bench simulated (README,
 Layout). Typ is the tt corner without mismatch at IREF 10 uA where the row runs there, else
 the tt values' mean.
 
 | parameter | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|
-| Zt at 1 MHz after trim, 27 C | 299.5 | 299.5 | 302.5 | kOhm | min 291, max 309 | extracted macro |
-| Zt after trim, mismatch (8 samples) | 299.4 | 300.4 | 302.4 | kOhm | min 291, max 309 | extracted macro |
-| the same against the sensor's source current | 297.6 | 297.6 | 300.1 | kOhm | min 291, max 309 | extracted macro |
-| the same, mismatch (8 samples) | 297.5 | 298.4 | 300.4 | kOhm | min 291, max 309 | extracted macro |
-| Zt at 1 MHz before trim, code 16 | 252.5 | 299.5 | 351 | kOhm | 244 to 360 | extracted macro |
-| Zt before trim, mismatch (8 samples) | 271.5 | 299.6 | 325.2 | kOhm | 244 to 360 | extracted macro |
-| flatness 100 kHz to 10 MHz, codes 0/16/31 | 0.9002 | 1.132 | 1.343 | dB | max 3 | extracted macro |
-| peaking, codes 0/16/31 | 0.7449 | 0.8173 | 0.9298 | dB | max 1 | extracted macro |
-| flatness against the source current | 1.683 | 1.951 | 2.236 | dB | max 3 | extracted macro |
-| peaking against the source current | 0.7663 | 0.8377 | 0.947 | dB | max 1 | extracted macro |
-| low corner, 85 C | 15.32 | - | 15.32 | kHz | max 30 | extracted macro |
-| input noise at 10 MHz | 0.6059 | 0.6682 | 0.7438 | pA/rtHz | max 1.5 | extracted macro |
-| the same against the source current | 0.6734 | 0.7472 | 0.8489 | pA/rtHz | max 1.5 | extracted macro |
+| Zt at 1 MHz after trim, 27 C | 299.7 | 299.8 | 302.3 | kOhm | min 291, max 309 | extracted macro |
+| Zt after trim, mismatch (8 samples) | 299.6 | 300.5 | 303 | kOhm | min 291, max 309 | extracted macro |
+| the same against the sensor's source current | 297.9 | 297.9 | 300.5 | kOhm | min 291, max 309 | extracted macro |
+| the same, mismatch (8 samples) | 297.5 | 298.6 | 301.2 | kOhm | min 291, max 309 | extracted macro |
+| Zt at 1 MHz before trim, code 16 | 251.6 | 299.9 | 352.7 | kOhm | 244 to 360 | extracted macro |
+| Zt before trim, mismatch (8 samples) | 270.6 | 300 | 326.9 | kOhm | 244 to 360 | extracted macro |
+| flatness 100 kHz to 10 MHz, codes 0/16/31 | 0.9126 | 1.167 | 1.382 | dB | max 3 | extracted macro |
+| peaking, codes 0/16/31 | 0.7265 | 0.7909 | 0.8919 | dB | max 1 | extracted macro |
+| flatness against the source current | 1.725 | 2.012 | 2.317 | dB | max 3 | extracted macro |
+| peaking against the source current | 0.7477 | 0.8109 | 0.9092 | dB | max 1 | extracted macro |
+| low corner, 85 C | 14.6 | - | 14.6 | kHz | max 30 | extracted macro |
+| input noise at 10 MHz | 0.6165 | 0.6777 | 0.7521 | pA/rtHz | max 1.5 | extracted macro |
+| the same against the source current | 0.6863 | 0.7602 | 0.8627 | pA/rtHz | max 1.5 | extracted macro |
 | power | 0.4653 | 0.4653 | 0.4653 | mW | max 1.0 | extracted macro |
-| CMFB phase margin | 88.47 | 88.47 | 93.55 | deg | min 55 | extracted blocks, routes lumped |
-| signal loop phase margin | 66.84 | 69.63 | 72.43 | deg | min 45 | extracted blocks, routes lumped |
-| servo phase margin | 60.46 | 67.26 | 84.56 | deg | min 55 | extracted blocks, routes lumped |
-| sink loop phase margin | 55.74 | 58.59 | 61.12 | deg | min 45 | output pair's schematic |
-| start-up | 55.34 | 85.81 | 116.5 | us | max 200 | extracted macro |
-| S common mode against VCM, mismatch | -7.897 | -2.019 | 1.446 | mV | -15 to 15 | extracted macro |
-| G headroom at 1 MHz | 240.3 | 435.6 | 635.1 | mV | min 150 | extracted macro |
-| HD at 10 nA peak, 100 kHz | 0.02695 | 0.2397 | 0.5323 | % | max 1 | extracted macro |
-| compression at 10 nA peak | 0.02569 | 0.15 | 0.1953 | % | max 1 | extracted macro |
+| CMFB phase margin | 89.15 | 89.15 | 94.35 | deg | min 55 | extracted blocks, routes lumped |
+| signal loop phase margin | 66.99 | 69.71 | 72.42 | deg | min 45 | extracted blocks, routes lumped |
+| servo phase margin | 60.28 | 66.99 | 84.34 | deg | min 55 | extracted blocks, routes lumped |
+| sink loop phase margin | 55.82 | 58.63 | 61.16 | deg | min 45 | output pair's schematic |
+| start-up | 55.47 | 85.93 | 116.6 | us | max 200 | extracted macro |
+| S common mode against VCM, mismatch | -7.064 | -2.94 | 0.8793 | mV | -15 to 15 | extracted macro |
+| G headroom at 1 MHz | 240.8 | 435.9 | 635.6 | mV | min 150 | extracted macro |
+| HD at 10 nA peak, 100 kHz | 0.02543 | 0.2125 | 0.4707 | % | max 1 | extracted macro |
+| compression at 10 nA peak | 0.009086 | 0.09835 | 0.2118 | % | max 1 | extracted macro |
 | pseudo-resistor Rp | 121.7 | 131.6 | 154.6 | MOhm | 100 to 250 | extracted block |
-| trim switch on-resistance | 365 | 418.8 | 533.2 | Ohm | max 677 | extracted block |
+| trim switch on-resistance | 365.2 | 418.8 | 533.2 | Ohm | max 677 | extracted block |
 | OTA gain with its load | 63.45 | 66.34 | 67.2 | dB | min 60 | extracted block |
 | the same at IREF 8 and 12 uA | 62.84 | 65.8 | 67.94 | dB | min 60 | extracted block |
 | sinks' least output resistance over S's swing | 68.25 | 203.7 | 203.7 | MOhm | min 32 | extracted block |
 | the same at IREF 8 and 12 uA | 43.09 | 182.8 | 301.2 | MOhm | min 32 | extracted block |
-| least V_DS - V_DSAT, bias-critical devices, IREF 8 to 12 uA | 63.82 | 92.35 | 126.9 | mV | min 50 | extracted macro |
-| model against transistors, trimmed Zt | 0.4218 | 1.215 | 1.44 | % | max 2 | model against extracted macro |
-| model against transistors, |Zt| at 10 MHz | 4.05 | 5.228 | 7.016 | % | max 5 | model against extracted macro |
-| model against transistors, low corner | 3.915 | 4.374 | 5.733 | % | max 10 | model against extracted macro |
-| model against transistors, noise at 10 MHz | 5.001 | 7.785 | 12.98 | % | max 10 | model against extracted macro |
-| trimmed Zt over -20 to 85 C (stretch) | 2.882 | 2.882 | 3.833 | % | max 5 | extracted macro |
-| common-mode input rejection, 100 kHz | 59.7 | 59.87 | 60.29 | dB | min 50 | extracted macro |
-| the same, mismatch (8 samples) | 45.12 | 49.89 | 58.79 | dB | min 40 | extracted macro |
-| supply rejection, 10 mV on VDD at 1 MHz | 63.36 | 83.8 | 83.8 | dB | min 50 | extracted macro |
+| least V_DS - V_DSAT, bias-critical devices, IREF 8 to 12 uA | 63.82 | 92.35 | 126.8 | mV | min 50 | extracted macro |
+| model against transistors, trimmed Zt | 0.6539 | 1.21 | 1.425 | % | max 2 | model against extracted macro |
+| model against transistors, |Zt| at 10 MHz | 4.178 | 5.261 | 6.418 | % | max 5 | model against extracted macro |
+| model against transistors, low corner | 3.774 | 4.204 | 5.484 | % | max 10 | model against extracted macro |
+| model against transistors, noise at 10 MHz | 5.097 | 7.861 | 12.96 | % | max 10 | model against extracted macro |
+| trimmed Zt over -20 to 85 C (stretch) | 2.926 | 2.996 | 3.862 | % | max 5 | extracted macro |
+| common-mode input rejection, 100 kHz | 58.31 | 58.47 | 58.85 | dB | min 50 | extracted macro |
+| the same, mismatch (8 samples) | 43.85 | 54.28 | 72.12 | dB | min 40 | extracted macro |
+| supply rejection, 10 mV on VDD at 1 MHz | 63.75 | 81.45 | 92.88 | dB | min 50 | extracted macro |
+
+At RANGE = 1, with the code that the trim found at RANGE = 0:
+
+| parameter | min | typ | max | unit | limit | source |
+|---|---|---|---|---|---|---|
+| Zt at 1 MHz with the RANGE = 0 code, 27 C | 100 | 100.1 | 100.9 | kOhm | min 97, max 103 | extracted macro |
+| the same, mismatch (8 samples) | 100 | 100.3 | 101.1 | kOhm | min 97, max 103 | extracted macro |
+| flatness 100 kHz to 10 MHz, codes 0/16/31 | 0.8865 | 1.187 | 1.428 | dB | max 3 | extracted macro |
+| peaking, codes 0/16/31 | 0.3383 | 0.3426 | 0.3641 | dB | max 1 | extracted macro |
+| the same at IREF 8 and 12 uA | 0.3348 | 0.3439 | 0.3668 | dB | max 1 | extracted macro |
+| low corner, 85 C | 4.8 | - | 4.8 | kHz | max 30 | extracted macro |
+| input noise at 10 MHz | 1.218 | 1.32 | 1.424 | pA/rtHz | max 1.5 | extracted macro |
+| the same at IREF 8 and 12 uA | 1.188 | 1.326 | 1.455 | pA/rtHz | max 1.5 | extracted macro |
+| HD at 30 nA peak, 100 kHz | 0.01891 | 0.06874 | 0.1617 | % | max 1 | extracted macro |
+| compression at 30 nA peak | 0.001337 | 0.072 | 0.09959 | % | max 1 | extracted macro |
+| signal loop phase margin | 61.43 | 63.81 | 65.84 | deg | min 45 | extracted blocks, routes lumped |
+| the same at IREF 8 and 12 uA | 61.3 | 63.94 | 66.14 | deg | min 45 | extracted blocks, routes lumped |
+| CMFB phase margin | 84.7 | 98.66 | 106.8 | deg | min 55 | extracted blocks, routes lumped |
+| servo phase margin | 61.61 | 67.69 | 125.7 | deg | min 55 | extracted blocks, routes lumped |
+| CMFB phase margin at IREF 8 and 12 uA | 69.53 | 99.47 | 108.6 | deg | min 55 | extracted blocks, routes lumped |
+| servo phase margin at IREF 8 and 12 uA | 58.94 | 71.17 | 122.9 | deg | min 55 | extracted blocks, routes lumped |
+| HD at 30 nA at IREF 8 and 12 uA | 0.02017 | 0.04731 | 0.1552 | % | max 1 | extracted macro |
+| compression at 30 nA at IREF 8 and 12 uA | 0.001402 | 0.1046 | 0.3025 | % | max 1 | extracted macro |
+| start-up | 58.6 | 88.57 | 119.3 | us | max 200 | extracted macro |
+| common-mode input rejection, 100 kHz | 62.85 | 63.21 | 63.91 | dB | min 50 | extracted macro |
+| supply rejection, 10 mV on VDD at 1 MHz | 64.25 | 76.28 | 79.13 | dB | min 50 | extracted macro |
+| Zt 100 us after a range change, against settled | 0.008595 | 0.009654 | 0.01767 | % | max 1 | extracted macro |
+| S common mode against VCM 100 us after it | -2.901 | -2.54 | -2.254 | mV | -15 to 15 | extracted macro |
+| model against transistors, Zt at 1 MHz | 0.7722 | 1.286 | 1.48 | % | max 2 | model against extracted macro |
+| power | 0.4653 | 0.4653 | 0.4653 | mW | max 1.0 | extracted macro |
 
 <!-- end of results -->
 
@@ -269,60 +322,71 @@ From signoff sim signoff/ctia.toml model at tt, slow, fast (make model-records),
 | quantity | tt | slow | fast | unit |
 |---|---|---|---|---|
 | OTA gain A_0 with its load | 66.3 | 67.2 | 64.7 | dB |
-| OTA bandwidth omega_0/2 pi | 75 | 68 | 92 | kHz |
-| C_in at X (OTA, plates, wiring) | 415 | 431 | 403 | fF |
-| C_1, MIM units | 1600 | 1851 | 1376 | fF |
+| OTA bandwidth omega_0/2 pi | 72 | 66 | 88 | kHz |
+| C_in at X (OTA, plates, wiring) | 424 | 441 | 412 | fF |
+| C_1, MIM units | 1627 | 1878 | 1402 | fF |
 | C_S, S's admittance less M1's coupling into its drain | 143 | 149 | 137 | fF |
-| C_2 | 81.0 | 94.2 | 69.2 | fF |
+| C_2 | 84.5 | 97.7 | 72.7 | fF |
 | g_m1 | 656 | 714 | 583 | uS |
-| g_ds1 | 7.31 | 7.98 | 6.61 | uS |
+| g_ds1 | 7.33 | 8.01 | 6.63 | uS |
 | sink's output resistance R_bias | 387 | 375 | 351 | MOhm |
 | pseudo-resistor R_p | 131 | 122 | 144 | MOhm |
-| R_d at code 16 | 13.200 | 14.482 | 11.811 | kOhm |
-| C_out at code 16, with the 200 fF load | 431 | 449 | 415 | fF |
-| current gain G_0, eq. (7) | 22.43 | 22.17 | 22.75 |  |
-| pole pair omega_p2/2 pi, eq. (5) | 36.6 | 37.0 | 35.6 | MHz |
-| damping m, eq. (6) | 0.719 | 0.663 | 0.770 |  |
-| bandwidth, eq. (12) | 28.0 | 24.5 | 32.5 | MHz |
-| low corner 1/(2 pi R_p C_2) | 15.0 | 13.9 | 16.0 | kHz |
-| Zt at 1 MHz, code 16 | 295.9 | 320.7 | 268.5 | kOhm |
-| code the tester chose | 16 | 10 | 24 |  |
-| model Zt at that code | 295.89 | 298.30 | 298.14 | kOhm |
-| tester's Zt at that code, transistors | 299.53 | 301.12 | 301.81 | kOhm |
-| model against transistors (row model_agreement) | 1.22 | 0.94 | 1.21 | % |
-| the same on |Zt| at 10 MHz (row model_zt_10m) | 5.23 | 4.40 | 6.11 | % |
-| the same on the low corner (row model_f_low) | 4.37 | 5.28 | 3.91 | % |
-| the same on the noise at 10 MHz (row model_noise_10m) | 7.79 | 5.00 | 11.82 | % |
-| input noise at 10 MHz | 0.720 | 0.661 | 0.793 | pA/rtHz |
+| R_d at code 16 | 13.550 | 14.866 | 12.125 | kOhm |
+| C_out at code 16, with the 200 fF load | 430 | 448 | 413 | fF |
+| current gain G_0, eq. (7) | 21.88 | 21.69 | 22.09 |  |
+| pole pair omega_p2/2 pi, eq. (5) | 35.9 | 36.3 | 34.9 | MHz |
+| damping m, eq. (6) | 0.720 | 0.665 | 0.770 |  |
+| bandwidth, eq. (12) | 27.3 | 23.9 | 31.8 | MHz |
+| low corner 1/(2 pi R_p C_2) | 14.3 | 13.4 | 15.2 | kHz |
+| Zt at 1 MHz, code 16 | 296.2 | 322.2 | 267.6 | kOhm |
+| code the tester chose | 16 | 9 | 24 |  |
+| model Zt at that code | 296.21 | 296.34 | 297.15 | kOhm |
+| tester's Zt at that code, transistors | 299.84 | 299.11 | 300.79 | kOhm |
+| model against transistors (row model_agreement) | 1.21 | 0.93 | 1.21 | % |
+| the same on |Zt| at 10 MHz (row model_zt_10m) | 5.26 | 4.89 | 6.12 | % |
+| the same on the low corner (row model_f_low) | 4.20 | 5.17 | 3.77 | % |
+| the same on the noise at 10 MHz (row model_noise_10m) | 7.86 | 5.10 | 11.79 | % |
+| C_2 at RANGE = 1 | 253.8 | 293.5 | 218.4 | fF |
+| OTA bandwidth at RANGE = 1, switched compensation on | 44 | 40 | 54 | kHz |
+| damping m at RANGE = 1 | 0.656 | 0.615 | 0.689 |  |
+| model Zt at RANGE = 1, the same code | 98.77 | 98.79 | 99.14 | kOhm |
+| tester's Zt at RANGE = 1, transistors | 100.06 | 99.79 | 100.44 | kOhm |
+| model against transistors at RANGE = 1 (row range1_model_agreement) | 1.29 | 1.00 | 1.30 | % |
+| input noise at 10 MHz, RANGE = 1 | 1.300 | 1.227 | 1.377 | pA/rtHz |
+| input noise at 10 MHz | 0.731 | 0.671 | 0.806 | pA/rtHz |
 | OTA differential input noise at 10 MHz | 10.15 | 8.92 | 11.66 | nV/rtHz |
 | sinks' differential noise at 10 MHz | 7.46 | 7.11 | 7.73 | pA/rtHz |
 
 | Monte Carlo, 1000 dies | tt | slow | fast |
 |---|---|---|---|
-| mean before trim (kOhm) | 295.91 | 320.75 | 268.45 |
-| sd before trim (%) | 0.19 | 0.19 | 0.19 |
-| least after trim (kOhm) | 298.78 | 298.77 | 298.97 |
-| greatest after trim (kOhm) | 302.58 | 302.25 | 302.94 |
-| sd after trim (%) | 0.29 | 0.36 | 0.30 |
+| mean before trim (kOhm) | 296.20 | 322.21 | 267.57 |
+| sd before trim (%) | 0.16 | 0.16 | 0.14 |
+| least after trim (kOhm) | 298.80 | 298.77 | 299.58 |
+| greatest after trim (kOhm) | 302.52 | 302.23 | 302.79 |
+| sd after trim (%) | 0.17 | 0.21 | 0.15 |
 | share within 300 kOhm +-3 % | 100.0 % | 100.0 % | 100.0 % |
-| least after trim, source-referred (kOhm) | 297.43 | 297.75 | 297.08 |
-| greatest after trim, source-referred (kOhm) | 301.21 | 301.22 | 301.03 |
+| RANGE = 1 at code 16, sd (%) | 0.16 | 0.16 | 0.14 |
+| RANGE = 1 at the trimmed code, least (kOhm) | 99.64 | 99.60 | 99.95 |
+| RANGE = 1 at the trimmed code, greatest (kOhm) | 100.88 | 100.76 | 101.02 |
+| RANGE = 1 share within 100 kOhm +-3 % | 100.0 % | 100.0 % | 100.0 % |
+| least after trim, source-referred (kOhm) | 297.48 | 297.77 | 297.74 |
+| greatest after trim, source-referred (kOhm) | 301.19 | 301.22 | 300.94 |
 | share within 300 kOhm +-3 %, source-referred | 100.0 % | 100.0 % | 100.0 % |
 | rejected by the tester | 0 | 0 | 0 |
 
 | spread drawn (relative sd) | tt | slow | fast |
 |---|---|---|---|
-| trim array base branch, 8 model-bench samples | 0.117 % | 0.117 % | 0.114 % |
-| trim array bit 4 branch, 8 model-bench samples | 0.174 % | 0.173 % | 0.179 % |
-| trim array bit 3 branch, 8 model-bench samples | 0.166 % | 0.166 % | 0.179 % |
-| trim array bit 2 branch, 8 model-bench samples | 0.118 % | 0.118 % | 0.147 % |
-| trim array bit 1 branch, 8 model-bench samples | 0.081 % | 0.082 % | 0.101 % |
-| trim array bit 0 branch, 8 model-bench samples | 0.133 % | 0.132 % | 0.212 % |
-| current gain, 8 model-bench samples | 0.159 % | 0.144 % | 0.163 % |
-| untrimmed Zt from the branches and the gain | 0.189 % | 0.188 % | 0.190 % |
-| untrimmed Zt, function_mismatch's 8 samples | 0.103 % | 0.109 % | 0.094 % |
+| trim array base branch, 8 model-bench samples | 0.226 % | 0.227 % | 0.228 % |
+| trim array bit 4 branch, 8 model-bench samples | 0.219 % | 0.220 % | 0.212 % |
+| trim array bit 3 branch, 8 model-bench samples | 0.170 % | 0.172 % | 0.161 % |
+| trim array bit 2 branch, 8 model-bench samples | 0.056 % | 0.057 % | 0.057 % |
+| trim array bit 1 branch, 8 model-bench samples | 0.098 % | 0.096 % | 0.161 % |
+| trim array bit 0 branch, 8 model-bench samples | 0.076 % | 0.077 % | 0.180 % |
+| current gain, 8 model-bench samples | 0.261 % | 0.247 % | 0.239 % |
+| untrimmed Zt from the branches and the gain | 0.155 % | 0.157 % | 0.136 % |
+| untrimmed Zt, function_mismatch's 8 samples | 0.112 % | 0.117 % | 0.106 % |
 | rest drawn beside them | 0.000 % | 0.000 % | 0.000 % |
-| correlation of the base branch with the current gain | -0.01 | -0.15 | +0.02 |
+| correlation of the base branch with the current gain | +0.77 | +0.73 | +0.79 |
 
 <!-- end of model -->
 
