@@ -70,7 +70,7 @@ First plan
        (F3, F16, F21, F36, F39); the prediction is clamped to 0..31 and judged by its measurement.
      - function_typical 298.3 kOhm; function_corners 249.4 to 352.3 kOhm (250.4 to 351.8 with the
        blocks extracted; 252.5 to 351.0 on the drawn macro, ``.ci/run`` of e7a3e53; 251.6 to
-       352.7 with the second range drawn, ``.ci/run`` of 791140c);
+       352.7 with the second range drawn, ``.ci/run`` of fc52273);
        pytest
        ``test_prediction_beyond_31_is_clamped_and_judged_by_measurement``.
      - met
@@ -428,9 +428,8 @@ NMOS switches in ctia_cfb), and a new block, ctia_rcomp, switches a 430 fF MIM o
 RANGE = 1. The reviewer had the specification and a short note of the change, worked the cases by hand
 and with decks of the kit's devices alone (ss, 1.62 V, -20 C; ff, 1.98 V and 1.62 V, 85 C), and read
 no file of the project. The answers below come from ``signoff run signoff/ctia.toml`` in ``.ci/run``
-on a clone of 791140c (2026-12-25), on the extracted macro at the nine corners, and the range-change
-rows from ``signoff sim signoff/ctia.toml rchange`` at the nine corners with the bench's 20 ns step,
-unless another run is named.
+on a clone of fc52273 (2026-12-25), on the extracted macro at the nine corners, unless another run is
+named.
 
 .. list-table::
    :header-rows: 1

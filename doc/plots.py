@@ -356,7 +356,7 @@ def range_change(folder, out, run):
     axes[1].set_xlabel("time (us); RANGE changes at 10 us, read at 110 to 115 us")
     axes[0].legend(fontsize=6, loc="upper right")
     axes[0].set_title("Range change with a 10 nA, 1 MHz tone, tt (extracted macro)", fontsize=9)
-    finish(fig, out, f"benches/rchange.sp, {run}, 20 ns step")
+    finish(fig, out, f"benches/rchange.sp at tt, from {run}")
 
 
 def main(argv):
@@ -375,8 +375,7 @@ def main(argv):
            labels=("code 16", "trimmed code"), xlabel="Zt at RANGE = 1 (kOhm)",
            title="RANGE = 1 at code 16 and at the RANGE = 0 trim code (model Monte Carlo)",
            note="\ndashed: the tester's 100 kOhm +-2.5 %")
-    range_change(os.path.join(os.path.dirname(values_path), "rchange", "tt"), f"{out_dir}/range_change.png",
-                 "signoff sim signoff/ctia.toml rchange --corner tt")
+    range_change(os.path.join(os.path.dirname(values_path), "rchange", "tt"), f"{out_dir}/range_change.png", run)
     write_block(datasheet, MARK_BEGIN, MARK_END, results_table(values, run))
     write_block(datasheet, MODEL_BEGIN, MODEL_END, model_table(pop, model_run))
 

@@ -45,7 +45,7 @@ bottom copies a self-cascoded finger in the bias bank.
 | output pair | ip/ctia_outpair.sp | M1 (12 x 5/0.35 um, body at S) and a 30 uA regulated-cascode sink a side |
 | trim array | ip/ctia_trim.sp | Rd a side: base branch and five binary branches of 0.7 um res_high_po, PMOS switches at VDD |
 | C1/C2 | ip/ctia_cfb.sp | 25 fF MIM units a side: C1 = 51, C2 = 3 and 6 switched units whose free plate F an NMOS holds at VSS (RANGE = 0, part of C1) or joins to X (RANGE = 1, part of C2); its own RANGE buffer |
-| switched compensation | ip/ctia_rcomp.sp | one a side on G: a 14.25 um MIM (about 430 fF) that an NMOS puts on G at RANGE = 1 and a PMOS shorts at RANGE = 0; its own RANGE buffer |
+| switched compensation | ip/ctia_rcomp.sp | one on each G and one on VREF: a 14.25 um MIM (about 430 fF) that an NMOS puts on its node at RANGE = 1 and a PMOS shorts at RANGE = 0; its own RANGE buffer |
 | pseudo-resistor | ip/ctia_pseudores.sp | 8 NMOS in series a side, a gate driver for each pair, a follower of each pair's tap that carries its deep n-well |
 | bias bank | ip/ctia_bias.sp | mirrors from IREF, VCM divider, VPR branch |
 | top | ip/ctia.sp | the blocks joined; their routes are drawn in layout/ctia.tcl |
@@ -82,19 +82,22 @@ RANGE = 0 is the 300 kOhm range. At RANGE = 1 six units a side leave C1 and join
 60/9, and Zt to a third with the same trim code. Because the two gains are a ratio of unit counts,
 S's parasitic capacitance drops out of the ratio. The six units share one free plate F a side, which an
 NMOS holds at VSS at RANGE = 0 and another joins to X at RANGE = 1, so no plate floats in either
-range. They sit in the rows next to the X lines, both sides on one centroid, among the C2 units.
+range. They sit in the two rows next to the X lines, both sides' on one centroid (column 6.5, row 5.5)
+half a column from the C2 units' own.
 
 With C2 three times larger the signal loop's feedback factor rises from about 0.09 to 0.23. At
 RANGE = 1 a second MIM of the OTA's compensation size is switched onto each G (ctia_rcomp), which
-keeps the loop's margin near 60 degrees (F37). At RANGE = 0 a PMOS shorts that MIM, and G sees only
-about 16 fF of it.
+keeps the loop's margin near 60 degrees (F37). That slows the CMFB as well, and with it the servo's
+margin fell to 54.6 degrees at one corner, so a third ctia_rcomp on VREF slows the servo alike at
+RANGE = 1 (doc/design_review.rst). At RANGE = 0 a PMOS shorts each of these MIMs, and its node sees
+only about 16 fF.
 
 The input noise at RANGE = 1 is about twice that at RANGE = 0, because the sinks' noise at S is divided
 by a current gain of 6.7 instead of 20. The largest input is 30 nA peak, which swings S as far as
 10 nA does at RANGE = 0.
 
 A change of RANGE moves charge: F steps between VSS and X, and each compensation MIM's free plate
-between G and VSS. Both are common mode, and the benches read Zt within 1 % of its settled value and
+between its node and VSS. Both are common mode, and the benches read Zt within 1 % of its settled value and
 S's common mode within 15 mV of VCM 100 us after either edge (range_change_zt, range_change_cm). The
 tester cannot see a compensation switch that fails, because Zt at 1 MHz moves by well under 1 % with
 it; such a part passes the tester with the margin of F37's first figures.
@@ -275,12 +278,9 @@ Notes on the extraction:
 
 ## Results
 
-From `signoff run signoff/ctia.toml` in `.ci/run` on a clone of 791140c (2026-12-25), on the whole
+From `signoff run signoff/ctia.toml` in `.ci/run` on a clone of fc52273 (2026-12-25), on the whole
 macro's flat extraction, routes included (the source of each row's figures is in doc/datasheet.md's
-table, and which netlist each bench simulated in "Layout" above). The two range-change rows are the
-exception: their figures come from `signoff sim signoff/ctia.toml rchange` at the nine corners on
-the following working tree, where the range-change bench steps at 20 ns again (at 40 ns, in 791140c,
-the same rows read up to 0.35 % and -2.9 mV). Besides the specification's tt (1.8 V, 27 C), slow
+table, and which netlist each bench simulated in "Layout" above). Besides the specification's tt (1.8 V, 27 C), slow
 (ss, 1.62 V, -20 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low), every row without
 its own corner list also holds at six crossings kept as corners: tt at 1.62 V; ss at 1.62 V and
 -20 C with res and cap low; ss at 1.62 V and 85 C; ff at 1.62 V and 85 C with res and cap low and

@@ -60,5 +60,7 @@ the same figures to the last digit as before. The tester and the func bench read
 instead of 10 (299.84 kOhm at tt either way), and the large bench takes its small-signal Zt from an
 .ac instead of a second transient at a tenth of the amplitude. The range-change bench stepped at
 40 ns in 791140c and read up to 0.35 % at ss, 1.62 V, -20 C, res and cap low, where 20 ns reads
-0.018 %, so it steps at 20 ns again. None of this brings CI under 20 minutes; the runs that remain
-are the rows' own.
+0.018 %, so it steps at 20 ns again: `.ci/run` on a fresh clone of fc52273 then took 32 min 16 s,
+the spec check 1464 s and faults 458 s (the planted slip of the switched array runs the range-change
+bench at the nine corners). None of this brings CI under 20 minutes; the runs that remain are the
+rows' own.

@@ -33,7 +33,7 @@ Features:
   from its flat extraction, routes included
 
 The figures in this list come from `signoff run signoff/ctia.toml` in `.ci/run` on a clone of
-791140c (2026-12-25), on the whole macro's extraction, as in the table of electrical characteristics
+fc52273 (2026-12-25), on the whole macro's extraction, as in the table of electrical characteristics
 below.
 
 ## Pins
@@ -184,7 +184,7 @@ cap low; ss at 1.62 V, 85 C; ff at 1.62 V, 85 C, res and cap low and high; sf at
 
 <!-- results: written by doc/plots.py (make datasheet); edit the script, not this table -->
 
-From signoff run signoff/ctia.toml in .ci/run on a clone of 791140c (the range-change rows from signoff sim at the nine corners, 20 ns step). The source column names the netlist that the row's bench simulated (README,
+From signoff run signoff/ctia.toml in .ci/run on a clone of fc52273. The source column names the netlist that the row's bench simulated (README,
 Layout). Typ is the tt corner without mismatch at IREF 10 uA where the row runs there, else
 the tt values' mean.
 
