@@ -87,20 +87,23 @@ half a column from the C2 units' own.
 
 With C2 three times larger the signal loop's feedback factor rises from about 0.09 to 0.23. At
 RANGE = 1 a second MIM of the OTA's compensation size is switched onto each G (ctia_rcomp), which
-keeps the loop's margin near 60 degrees (F37). That slows the CMFB as well, and with it the servo's
-margin fell to 54.6 degrees at one corner, so a third ctia_rcomp on VREF slows the servo alike at
-RANGE = 1 (doc/design_review.rst). At RANGE = 0 a PMOS shorts each of these MIMs, and its node sees
-only about 16 fF.
+keeps the loop's margin at 61.3 degrees or more (range1_dm_loop_pm, Results below; F37). That slows
+the CMFB as well, and with it the servo's margin fell to 54.6 degrees at one corner, so a third
+ctia_rcomp on VREF slows the servo alike at RANGE = 1 (F41). At RANGE = 0 a PMOS shorts each of these
+MIMs, and its node sees only 15.5 to 15.6 fF of it (rcomp_c_off in `signoff run
+signoff/ctia_rcomp.toml`, extracted).
 
-The input noise at RANGE = 1 is about twice that at RANGE = 0, because the sinks' noise at S is divided
-by a current gain of 6.7 instead of 20. The largest input is 30 nA peak, which swings S as far as
+The input noise at RANGE = 1 is about twice that at RANGE = 0 (1.32 against 0.68 pA/rtHz at tt,
+extracted, Results below), because the sinks' noise at S is divided by a current gain of 6.7 instead
+of 20. The largest input is 30 nA peak, which swings S as far as
 10 nA does at RANGE = 0.
 
 A change of RANGE moves charge: F steps between VSS and X, and each compensation MIM's free plate
 between its node and VSS. Both are common mode, and the benches read Zt within 1 % of its settled value and
 S's common mode within 15 mV of VCM 100 us after either edge (range_change_zt, range_change_cm). The
 tester cannot see a compensation switch that fails, because Zt at 1 MHz moves by well under 1 % with
-it; such a part passes the tester with the margin of F37's first figures.
+it (0.03 % in the design review's hand model); such a part passes the tester with the margin of F37's
+first figures (schematic).
 
 ## Trim
 

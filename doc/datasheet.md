@@ -123,13 +123,14 @@ NMOS holds at VSS at RANGE = 0 and another joins to the input at RANGE = 1, so C
 stay the same and the ratio of the two gains is a ratio of unit counts. At RANGE = 1 a second MIM of
 the OTA's compensation size is switched onto each OTA output, and one onto the servo's integrator,
 which keep the loops' margins. The trim is done once at RANGE = 0 and holds for both ranges. The
-input noise at RANGE = 1 is about twice that at RANGE = 0, because the output pair's sinks are divided
-by a current gain of 6.67 instead of 20. A change of RANGE disturbs the outputs for a few
+input noise at RANGE = 1 is about twice that at RANGE = 0 (the tables below, extracted), because the
+output pair's sinks are divided by a current gain of 6.67 instead of 20. A change of RANGE disturbs the outputs for a few
 microseconds (plot below); 100 us after either edge Zt is within 1 % of its settled value and S's
 common mode within 15 mV of VCM.
 
 The production test cannot see a compensation switch that fails open or shorted: Zt at 1 MHz moves
-by well under 1 % with it, while the loop's margin at RANGE = 1 falls to about 50 degrees.
+by well under 1 % with it, while the loop's margin at RANGE = 1 falls to about 50 degrees (49.5 to
+52.3 degrees on the schematic without the switched compensation, doc/failures.md, F37).
 
 ## Layout
 

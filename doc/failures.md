@@ -469,6 +469,23 @@ one block outside CI, whose deck is not in the repository; every other run named
 - Cause: Magic's extraction adds about 19 fF between the two plates on top of the MIM's own model.
 - Fix: 14.25 um; the block reads 386 to 491 fF over its corners, 437 at tt.
 
+## F41. At RANGE = 1 the servo's margin fell under 55 degrees at one bias end
+- Seen: 54.6 degrees at slow with IREF 12 uA and RANGE = 1 (`signoff sim signoff/ctia.toml stab_servo
+  --corner slow --at range=1 --at iref=12u`, blocks extracted, routes lumped), against 57.8 at RANGE = 0.
+- Cause: the switched MIMs on G double G's common-mode capacitance, so the CMFB inside the servo's loop
+  is slower and costs the servo more phase at its crossover.
+- Fix: a third ctia_rcomp on VREF adds 430 fF to the servo's 3 pF at RANGE = 1 only: 58.9 degrees in
+  the same run, and 58.9 at worst in `.ci/run` of fc52273 (range1_servo_pm_iref). Shortening the
+  switched MIM on G to 12 um gained only 1.4 degrees on the schematic; a larger integrator in the
+  servo's own layout had no room beside the shields and SN's line.
+
+## F42. The range-change bench at a 40 ns step read a settling error of its own
+- Seen: range_change_zt read 0.35 % at ss, 1.62 V, -20 C, res and cap low in `.ci/run` of 791140c,
+  where the same bench at 20 ns reads 0.018 % (`signoff sim signoff/ctia.toml rchange`, nine corners).
+- Cause: the transient's own error at 25 points a 1 MHz cycle, which differs between the window before
+  the edge and the one 100 us after it.
+- Fix: the bench steps at 20 ns again (doc/bench-times.md gives its cost).
+
 # Departures from the first plan
 
 Three budgets of the first plan for the blocks were not met. None is a limit of the specification;
