@@ -1,15 +1,17 @@
-# algid-ctia, the whole macro: the eight drawn blocks placed about the differential axis x = 145 um
+# algid-ctia, the whole macro: the nine drawn blocks placed about the differential axis x = 145 um
 # and the routes between them. Run after the blocks' scripts (make layout): it reads their GDS from
 # build/layout and writes build/layout/ctia.gds and build/layout/ctia.lef.
 #
 # Floorplan, bottom to top on the axis: INP/INN pins, pseudo-resistor, C1/C2 array (turned so that its
 # X bars run up the axis), OTA (upside down: its input pair faces the array, its compensation caps face
 # the output pair), output pair, common-mode servo, trim array with the TRIM pins on the top edge.
-# Bias bank to the left of the OTA, CMFB to the right. VSS and VDD run up both edges on metal4 and
+# Bias bank to the left of the OTA, CMFB to the right, the three switched compensations in the free
+# corners. VSS and VDD run up both edges on metal4 and
 # reach each block by a metal5 strap.
 #
 # Routing: metal3 runs across, metal4 runs up and down, so any two routes may cross; metal5 carries the
-# supply straps and the two bias lines that cross the axis above the X nets. No strap or bias line
+# supply straps, the two bias lines that cross the axis above the X nets, and RANGE above the output
+# pair. No strap or bias line
 # crosses X: the X nets run on metal4 up the axis between the pseudo-resistor and the OTA's input bars,
 # and down through the pseudo-resistor to their pins on the bottom edge.
 drc off
